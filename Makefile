@@ -1,0 +1,30 @@
+# logic begin
+LOGIC_DIR := build/logic
+COSIM_DIR := build/cosim
+
+.PHONY: logic cosim
+
+# The figures are read back from the log, so a bench that dies before its summary fails too
+logic:
+	@mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -Wall -o $(LOGIC_DIR)/devtick_trim_tb.vvp tb/devtick_trim_tb.sv rtl/devtick_trim.sv
+	cd $(LOGIC_DIR) && vvp -n devtick_trim_tb.vvp > bench.log 2>&1; status=$$?; cat bench.log; exit $$status
+	@awk '/^failures = [0-9]+$$/ { failures = $$3; seen++ } \
+	     /^reset_unknown = [0-9]+$$/ { unknown = $$3; seen++ } \
+	     END { if (seen != 2) { print "logic: summary lines missing"; exit 1 } \
+	           if (failures != 0 || unknown != 0) exit 1 }' $(LOGIC_DIR)/bench.log
+
+cosim: $(COSIM_DIR)/devtick_trim.vvp
+
+$(COSIM_DIR)/devtick_trim.vvp: rtl/devtick_trim.sv
+	@mkdir -p $(COSIM_DIR)
+	iverilog -g2012 -Wall -s devtick_trim -o $@ rtl/devtick_trim.sv
+# logic end
+
+# sizing begin
+.PHONY: sizing
+
+# Device tables and plots for doc/sizing.md, from ngspice sweeps at every corner (two at a time)
+sizing:
+	python3 devtick/sizing.py
+# sizing end

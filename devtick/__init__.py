@@ -1,0 +1,1 @@
+"""Waveform reading, clock measurements and bench post scripts for devtick."""

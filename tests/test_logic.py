@@ -1,0 +1,28 @@
+"""Trim logic testbench in Icarus, run through make logic."""
+
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_logic_bench():
+    result = subprocess.run(["make", "-s", "logic"], cwd=ROOT, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+
+    failures = re.findall(r"^failures = (\d+)$", log, re.M)
+    unknown = re.findall(r"^reset_unknown = (\d+)$", log, re.M)
+    cases = re.findall(r"^(\d+) passed, (\d+) failed$", log, re.M)
+    assert len(failures) == 1, f"no single failures line in the bench output\n{log}"
+    assert len(unknown) == 1, f"no single reset_unknown line in the bench output\n{log}"
+    assert len(cases) == 1, f"no case summary in the bench output\n{log}"
+
+    # The two figures and the case summary close the log, in that order
+    tail = [line for line in result.stdout.splitlines() if line.strip()][-3:]
+    assert tail[0].startswith("failures = ") and tail[1].startswith("reset_unknown = "), log
+
+    assert int(failures[0]) == 0, log
+    assert int(unknown[0]) == 0, log
+    assert int(cases[0][0]) > 0 and int(cases[0][1]) == 0, log
+    assert result.returncode == 0, log

@@ -1,0 +1,374 @@
+import csv
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from devtick import post
+from devtick.wrdata import write_wrdata
+
+VDD = 1.8
+US = 1e-6
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def clock_wave(rises, end, low=0.0, high=VDD, duty=0.5):
+    """PWL clock with mid-swing rising edges at rises, sampled on a coarse grid."""
+    rises = np.asarray(rises, dtype=float)
+    periods = np.diff(rises)
+    highs = duty * np.append(periods, periods[-1] if len(periods) else end)
+    edge = 1e-3 * min(periods.min() if len(periods) else end, end)
+    times, values = [0.0], [low]
+    for rise, width in zip(rises, highs):
+        times += [rise - edge / 2, rise + edge / 2, rise + width - edge / 2, rise + width + edge / 2]
+        values += [low, high, high, low]
+    grid = np.union1d(np.linspace(0.0, end, 50), times)
+    grid = grid[grid <= end]
+    return grid, np.interp(grid, times, values)
+
+
+def run(capsys, kind, folder, *options):
+    code = post.main([kind, str(folder), *options])
+    captured = capsys.readouterr()
+    figures = {}
+    for line in captured.out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return code, figures, captured.err
+
+
+def test_vdd_from_the_environment(tmp_path, capsys, monkeypatch):
+    write_clock(tmp_path)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    code, figures, error = run(capsys, "clock", tmp_path)
+    assert code == 1 and "SIGNOFF_VDD" in error and not figures
+
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    code, figures, _ = run(capsys, "clock", tmp_path)
+    assert code == 0 and figures["f_mhz"] == pytest.approx(1.0)
+
+    monkeypatch.setenv("SIGNOFF_VDD", "high")
+    code, _, error = run(capsys, "clock", tmp_path)
+    assert code == 1 and "not a number" in error
+
+    # --vdd wins over the environment
+    code, figures, _ = run(capsys, "clock", tmp_path, "--vdd", "1.8")
+    assert code == 0 and figures["f_mhz"] == pytest.approx(1.0)
+
+
+def test_run_folder_from_the_environment(tmp_path, capsys, monkeypatch):
+    write_clock(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["clock", "--vdd", "1.8"]) == 0
+    assert "f_mhz = 1" in capsys.readouterr().out
+
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert post.main(["clock", "--vdd", "1.8"]) == 1
+    assert "no run folder" in capsys.readouterr().err
+    assert post.main(["clock", str(tmp_path / "absent"), "--vdd", "1.8"]) == 1
+
+
+def test_module_entry_point(tmp_path):
+    write_clock(tmp_path)
+    command = [sys.executable, "-m", "devtick.post", "clock", str(tmp_path), "--vdd", "1.8"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[2] == "f_mhz = 1"
+
+    (tmp_path / "clock.dat").unlink()
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0 and "clock.dat" in result.stderr and not result.stdout
+
+
+# sweep
+
+def sweep_frequencies(small_step_first):
+    steps = [1.4] * 31
+    steps[4], steps[20] = (1.2, 1.7) if small_step_first else (1.7, 1.2)
+    return 5e3 * np.concatenate([[1.0], np.cumprod(steps)])
+
+
+def write_sweep(folder, frequencies, energies, bias=0.3e-6):
+    """One file a code, with a long first period and constant supply currents."""
+    for code, (frequency, energy) in enumerate(zip(frequencies, energies)):
+        period = 1 / frequency
+        rises = period * np.array([0.5, 2.0, 3.0, 4.0, 5.0])
+        time, clock = clock_wave(rises, 5.6 * period)
+        ring = energy / (VDD * period)
+        write_wrdata(folder / f"sweep_{code:02d}.dat", {
+            "time": time,
+            "v(clk)": clock,
+            "i(vring)": np.full_like(time, -ring),
+            "i(vdd)": np.full_like(time, -bias),
+        })
+
+
+def sweep_energies(bottom, at_100k, at_10m, code_100k, code_10m):
+    energies = np.full(32, 0.5e-12)
+    energies[0], energies[code_100k], energies[code_10m] = bottom, at_100k, at_10m
+    return energies
+
+
+@pytest.mark.parametrize("small_step_first, codes", [(True, (9, 16, 22)), (False, (8, 15, 22))])
+def test_sweep_figures(tmp_path, capsys, small_step_first, codes):
+    frequencies = sweep_frequencies(small_step_first)
+    energies = sweep_energies(1.2e-12, 0.8e-12, 0.9e-12, codes[0], codes[2])
+    energies[codes[1]] = 0.7e-12
+    write_sweep(tmp_path, frequencies, energies)
+
+    code, figures, error = run(capsys, "sweep", tmp_path, "--vdd", "1.8")
+    assert code == 0, error
+    assert list(figures) == [
+        "f_bottom_khz", "f_top_mhz", "span_ratio", "step_min", "step_max",
+        "code_100k", "code_1m", "code_10m", "epc_100k_pj", "epc_bottom_ratio",
+        "epc_10m_ratio", "p_1m_uw", "epc_worst_pj"]
+
+    tight = dict(rel=1e-5)
+    assert figures["f_bottom_khz"] == pytest.approx(5.0, **tight)
+    assert figures["f_top_mhz"] == pytest.approx(frequencies[31] / 1e6, **tight)
+    assert figures["span_ratio"] == pytest.approx(frequencies[31] / 5e3, **tight)
+    assert figures["step_min"] == pytest.approx(1.2, **tight)
+    assert figures["step_max"] == pytest.approx(1.7, **tight)
+    assert (figures["code_100k"], figures["code_1m"], figures["code_10m"]) == codes
+    assert figures["epc_100k_pj"] == pytest.approx(0.8, **tight)
+    assert figures["epc_bottom_ratio"] == pytest.approx(1.2 / 0.8, **tight)
+    assert figures["epc_10m_ratio"] == pytest.approx(0.9 / 0.8, **tight)
+    assert figures["epc_worst_pj"] == pytest.approx(1.2, **tight)
+
+    # ring power at the 1 MHz code plus the bias branch
+    ring_power = 0.7e-12 * frequencies[codes[1]]
+    assert figures["p_1m_uw"] == pytest.approx((ring_power + VDD * 0.3e-6) * 1e6, **tight)
+
+    with open(tmp_path / "sweep_table.csv", newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    assert [int(row["code"]) for row in rows] == list(range(32))
+    assert [float(row["f_hz"]) for row in rows] == pytest.approx(frequencies, **tight)
+    assert [float(row["epc_pj"]) for row in rows] == pytest.approx(energies * 1e12, **tight)
+    powers = (energies * frequencies + VDD * 0.3e-6) * 1e6
+    assert [float(row["p_uw"]) for row in rows] == pytest.approx(powers, **tight)
+
+
+@pytest.mark.parametrize("energies, worst", [
+    ((1.2e-12, 0.8e-12, 0.9e-12), 1.2),
+    ((0.6e-12, 1.1e-12, 0.7e-12), 1.1),
+    ((0.6e-12, 0.8e-12, 1.5e-12), 1.5),
+])
+def test_sweep_worst_energy(tmp_path, capsys, energies, worst):
+    frequencies = sweep_frequencies(True)
+    write_sweep(tmp_path, frequencies, sweep_energies(*energies, 9, 22))
+    code, figures, error = run(capsys, "sweep", tmp_path, "--vdd", "1.8")
+    assert code == 0, error
+    assert figures["epc_worst_pj"] == pytest.approx(worst, rel=1e-5)
+
+
+def test_sweep_energy_follows_vdd(tmp_path, capsys):
+    frequencies = sweep_frequencies(True)
+    write_sweep(tmp_path, frequencies, sweep_energies(1.2e-12, 0.8e-12, 0.9e-12, 9, 22))
+    code, figures, _ = run(capsys, "sweep", tmp_path, "--vdd", "0.9")
+    assert code == 0
+    assert figures["epc_100k_pj"] == pytest.approx(0.4, rel=1e-5)
+
+
+def test_sweep_fails_on_bad_input(tmp_path, capsys):
+    frequencies = sweep_frequencies(True)
+    write_sweep(tmp_path, frequencies, sweep_energies(1.2e-12, 0.8e-12, 0.9e-12, 9, 22))
+
+    # ngspice's own sign on the ring supply
+    ring_file = tmp_path / "sweep_03.dat"
+    good = ring_file.read_text()
+    ring_file.write_text(good.replace(" -", "  "))
+    code, figures, error = run(capsys, "sweep", tmp_path, "--vdd", "1.8")
+    assert code == 1 and "sweep_03.dat" in error and "delivered" in error and not figures
+    ring_file.write_text(good)
+
+    # garbled number
+    lines = good.splitlines()
+    lines[5] = lines[5].replace("e-", "x-", 1)
+    ring_file.write_text("\n".join(lines) + "\n")
+    code, figures, error = run(capsys, "sweep", tmp_path, "--vdd", "1.8")
+    assert code == 1 and "sweep_03.dat:6" in error and not figures
+
+    # short row
+    lines = good.splitlines()
+    lines[7] = " ".join(lines[7].split()[:3])
+    ring_file.write_text("\n".join(lines) + "\n")
+    code, _, error = run(capsys, "sweep", tmp_path, "--vdd", "1.8")
+    assert code == 1 and "columns" in error
+    ring_file.write_text(good)
+
+    # missing vector
+    (tmp_path / "sweep_20.dat").write_text(good.replace("i(vdd)", "i(vxx)"))
+    code, _, error = run(capsys, "sweep", tmp_path, "--vdd", "1.8")
+    assert code == 1 and "i(vdd)" in error
+
+    # missing file
+    (tmp_path / "sweep_20.dat").unlink()
+    code, _, error = run(capsys, "sweep", tmp_path, "--vdd", "1.8")
+    assert code == 1 and "sweep_20.dat" in error
+
+
+def test_sweep_needs_three_periods(tmp_path, capsys):
+    frequencies = sweep_frequencies(True)
+    write_sweep(tmp_path, frequencies, sweep_energies(1.2e-12, 0.8e-12, 0.9e-12, 9, 22))
+    time, clock = clock_wave([1e-3, 2e-3, 3e-3], 3.5e-3)
+    write_wrdata(tmp_path / "sweep_31.dat", {"time": time, "v(clk)": clock,
+                                             "i(vring)": -np.ones_like(time) * 1e-6,
+                                             "i(vdd)": -np.ones_like(time) * 1e-7})
+    code, _, error = run(capsys, "sweep", tmp_path, "--vdd", "1.8")
+    assert code == 1 and "sweep_31.dat" in error and "3 needed" in error
+
+
+# clock
+
+def write_clock(folder, last_period=1 * US, name="clock.dat"):
+    # two slow periods, then the settled ones
+    rises = np.concatenate([[1, 3, 5] * np.array(US), 5 * US + last_period * np.arange(1, 6)])
+    time, values = clock_wave(rises, rises[-1] + 0.7 * last_period, low=0.05, high=1.75)
+    # overshoot on the first edge, outside the last four periods
+    values[np.argmin(np.abs(time - rises[0]))] = 2.4
+    write_wrdata(folder / name, {"time": time, "v(clk)": values})
+
+
+def test_clock_figures(tmp_path, capsys):
+    write_clock(tmp_path)
+    code, figures, error = run(capsys, "clock", tmp_path, "--vdd", "1.8")
+    assert code == 0, error
+    assert list(figures) == ["swing_pct", "ln_f", "f_mhz"]
+    assert figures["swing_pct"] == pytest.approx(100 * 1.7 / 1.8, rel=1e-6)
+    assert figures["f_mhz"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["ln_f"] == pytest.approx(math.log(1e6), abs=1e-5)
+
+
+def test_clock_frequency_follows_the_period(tmp_path, capsys):
+    write_clock(tmp_path, last_period=0.5 * US)
+    code, figures, _ = run(capsys, "clock", tmp_path, "--vdd", "1.8")
+    assert code == 0
+    assert figures["f_mhz"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["ln_f"] == pytest.approx(math.log(2e6), abs=1e-5)
+
+
+def test_clock_fails_on_bad_input(tmp_path, capsys):
+    code, _, error = run(capsys, "clock", tmp_path, "--vdd", "1.8")
+    assert code == 1 and "clock.dat" in error
+
+    write_clock(tmp_path)
+    path = tmp_path / "clock.dat"
+    lines = path.read_text().splitlines()
+    lines[10] += " 1.0"
+    path.write_text("\n".join(lines) + "\n")
+    code, figures, error = run(capsys, "clock", tmp_path, "--vdd", "1.8")
+    assert code == 1 and "clock.dat:11" in error and not figures
+
+    time, values = clock_wave([1 * US, 2 * US, 3 * US, 4 * US], 4.5 * US)
+    write_wrdata(path, {"time": time, "v(clk)": values})
+    code, _, error = run(capsys, "clock", tmp_path, "--vdd", "1.8")
+    assert code == 1 and "4 needed" in error
+
+
+# startup
+
+def write_startup(folder, case, periods):
+    rises = 1 * US + np.concatenate([[0.0], np.cumsum(periods)])
+    time, values = clock_wave(rises, rises[-1] + 0.3 * US)
+    write_wrdata(folder / f"startup_{case}.dat", {"time": time, "v(clk)": values})
+
+
+SETTLED = [1.0 * US] * 6
+
+
+@pytest.mark.parametrize("first, second, worst", [(3, 6, 6), (6, 3, 6), (0, 2, 2)])
+def test_startup_worst_case(tmp_path, capsys, first, second, worst):
+    write_startup(tmp_path, "q0_c00", [1.6 * US] * first + SETTLED)
+    write_startup(tmp_path, "q1_c31", [0.7 * US] * second + SETTLED)
+    code, figures, error = run(capsys, "startup", tmp_path, "--vdd", "1.8")
+    assert code == 0, error
+    assert figures == {"start_cycles_q0_c00": first, "start_cycles_q1_c31": second,
+                       "start_cycles": worst}
+
+
+def test_startup_fails_on_bad_input(tmp_path, capsys):
+    code, _, error = run(capsys, "startup", tmp_path, "--vdd", "1.8")
+    assert code == 1 and "no startup_" in error
+
+    write_startup(tmp_path, "q0_c00", [1.5 * US] * 2 + SETTLED)
+    time = np.linspace(0.0, 10 * US, 20)
+    write_wrdata(tmp_path / "startup_q1_c00.dat", {"time": time, "v(clk)": np.full_like(time, 1.8)})
+    code, figures, error = run(capsys, "startup", tmp_path, "--vdd", "1.8")
+    assert code == 1 and "startup_q1_c00.dat: no clock" in error and not figures
+
+    write_startup(tmp_path, "q1_c00", [1.5 * US] * 4)
+    code, _, error = run(capsys, "startup", tmp_path, "--vdd", "1.8")
+    assert code == 1 and "too few" in error
+
+    write_startup(tmp_path, "q1_c00", [1.5 * US] * 2 + SETTLED)
+    path = tmp_path / "startup_q1_c00.dat"
+    path.write_text(path.read_text().replace("v(clk)", "v(out)"))
+    code, _, error = run(capsys, "startup", tmp_path, "--vdd", "1.8")
+    assert code == 1 and "no vector 'v(clk)'" in error
+
+    path.write_text("")
+    code, _, error = run(capsys, "startup", tmp_path, "--vdd", "1.8")
+    assert code == 1 and "empty" in error
+
+
+# trim
+
+def write_trim(folder, done_at=20 * US, done_level=VDD, after=0.8 * US):
+    """Clock at 0.7 us, then 0.5 us while done is settling, then after."""
+    rises = np.concatenate([
+        np.arange(1.0, 19.5, 0.7) * US,
+        np.arange(20.1, 24.7, 0.5) * US,
+        25.1 * US + after * np.arange(7),
+    ])
+    time, clock = clock_wave(rises, rises[-1] + 0.3 * after)
+    done = np.where(time < done_at, 0.0, done_level)
+    write_wrdata(folder / "trim.dat", {"time": time, "v(clk)": clock, "v(done)": done})
+
+
+def test_trim_figures(tmp_path, capsys):
+    write_trim(tmp_path)
+    code, figures, error = run(capsys, "trim", tmp_path, "--vdd", "1.8")
+    assert code == 0, error
+    assert figures == pytest.approx({"ratio": 1.25, "f_mhz": 1.25}, rel=1e-6)
+
+    write_trim(tmp_path, after=1.6 * US)
+    code, figures, _ = run(capsys, "trim", tmp_path, "--vdd", "1.8")
+    assert figures["ratio"] == pytest.approx(0.625, rel=1e-6)
+
+
+def test_trim_waits_after_done(tmp_path, capsys):
+    # done at 15 us lets in the 0.5 us periods from 20.1 us, so 16 periods in 9.8 us
+    write_trim(tmp_path, done_at=15 * US)
+    code, figures, _ = run(capsys, "trim", tmp_path, "--vdd", "1.8")
+    assert code == 0
+    assert figures["f_mhz"] == pytest.approx(16 / 9.8, rel=1e-6)
+
+
+def test_trim_fails_on_bad_input(tmp_path, capsys):
+    code, _, error = run(capsys, "trim", tmp_path, "--vdd", "1.8")
+    assert code == 1 and "trim.dat" in error
+
+    write_trim(tmp_path, done_at=1.0)
+    code, figures, error = run(capsys, "trim", tmp_path, "--vdd", "1.8")
+    assert code == 1 and "done never rises" in error and not figures
+
+    write_trim(tmp_path, done_level=0.6)
+    code, _, error = run(capsys, "trim", tmp_path, "--vdd", "1.8")
+    assert code == 1 and "done never rises" in error
+
+    write_trim(tmp_path, done_at=-1.0)
+    code, _, error = run(capsys, "trim", tmp_path, "--vdd", "1.8")
+    assert code == 1 and "done never rises" in error
+
+    write_trim(tmp_path, done_at=27 * US)
+    code, _, error = run(capsys, "trim", tmp_path, "--vdd", "1.8")
+    assert code == 1 and "4 needed" in error
+
+    path = tmp_path / "trim.dat"
+    write_trim(tmp_path)
+    path.write_text(path.read_text().replace(" v(done)", " "))
+    code, _, error = run(capsys, "trim", tmp_path, "--vdd", "1.8")
+    assert code == 1 and "columns" in error
