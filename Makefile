@@ -28,3 +28,16 @@ $(COSIM_DIR)/devtick_trim.vvp: rtl/devtick_trim.sv
 sizing:
 	python3 devtick/sizing.py
 # sizing end
+
+# tests begin
+.PHONY: test sweep
+
+# every pytest, which includes the Icarus logic bench and the d_cosim deck
+test:
+	python3 -m pytest -q tests
+
+# the 32-code sweep at typical, printing frequency and energy per code
+sweep: cosim
+	signoff sim signoff/devtick.toml sweep --corner typ --samples 0
+	@cat build/signoff/devtick.sim.sweep/spec/sweep/typ/sweep_table.csv
+# tests end

@@ -19,6 +19,7 @@ SWEEP_PERIODS = 3
 CLOCK_PERIODS = 4
 TRIM_DELAY = 5e-6
 TRIM_PERIODS = 4
+STARTUP_FINAL = 4
 
 
 class PostError(ValueError):
@@ -96,6 +97,13 @@ def clock(directory, vdd):
     ]
 
 
+def top(directory, vdd):
+    path = directory / "top.dat"
+    data = read_wrdata(path, ["v(clk)"])
+    frequency = _measured(path, measure.frequency, data["time"], data["v(clk)"], vdd, CLOCK_PERIODS)
+    return [("f_top_mhz", frequency / 1e6)]
+
+
 # startup
 
 def startup(directory, vdd):
@@ -104,6 +112,7 @@ def startup(directory, vdd):
         raise PostError(f"{directory}: no startup_*.dat files")
 
     figures = []
+    finals = {}
     for path in paths:
         case = path.stem[len("startup_"):]
         if not re.fullmatch(r"[A-Za-z0-9_]+", case):
@@ -112,10 +121,22 @@ def startup(directory, vdd):
         edges = _measured(path, measure.rising_edges, data["time"], data["v(clk)"], vdd)
         if len(edges) < 2:
             raise PostError(f"{path}: no clock ({len(edges)} rising edges)")
-        cycles = _measured(path, measure.settled_cycles, np.diff(edges))
+        periods = np.diff(edges)
+        cycles = _measured(path, measure.settled_cycles, periods)
         figures.append((f"start_cycles_{case}", cycles))
+        finals[case] = periods[-STARTUP_FINAL:].mean()
 
     figures.append(("start_cycles", max(value for _, value in figures)))
+
+    # every case must end in the mode of its code's reset case, not with extra edges running
+    errors = []
+    for case, final in finals.items():
+        code = case.split("_")[0]
+        reference = f"{code}_reset"
+        if reference not in finals:
+            raise PostError(f"{directory}: case {case} has no reference case {reference}")
+        errors.append(abs(final / finals[reference] - 1) * 100)
+    figures.append(("start_mode_err_pct", max(errors)))
     return figures
 
 
@@ -145,7 +166,7 @@ def trim(directory, vdd):
     ]
 
 
-KINDS = {"sweep": sweep, "clock": clock, "startup": startup, "trim": trim}
+KINDS = {"sweep": sweep, "clock": clock, "top": top, "startup": startup, "trim": trim}
 
 
 def _supply(option):

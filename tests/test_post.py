@@ -281,12 +281,30 @@ SETTLED = [1.0 * US] * 6
 
 @pytest.mark.parametrize("first, second, worst", [(3, 6, 6), (6, 3, 6), (0, 2, 2)])
 def test_startup_worst_case(tmp_path, capsys, first, second, worst):
-    write_startup(tmp_path, "q0_c00", [1.6 * US] * first + SETTLED)
-    write_startup(tmp_path, "q1_c31", [0.7 * US] * second + SETTLED)
+    write_startup(tmp_path, "c00_reset", [1.6 * US] * first + SETTLED)
+    write_startup(tmp_path, "c31_reset", [0.7 * US] * second + SETTLED)
     code, figures, error = run(capsys, "startup", tmp_path, "--vdd", "1.8")
     assert code == 0, error
-    assert figures == {"start_cycles_q0_c00": first, "start_cycles_q1_c31": second,
-                       "start_cycles": worst}
+    assert figures == {"start_cycles_c00_reset": first, "start_cycles_c31_reset": second,
+                       "start_cycles": worst, "start_mode_err_pct": 0.0}
+
+
+@pytest.mark.parametrize("first, second, worst", [(1.0, 1 / 3, 66.7), (1 / 3, 1.0, 200.0)])
+def test_startup_mode_error(tmp_path, capsys, first, second, worst):
+    # a case that ends with three edges running has a third of the reset case's period
+    write_startup(tmp_path, "c00_reset", [first * US] * 8)
+    write_startup(tmp_path, "c00_powerup", [second * US] * 8)
+    write_startup(tmp_path, "c31_reset", [0.5 * US] * 8)
+    write_startup(tmp_path, "c31_cmlow", [0.52 * US] * 8)
+    code, figures, error = run(capsys, "startup", tmp_path, "--vdd", "1.8")
+    assert code == 0, error
+    assert figures["start_mode_err_pct"] == pytest.approx(worst, abs=0.05)
+
+
+def test_startup_needs_reset_case(tmp_path, capsys):
+    write_startup(tmp_path, "c00_powerup", SETTLED)
+    code, figures, error = run(capsys, "startup", tmp_path, "--vdd", "1.8")
+    assert code == 1 and "c00_reset" in error and not figures
 
 
 def test_startup_fails_on_bad_input(tmp_path, capsys):

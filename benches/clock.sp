@@ -1,0 +1,28 @@
+* clock: whole analog macro from enable at the typical 1 MHz code
+.include $ROOT/circuits/devtick_analog.spice
+.include $ROOT/benches/fixture.inc
+
+* code 13 is the typical code nearest 1 MHz
+.param code=13
+
+vdd   vdd      0 {vdd}
+vring vdd_ring 0 {vdd}
+
+vsel0 sel0s 0 {vdd*(floor(code/1)%2)}
+vsel1 sel1s 0 {vdd*(floor(code/2)%2)}
+vsel2 sel2s 0 {vdd*(floor(code/4)%2)}
+vsel3 sel3s 0 {vdd*(floor(code/8)%2)}
+vsel4 sel4s 0 {vdd*(floor(code/16)%2)}
+ven  ens   0 pwl(0 0 1u 0 1.001u {vdd})
+
+.save v(clk) v(seen8)
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+stop when v(seen8) > 0.5
+tran 5n 60u 0 5n
+wrdata clock.dat v(clk)
+.endc
+.end

@@ -1,0 +1,67 @@
+* startup: bottom and top codes from the reset state, from common-mode latch states, and from power-up with en tied high
+.include $ROOT/circuits/devtick_analog.spice
+.include $ROOT/benches/fixture.inc
+
+* mode 0 reset, 1 every output low, 2 every output high, 3 supply ramp with en tied high
+.param code=0 mode=0
+
+vdd   vdd      0 pwl(0 {mode == 3 ? 0 : vdd} 2u {vdd})
+vring vdd_ring 0 pwl(0 {mode == 3 ? 0 : vdd} 2u {vdd})
+ven   ens      0 pwl(0 0 1u {mode == 3 ? vdd/2 : 0} 1.001u {mode == 3 ? 0.5005*vdd : vdd} 2u {vdd})
+
+vsel0 sel0s 0 {vdd*(floor(code/1)%2)}
+vsel1 sel1s 0 {vdd*(floor(code/2)%2)}
+vsel2 sel2s 0 {vdd*(floor(code/4)%2)}
+vsel3 sel3s 0 {vdd*(floor(code/8)%2)}
+vsel4 sel4s 0 {vdd*(floor(code/16)%2)}
+
+* latch states at the start; in mode 3 a seed of three edges (stage outputs 0 0 1 1 0 0 0)
+.ic v(xdut.xring.o1)={mode == 2 ? vdd : mode == 3 ? 0.0 : 0} v(xdut.xring.o1b)={mode == 1 ? 0 : mode == 3 ? 0.3 : vdd}
+.ic v(xdut.xring.o2)={mode == 2 ? vdd : mode == 3 ? 0.0 : 0} v(xdut.xring.o2b)={mode == 1 ? 0 : mode == 3 ? 0.3 : vdd}
+.ic v(xdut.xring.o3)={mode == 2 ? vdd : mode == 3 ? 0.3 : 0} v(xdut.xring.o3b)={mode == 1 ? 0 : mode == 3 ? 0.0 : vdd}
+.ic v(xdut.xring.o4)={mode == 2 ? vdd : mode == 3 ? 0.3 : 0} v(xdut.xring.o4b)={mode == 1 ? 0 : mode == 3 ? 0.0 : vdd}
+.ic v(xdut.xring.o5)={mode == 2 ? vdd : mode == 3 ? 0.0 : 0} v(xdut.xring.o5b)={mode == 1 ? 0 : mode == 3 ? 0.3 : vdd}
+.ic v(xdut.xring.o6)={mode == 2 ? vdd : mode == 3 ? 0.0 : 0} v(xdut.xring.o6b)={mode == 1 ? 0 : mode == 3 ? 0.3 : vdd}
+.ic v(xdut.xring.o7)={mode == 2 ? vdd : mode == 3 ? 0.0 : 0} v(xdut.xring.o7b)={mode == 1 ? 0 : mode == 3 ? 0.3 : vdd}
+
+.save v(clk) v(seen16)
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+foreach code 0 31
+  foreach mode 0 1 2 3
+    if $code = 0
+      let tmax = 1e-6
+      let tstop = 8e-3
+      set prefix = c00
+    else
+      let tmax = 1e-9
+      let tstop = 20e-6
+      set prefix = c31
+    end
+    if $mode = 0
+      set case = reset
+    end
+    if $mode = 1
+      set case = cmlow
+    end
+    if $mode = 2
+      set case = cmhigh
+    end
+    if $mode = 3
+      set case = powerup
+    end
+    alterparam code = $code
+    alterparam mode = $mode
+    reset
+    delete all
+    stop when v(seen16) > 0.5
+    tran $&tmax $&tstop 0 $&tmax
+    wrdata startup_{$prefix}_{$case}.dat v(clk)
+    destroy all
+  end
+end
+.endc
+.end

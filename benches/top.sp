@@ -1,0 +1,27 @@
+* top: top code from enable, settled clock frequency
+.include $ROOT/circuits/devtick_analog.spice
+.include $ROOT/benches/fixture.inc
+
+.param code=31
+
+vdd   vdd      0 {vdd}
+vring vdd_ring 0 {vdd}
+
+vsel0 sel0s 0 {vdd*(floor(code/1)%2)}
+vsel1 sel1s 0 {vdd*(floor(code/2)%2)}
+vsel2 sel2s 0 {vdd*(floor(code/4)%2)}
+vsel3 sel3s 0 {vdd*(floor(code/8)%2)}
+vsel4 sel4s 0 {vdd*(floor(code/16)%2)}
+ven  ens   0 pwl(0 0 1u 0 1.001u {vdd})
+
+.save v(clk) v(seen16)
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+stop when v(seen16) > 0.5
+tran 0.2n 20u 0 0.2n
+wrdata top.dat v(clk)
+.endc
+.end

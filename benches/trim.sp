@@ -1,0 +1,46 @@
+* trim: whole analog macro on transistors with devtick_trim in d_cosim, 1 MHz reference, target 32
+.include $ROOT/circuits/devtick_analog.spice
+.include $ROOT/benches/fixture.inc
+
+vdd   vdd      0 {vdd}
+vring vdd_ring 0 {vdd}
+
+* reference clock and pins, with real edges and through the fixture's source impedances
+vref  clk_ref_a 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+rref  clk_ref_a clk_ref_p 1k
+ven   ens       0 {vdd}
+vstart start_a  0 pwl(0 0 4u 0 4.005u {vdd})
+vhigh high_a    0 {vdd}
+vlow  low_a     0 0
+* rst_n falls after t = 0, because d_cosim sets its inputs only once the Verilog is waiting
+vrst  rst_n_a   0 pwl(0 {vdd} 0.2u {vdd} 0.205u 0 2u 0 2.005u {vdd})
+
+* logic side of the macro
+aadc [clk_ref_p rst_n_a en start_a high_a low_a clk] [clk_ref rst_n en_d start high low osc] to_logic
+.model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n)
+adac [d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_done d_miss] [sel4s sel3s sel2s sel1s sel0s done miss] to_analog
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2n t_fall=2n)
+
+* inputs then outputs in the module's order, vectors MSB first: target 32, code_in 9
+adut [clk_ref rst_n en_d start
++     low low low low high low low low low low
++     low high low low high
++     osc]
++    [d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_done d_miss d_trim4 d_trim3 d_trim2 d_trim1 d_trim0] trim_logic
+.model trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/devtick_trim.vvp"]
+
+.save v(clk) v(done) v(miss) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4)
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+tran 2n 220u 0 2n
+wrdata trim.dat v(clk) v(done)
+let last = length(time) - 1
+let code = (v(sel0)[last] > 0.9) + 2*(v(sel1)[last] > 0.9) + 4*(v(sel2)[last] > 0.9) + 8*(v(sel3)[last] > 0.9) + 16*(v(sel4)[last] > 0.9)
+let missed = v(miss)[last] > 0.9
+echo "trim_code = $&code"
+echo "trim_miss = $&missed"
+.endc
+.end
