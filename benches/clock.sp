@@ -21,6 +21,9 @@ ven  ens   0 pwl(0 0 1u 0 1.001u {vdd})
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
+
+* above code 7, chgtol 1e-15 gives the frequency of the project's 1e-16 to within 0.1%
+option chgtol=1e-15
 stop when v(seen8) > 0.5
 tran 5n 60u 0 5n
 wrdata clock.dat v(clk)

@@ -32,14 +32,19 @@ set wr_vecnames
 set numdgt=12
 foreach code 0 31
   foreach mode 0 1 2 3
+    alterparam code = $code
+    alterparam mode = $mode
+    reset
     if $code = 0
       let tmax = 1e-6
       let tstop = 8e-3
       set prefix = c00
+      option chgtol=1e-16
     else
       let tmax = 1e-9
       let tstop = 20e-6
       set prefix = c31
+      option chgtol=1e-15
     end
     if $mode = 0
       set case = reset
@@ -53,9 +58,6 @@ foreach code 0 31
     if $mode = 3
       set case = powerup
     end
-    alterparam code = $code
-    alterparam mode = $mode
-    reset
     delete all
     stop when v(seen16) > 0.5
     tran $&tmax $&tstop 0 $&tmax

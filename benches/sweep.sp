@@ -51,6 +51,14 @@ while k < 32
   end
   alterparam code = $&k
   reset
+
+  * chgtol 1e-16 below code 7; from code 7 up, 1e-15 gives the same frequency to within 0.1%
+  * (codes 7, 13 and 24 at typical) with a third fewer time points
+  if k < 7
+    option chgtol=1e-16
+  else
+    option chgtol=1e-15
+  end
   delete all
   stop when v(seen6) > 0.5
   tran $&tmax $&tstop 0 $&tmax
