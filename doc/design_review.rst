@@ -90,7 +90,7 @@ The plan was reviewed before any design work by reviewers who saw only the speci
      - serious
      - The ring's reset is released only when both release timers have run. Both timers start from their reset state at power-up, so the supply ramp holds the ring in reset.
      - startup bench case powerup (supply ramp with en tied high, seeded with the three-edge pattern); row startup_mode
-     - the three-edge seed never survives: every case ends in the reset case's mode; the supply-ramp case at code 31 ended 14% from it in the full run, before the mirror-gate capacitor of timer a, and about 4% after (row startup_mode, limit 10%)
+     - the three-edge seed never survives: every case ends in the reset case's mode; the supply-ramp case at code 31 ended 14% from it in the full run, before the mirror-gate capacitor of timer a, and 2.5 to 6.1% after it over the three corners (row startup_mode, limit 10%)
    * - S2
      - A start soon after en is ignored while done still shows the previous search.
      - serious
@@ -102,4 +102,4 @@ The plan was reviewed before any design work by reviewers who saw only the speci
      - serious
      - The ring stays in reset until release timer a (about 4 us, from diode-matched units) and timer b (a pfet feed unit charging 8 fF, so it waits for vbiasp at the low codes) have run. start_cycles counts the clock's periods from its first edge until every later period stays within 2% of the mean of the last four.
      - startup bench at codes 0 and 31
-     - start_cycles 0 at code 0 at every corner; at code 31 the supply-ramp case took 9 (typical) and 10 (fast) periods in the full run, missing the limit of 8 (on the pending list)
+     - start_cycles 0 at code 0 at every corner. At code 31 the supply-ramp case took 9 (typical) and 10 (fast) periods in the full run; after the mirror-gate capacitor of timer a the worst case is 4 periods (fast), met

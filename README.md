@@ -28,12 +28,13 @@ Every figure below is from the schematic (with junction areas and estimated wire
 | Supply power with the bias current, code nearest 1 MHz | at most 3 uW | 0.97 uW | | | met on the schematic |
 | Top code frequency, slow corner at 0 C and 70 C | at least 10 MHz | | 39.4 and 31.5 MHz | | met on the schematic |
 | Output clock swing from enable, code 13 | at least 95% | 100.4% | 100.5% | 100.3% | met |
-| Periods from enable to a settled clock, worst start | at most 8 | 9 | 8 | 10 | missed at typical and fast |
+| Periods from enable to a settled clock, worst start (codes 0 and 31) | at most 8 | 0 | 0 | 4 | met |
+| Final period of every start against the reset case (project's own row) | at most 10% | 4.3% | 2.5% | 6.1% | met |
 | Trimmed frequency over a 1 MHz target, transistors and trim logic | 0.96 to 2.1 | 1.029 | | | met |
 | Stretch: worst energy per cycle at typical | at most 1 pJ | 0.73 pJ | | | met on the schematic |
 | Stretch: sigma of ln f at code 13, 8 samples | at most 0.15 | 0.267 | | | missed |
 
-The figures come from one full run of `signoff run signoff/devtick.toml` (sweep, top, clock, startup and trim benches), made before the last change to release timer a, which moves only the time at which the ring is released. The start-up row was missed in that run by the case that ramps the supply with en tied high at code 31; the change to timer a addresses that case, and CI's run gives the current figure. The rows of the model, the logic's bench around the model and the OpenROAD flow are not built yet. The fast corner misses the bottom-code and span rows because a minimum pfet_01v8 leaks more there than the nfet feed carries at the low codes (design note "pfet feed leakage sets the low codes at the fast corner").
+The figures come from one full run of `signoff run signoff/devtick.toml` (sweep, top, clock, startup and trim benches), made before the last change to release timer a, which moves only the time at which the ring is released. The two start-up rows come from a later run of the startup bench alone at the three corners, after that change (`signoff sim signoff/devtick.toml startup`); in the full run, before it, the supply-ramp case at code 31 took 9 periods at typical and 10 at fast. The rows of the model, the logic's bench around the model and the OpenROAD flow are not built yet. The fast corner misses the bottom-code and span rows because a minimum pfet_01v8 leaks more there than the nfet feed carries at the low codes (design note "pfet feed leakage sets the low codes at the fast corner").
 
 ## Quick start
 

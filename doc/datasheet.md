@@ -24,7 +24,7 @@ All figures here are from the schematic with junction areas and estimated wire l
 
 ## Operation
 
-With en low, vbiasn is pulled to vss, vbiasp to vdd, and every cell holds out low and outb high. When en rises, the bias comes up and two release timers hold the ring in reset until it has settled: timer a lasts about 3.5 us (typical) and covers vbiasn at the top codes, and timer b waits for vbiasp, which takes about 50 us at code 0. The ring then starts from its reset state with one edge travelling round, and clk follows. The same timers hold the ring through a supply ramp with en tied high.
+With en low, vbiasn is pulled to vss, vbiasp to vdd, and every cell holds out low and outb high. When en rises, the bias comes up and two release timers hold the ring in reset until it has settled: timer a lasts about 3.5 us (typical) and covers vbiasn at the top codes, and timer b waits for vbiasp, which takes about 50 us at code 0. The ring then starts from its reset state with one edge travelling round, and clk follows. The same timers hold the ring through a supply ramp with en tied high. From either start the clock settles within 2% of its final period in at most 4 periods at codes 0 and 31 (startup bench, three corners).
 
 The ring's frequency against code, with its energy per cycle, is plotted below from the three corner sweeps. Codes near 1 MHz are 13 (typical), 11 (slow) and 15 (fast). Adjacent codes differ by 1.07 to 1.75 times, so a trim lands within 0.97 to 2.06 times its target.
 
