@@ -18,7 +18,7 @@ The plan was reviewed before any design work by reviewers who saw only the speci
      - serious
      - Step raised to 17 mV (31 segments of 0.35 by 171 um res_high_po, 160 kOhm).
      - sweep span_ratio at fast
-     - span 5440 typical, 10350 slow, 760 fast: missed at fast, where the pfet leakage floor lifts the bottom code (on the pending list)
+     - span 5620 typical, 10570 slow, 791 fast: missed at fast, where the pfet leakage floor lifts the bottom code (on the pending list)
    * - R2
      - The ramp ends near the feed's own gate voltage, so the bottom code runs fast and the span compresses; leakage lifts the floor at fast and 70 C.
      - serious
@@ -30,7 +30,7 @@ The plan was reviewed before any design work by reviewers who saw only the speci
      - serious
      - Top segments may be graded; the step row is checked at slow before sizing is frozen.
      - sweep step_min at slow
-     - smallest step 1.069 at slow (codes 30 to 31), 1.092 typical, 1.078 fast: met without graded segments
+     - smallest step 1.068 at slow (codes 30 to 31), 1.092 typical, 1.078 fast: met without graded segments
    * - R4
      - sel followed the level of start, so a pulsed start searched with code_in on the mux and a held start left the last probe on it.
      - serious
@@ -54,13 +54,13 @@ The plan was reviewed before any design work by reviewers who saw only the speci
      - serious
      - Diode and replica as multiplied kit instances (m for the current, mult for the mismatch); each code starts from reset and stops at its sixth rising edge.
      - CI wall time and the sweep's run time
-     - one sweep takes 12 to 15 minutes on one core at typical; the full sign-off run took 45 minutes on 8 cores with other work running (recorded at each landing)
+     - one sweep takes 12 to 15 minutes on one core at typical; the full sign-off run of .ci/run took 2735 s on 8 cores with other work running
    * - R8
      - The kit's mismatch gives a minimum feed about 55 mV of threshold sigma, so sigma of ln f is near 0.5, not 0.15.
      - serious
      - Budget corrected; the 0.15 stretch row is expected unmet; replica of 16 averaged units (4 by 4, not 8 by 8, so that vbiasn settles within the release delay).
      - clock ln_f sigma; sweep step rows with 8 samples
-     - sigma of ln f 0.267 at code 13 over 8 samples (stretch row, unmet as expected); adjacent-code ratios 1.081 to 1.501 over the 8 samples
+     - sigma of ln f 0.272 at code 13 over 8 samples (stretch row, unmet as expected); adjacent-code ratios 1.083 to 1.517 over the 8 samples
    * - R9
      - A wide diode or replica shifts with corners 3 times less than a minimum feed, so I0 would not track the feeds.
      - serious
@@ -72,13 +72,13 @@ The plan was reviewed before any design work by reviewers who saw only the speci
      - minor
      - SETTLE is a parameter. The synchroniser takes two of its cycles, so the bias has SETTLE minus 2 reference cycles (2 us at 1 MHz with SETTLE 4).
      - trim bench at 1 MHz
-     - span 5440 typical, 10350 slow, 760 fast: missed at fast, where the pfet leakage floor lifts the bottom code (on the pending list)0
+     - span 5620 typical, 10570 slow, 791 fast: missed at fast, where the pfet leakage floor lifts the bottom code (on the pending list)0
    * - R11
      - The ladder's Thevenin resistance reaches 4 to 5 MOhm at the top tap, not under 1 MOhm.
      - minor
      - No large decoupling on vbiasn; release timer a holds the ring about 4 us after enable so that vbiasn has settled.
      - startup bench at code 31
-     - span 5440 typical, 10350 slow, 760 fast: missed at fast, where the pfet leakage floor lifts the bottom code (on the pending list)1
+     - span 5620 typical, 10570 slow, 791 fast: missed at fast, where the pfet leakage floor lifts the bottom code (on the pending list)1
    * - R12
      - A 32 kHz target read as 32.768 kHz can end at 2.11 times 32.000 kHz.
      - minor

@@ -19,22 +19,22 @@ Every figure below is from the schematic (with junction areas and estimated wire
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
 | Bottom code frequency | at most 20 kHz | 6.18 kHz | 3.79 kHz | 26.8 kHz | missed at fast |
-| Top-to-bottom frequency ratio | at least 3000 | 5440 | 10350 | 760 | missed at fast |
-| Smallest ratio of adjacent codes | at least 1.05 | 1.092 | 1.069 | 1.078 | met |
+| Top-to-bottom frequency ratio | at least 3000 | 5620 | 10570 | 791 | missed at fast |
+| Smallest ratio of adjacent codes | at least 1.05 | 1.092 | 1.068 | 1.078 | met |
 | Largest ratio of adjacent codes | at most 2.0 | 1.50 | 1.75 | 1.33 | met |
-| Adjacent-code ratios, 8 mismatch samples at typical | 1.05 to 2.0 | 1.081 to 1.501 | | | met |
+| Adjacent-code ratios, 8 mismatch samples at typical | 1.05 to 2.0 | 1.083 to 1.517 | | | met |
 | Ring energy per cycle, code nearest 100 kHz | at most 2.0 pJ | 0.68 pJ | 0.52 pJ | 1.02 pJ | met on the schematic |
 | Energy at the bottom code and the 10 MHz code over the 100 kHz figure | 0.4 to 2.5 | 1.06 and 0.95 | | | met on the schematic |
 | Supply power with the bias current, code nearest 1 MHz | at most 3 uW | 0.97 uW | | | met on the schematic |
-| Top code frequency, slow corner at 0 C and 70 C | at least 10 MHz | | 39.4 and 31.5 MHz | | met on the schematic |
+| Top code frequency, slow corner at 0 C and 70 C | at least 10 MHz | | 40.1 and 32.2 MHz | | met on the schematic |
 | Output clock swing from enable, code 13 | at least 95% | 100.4% | 100.5% | 100.3% | met |
 | Periods from enable to a settled clock, worst start (codes 0 and 31) | at most 8 | 0 | 0 | 4 | met |
 | Final period of every start against the reset case (project's own row) | at most 10% | 4.3% | 2.5% | 6.1% | met |
 | Trimmed frequency over a 1 MHz target, transistors and trim logic | 0.96 to 2.1 | 1.029 | | | met |
 | Stretch: worst energy per cycle at typical | at most 1 pJ | 0.73 pJ | | | met on the schematic |
-| Stretch: sigma of ln f at code 13, 8 samples | at most 0.15 | 0.267 | | | missed |
+| Stretch: sigma of ln f at code 13, 8 samples | at most 0.15 | 0.272 | | | missed |
 
-The figures come from one full run of `signoff run signoff/devtick.toml` (sweep, top, clock, startup and trim benches), made before the last change to release timer a, which moves only the time at which the ring is released. The two start-up rows come from a later run of the startup bench alone at the three corners, after that change (`signoff sim signoff/devtick.toml startup`); in the full run, before it, the supply-ramp case at code 31 took 9 periods at typical and 10 at fast. The rows of the model, the logic's bench around the model and the OpenROAD flow are not built yet. The fast corner misses the bottom-code and span rows because a minimum pfet_01v8 leaks more there than the nfet feed carries at the low codes (design note "pfet feed leakage sets the low codes at the fast corner").
+The figures come from the full run of `signoff run signoff/devtick.toml` that `.ci/run` made on a clean clone of the circuits and benches committed here; it ended SIGNOFF OPEN after 2735 s on 8 cores, with every failure on the pending list. The rows of the model, the logic's bench around the model and the OpenROAD flow are not built yet. The fast corner misses the bottom-code and span rows because a minimum pfet_01v8 leaks more there than the nfet feed carries at the low codes (design note "pfet feed leakage sets the low codes at the fast corner").
 
 ## Quick start
 

@@ -2,7 +2,7 @@
 
 devtick is an always-on clock for SKY130 whose supply power follows its frequency. A ring of seven CERO delay cells runs from sub-threshold feed currents. Each cell holds its outputs in a back-to-back latch and lets a feed device ramp one output until the latch snaps, so little short-circuit current flows and the energy per cycle stays near 0.7 pJ (typical, schematic) across more than three decades of frequency. A 5-bit code picks the feed current from a 32-tap ladder, and the trim logic finds the code for a target frequency against a reference clock.
 
-All figures here are from the schematic with junction areas and estimated wire loads, from the full sign-off run `signoff run signoff/devtick.toml` described in the README, unless a line says otherwise. No layout has been drawn yet.
+All figures here are from the schematic with junction areas and estimated wire loads, from the full sign-off run of `.ci/run` described in the README, unless a line says otherwise. No layout has been drawn yet.
 
 ## Pins
 
@@ -35,14 +35,14 @@ The ring's frequency against code, with its energy per cycle, is plotted below f
 | Figure | Typical | Slow | Fast | Unit |
 |---|---|---|---|---|
 | Code 0 frequency | 6.18 | 3.79 | 26.8 | kHz |
-| Code 31 frequency | 33.6 | 39.2 | 20.4 | MHz |
+| Code 31 frequency | 34.7 | 40.0 | 21.2 | MHz |
 | Ring energy per cycle, code nearest 100 kHz | 0.68 | 0.52 | 1.02 | pJ |
 | Ring energy per cycle, code 0 | 0.73 | 0.56 | 1.42 | pJ |
 | Supply power at the code nearest 1 MHz, bias current included | 0.97 | 0.77 | 1.15 | uW |
 | Frequency at code 13 | 1.03 | 2.12 | 0.54 | MHz |
-| Sigma of ln f at code 13, 8 mismatch samples | 0.267 | | | |
+| Sigma of ln f at code 13, 8 mismatch samples | 0.272 | | | |
 
-Typical is tt, 1.8 V, 27 C; slow is ss, 1.62 V, 0 C, res and cap high; fast is ff, 1.98 V, 70 C, res and cap low. At the slow corner and 70 C the top code runs at 31.5 MHz. The fast corner misses the specification's bottom-code limit (20 kHz) and span (3000), because a minimum pfet feed leaks about 0.9 nA there against 0.6 nA in the nfet feed at code 0.
+Typical is tt, 1.8 V, 27 C; slow is ss, 1.62 V, 0 C, res and cap high; fast is ff, 1.98 V, 70 C, res and cap low. At the slow corner and 70 C the top code runs at 32.2 MHz. The fast corner misses the specification's bottom-code limit (20 kHz) and span (3000), because a minimum pfet feed leaks about 0.9 nA there against 0.6 nA in the nfet feed at code 0.
 
 ## Trim procedure
 
