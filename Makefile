@@ -37,7 +37,7 @@ test:
 	python3 -m pytest -q tests
 
 # the 32-code sweep at typical, printing frequency and energy per code
-sweep: cosim
+sweep:
 	signoff sim signoff/devtick.toml sweep --corner typ --samples 0
 	@cat build/signoff/devtick.sim.sweep/spec/sweep/typ/sweep_table.csv
 # tests end
