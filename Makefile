@@ -36,8 +36,34 @@ sizing:
 test:
 	python3 -m pytest -q tests
 
-# the 32-code sweep at typical, printing frequency and energy per code
+# the 32-code sweep, a line per code as it finishes, then the table and build/sweep.png
+# (make sweep CORNER=slow, or CORNER=typ,slow,fast)
+CORNER ?= typ
+
 sweep:
-	signoff sim signoff/devtick.toml sweep --corner typ --samples 0
-	@cat build/signoff/devtick.sim.sweep/spec/sweep/typ/sweep_table.csv
+	python3 -m devtick.sweep_job --corner $(CORNER)
 # tests end
+
+# layout begin
+.PHONY: layout layout-plot
+
+# the drawn ring core; the GDS stays in build/
+layout:
+	python3 layout/cero_ring.py build/layout/cero_ring.gds
+
+# the picture of the drawn core in doc/plots, through KLayout's Python module
+layout-plot: layout
+	$${PYTHON_EXE:-python3} layout/plot_layout.py build/layout/cero_ring.gds doc/plots/cero_ring_layout.png
+# layout end
+
+.PHONY: records crossings
+
+# outside CI: the sweep bench at codes 0, 4, 13, 21 and 31, typical and fast, with the run doubled
+# and with the step limit halved (design note on the settled clock and time step)
+records:
+	python3 -m devtick.records
+
+# outside CI: the shortest bench of each block at the crossings of the specification's ranges,
+# written to doc/crossings.md
+crossings:
+	python3 -m devtick.crossings

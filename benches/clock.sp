@@ -2,8 +2,8 @@
 .include $ROOT/circuits/devtick_analog.spice
 .include $ROOT/benches/fixture.inc
 
-* code 13 is the typical code nearest 1 MHz
-.param code=13
+* code 15 is the typical code nearest 1 MHz
+.param code=15
 
 vdd   vdd      0 {vdd}
 vring vdd_ring 0 {vdd}
@@ -22,10 +22,12 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 
-* above code 7, chgtol 1e-15 gives the frequency of the project's 1e-16 to within 0.1%
+* above code 7, chgtol 1e-15 gives the frequency of the project's 1e-16 to within 0.1%; the
+* release timers hold the ring for up to 40 us at the corners and longer in a mismatch sample,
+* whose clock can also run several times slower than the typical one
 option chgtol=1e-15
 stop when v(seen8) > 0.5
-tran 5n 60u 0 5n
+tran 5n 400u 0 5n
 wrdata clock.dat v(clk)
 .endc
 .end

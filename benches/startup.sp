@@ -35,14 +35,15 @@ foreach code 0 31
     alterparam code = $code
     alterparam mode = $mode
     reset
+    * code 0 runs at 1 to 6 kHz, so 0.25 us is well under a 600th of its period
     if $code = 0
-      let tmax = 1e-6
-      let tstop = 8e-3
+      let tmax = 0.25e-6
+      let tstop = 12e-3
       set prefix = c00
       option chgtol=1e-16
     else
-      let tmax = 1e-9
-      let tstop = 20e-6
+      let tmax = 2e-9
+      let tstop = 80e-6
       set prefix = c31
       option chgtol=1e-15
     end

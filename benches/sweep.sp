@@ -4,6 +4,13 @@
 
 .param code=0
 
+* run controls: stop_edges 4 or 8 (8 doubles the run, to show that the clock has settled),
+* step_scale 2 halves every step limit, record_codes 1 runs only codes 0, 4, 13, 21 and 31
+.param stop_edges=4 step_scale=1 record_codes=0
+.csparam stop_edges={stop_edges}
+.csparam step_scale={step_scale}
+.csparam record_codes={record_codes}
+
 * supplies: ring and its buffers apart from everything else
 vdd   vdd      0 {vdd}
 vring vdd_ring 0 {vdd}
@@ -15,52 +22,55 @@ vsel3 sel3s 0 {vdd*(floor(code/8)%2)}
 vsel4 sel4s 0 {vdd*(floor(code/16)%2)}
 ven  ens   0 pwl(0 0 1u 0 1.001u {vdd})
 
-.save v(clk) i(vring) i(vdd) v(seen6)
+.save v(clk) i(vring) i(vdd) v(seen4) v(seen8)
 
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-let k = 0
-while k < 32
+if record_codes > 0
+  compose codes values 0 4 13 21 31
+else
+  let codes = vector(32)
+end
+let index = 0
+while index < length(codes)
+  let k = codes[index]
 
-  * typical frequency, from the first sweeps, to size the run
-  if k <= 12
-    let guess = 6.5e3 * 1.47^k
-  else
-    if k <= 16
-      let guess = 7.1e5 * 1.41^(k - 12)
-    else
-      if k <= 20
-        let guess = 2.8e6 * 1.3^(k - 16)
-      else
-        let guess = 8.0e6 * 1.2^(k - 20)
-      end
-    end
-  end
-  if guess > 3.6e7
-    let guess = 3.6e7
+  * a low guess of the typical frequency, from the first sweeps, to size the step limit
+  let guess = 2.5e3 * 1.47^k
+  if guess > 2e6
+    let guess = 2e6 * 1.2^(k - 16)
   end
 
-  * stop at the sixth rising edge; the run's end only bounds a clock that never comes
-  let tstop = 10e-6 + 100e-6 * 0.7^k + 40 / guess
-  * the low codes need a step of at most about a 150th of the period, or their periods scatter
-  let tmax = 1 / (150 * guess)
-  if tmax < 0.25e-9
-    let tmax = 0.25e-9
+  * The low codes need a step of at most about a 1000th of the period, or single periods come out
+  * up to 20% short (design note on time-step convergence). From about 100 kHz up the limit is
+  * 10 ns, which gives the frequency of 2 ns to five digits at codes 13 and 31.
+  let tmax = 1 / (1500 * guess)
+  if guess > 1e5
+    let tmax = 10e-9
   end
+  let tmax = tmax / step_scale
+
+  * The release timers hold the ring for up to 40 us at the corners, longer in a mismatch sample,
+  * whose low codes also run up to twenty times slower than the guess. The stop at the last edge ends
+  * every healthy run well before tstop.
+  let tstop = 200e-6 + 40e-3 * 0.55^k + 3 * stop_edges / guess
   alterparam code = $&k
   reset
 
   * chgtol 1e-16 below code 7; from code 7 up, 1e-15 gives the same frequency to within 0.1%
-  * (codes 7, 13 and 24 at typical) with a third fewer time points
   if k < 7
     option chgtol=1e-16
   else
     option chgtol=1e-15
   end
   delete all
-  stop when v(seen6) > 0.5
+  if stop_edges > 4
+    stop when v(seen8) > 0.5
+  else
+    stop when v(seen4) > 0.5
+  end
   tran $&tmax $&tstop 0 $&tmax
 
   if k < 10
@@ -72,7 +82,7 @@ while k < 32
   let tend = time[length(time) - 1]
   echo "code $&k stopped at $&tend s"
   destroy all
-  let k = k + 1
+  let index = index + 1
 end
 .endc
 .end

@@ -21,10 +21,11 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 
-* above code 7, chgtol 1e-15 gives the frequency of the project's 1e-16 to within 0.1%
+* above code 7, chgtol 1e-15 gives the frequency of the project's 1e-16 to within 0.1%, and a 2 ns
+* step limit that of 0.25 ns to five digits; the release timers hold the ring up to 40 us
 option chgtol=1e-15
 stop when v(seen16) > 0.5
-tran 0.2n 20u 0 0.2n
+tran 2n 80u 0 2n
 wrdata top.dat v(clk)
 .endc
 .end

@@ -6,10 +6,15 @@ vdd   vdd      0 {vdd}
 vring vdd_ring 0 {vdd}
 
 * reference clock and pins, with real edges and through the fixture's source impedances
-vref  clk_ref_a 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+* the reference frequency goes to .control as well (.csparam), so that the run log names it
+.param fref=1e6
+.csparam fref={fref}
+vref  clk_ref_a 0 pulse(0 {vdd} {0.5/fref} 5n 5n {0.5/fref-5n} {1/fref})
 rref  clk_ref_a clk_ref_p 1k
 ven   ens       0 {vdd}
-vstart start_a  0 pwl(0 0 4u 0 4.005u {vdd})
+* start once the release timers have let the ring go (about 10 us at typical, up to 20 us at the
+* corners); the search's 182 reference cycles then end before 210 us
+vstart start_a  0 pwl(0 0 20u 0 20.005u {vdd})
 vhigh high_a    0 {vdd}
 vlow  low_a     0 0
 * rst_n falls after t = 0, because d_cosim sets its inputs only once the Verilog is waiting
@@ -44,6 +49,7 @@ let last = length(time) - 1
 let half = v(mid)[last]
 let result = (v(sel0)[last] gt half) + 2*(v(sel1)[last] gt half) + 4*(v(sel2)[last] gt half) + 8*(v(sel3)[last] gt half) + 16*(v(sel4)[last] gt half)
 let missed = v(miss)[last] gt half
+echo "trim_reference_hz = $&fref"
 echo "trim_code = $&result"
 echo "trim_miss = $&missed"
 .endc

@@ -78,6 +78,38 @@ def swing_percent(time, clock, vdd, count):
     return 100.0 * (values.max() - values.min()) / _supply(vdd)
 
 
+def duty_percent(time, clock, vdd, count):
+    """Share of each of the last count periods with clock above vdd / 2, averaged, in percent."""
+    start, _ = measured_span(time, clock, vdd, count)
+    rises = rising_edges(time, clock, vdd)
+    rises = rises[rises >= start]
+    falls = crossings(time, clock, _supply(vdd) / 2, "falling")
+
+    # crossings alternate, so the first fall after each rise lies inside its period
+    highs = falls[np.searchsorted(falls, rises[:-1], side="right")] - rises[:-1]
+    return 100.0 * float(np.mean(highs / np.diff(rises)))
+
+
+def check_running(time, clock, vdd, count, stop_edges, slack=1.5):
+    """Fail a record whose clock stopped before the end of the run.
+
+    The decks end the transient at their stop_edges-th rising edge, so a record
+    with fewer edges, or with its last edge more than slack periods (of the
+    last count) before its end, ran to the time limit on a stalled ring.
+    """
+    edges = rising_edges(time, clock, vdd)
+    if len(edges) < stop_edges:
+        raise MeasureError(
+            f"clock stalled: {len(edges)} rising edges where the deck stops at {stop_edges}")
+    start, stop = measured_span(time, clock, vdd, count)
+    period = (stop - start) / count
+    idle = float(np.asarray(time, dtype=float)[-1]) - edges[-1]
+    if idle > slack * period:
+        raise MeasureError(
+            f"clock stalled: last rising edge {idle / period:.3g} periods before the end "
+            f"of the record, at most {slack:g} allowed")
+
+
 def integrate(time, values, start, stop):
     """Trapezoidal integral from start to stop on the simulator's own points."""
     time = np.asarray(time, dtype=float)

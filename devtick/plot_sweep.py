@@ -1,8 +1,6 @@
-"""Frequency and ring energy per cycle against code, from a sign-off run's sweep tables.
+"""Frequency, ring energy per cycle and the macro's energy per cycle against code, from a sign-off run's sweep tables."""
 
-python3 -m devtick.plot_sweep RUN_FOLDER OUTPUT.png, where RUN_FOLDER holds sweep/CORNER/sweep_table.csv.
-"""
-
+import argparse
 import csv
 import sys
 from pathlib import Path
@@ -15,35 +13,83 @@ def read_table(path):
         rows = list(csv.DictReader(handle))
     if len(rows) != 32:
         raise ValueError(f"{path}: {len(rows)} codes, 32 expected")
-    return ([int(row["code"]) for row in rows], [float(row["f_hz"]) for row in rows],
-            [float(row["epc_pj"]) for row in rows])
+    try:
+        return ([int(row["code"]) for row in rows], [float(row["f_hz"]) for row in rows],
+                [float(row["epc_pj"]) for row in rows])
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"{path}: unreadable table ({error!r})") from None
 
 
-def main(argv):
-    if len(argv) != 2:
-        print(__doc__, file=sys.stderr)
-        return 2
+def read_macro_energy(path):
+    """Energy per cycle of the whole macro in pJ (supply power over frequency), code by code."""
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    try:
+        return [float(row["p_uw"]) * 1e6 / float(row["f_hz"]) for row in rows]
+    except (KeyError, TypeError, ValueError, ZeroDivisionError) as error:
+        raise ValueError(f"{path}: unreadable table ({error!r})") from None
+
+
+def table_paths(folder, corners=None):
+    """{corner: table} for the named corners, each of which must have its table, or for every corner that has one."""
+    folder = Path(folder)
+    paths = {corner: folder / "sweep" / corner / "sweep_table.csv" for corner in corners or CORNERS}
+    if corners:
+        missing = [str(path) for path in paths.values() if not path.is_file()]
+        if missing:
+            raise ValueError(f"no sweep table: {', '.join(missing)}")
+        return paths
+    paths = {corner: path for corner, path in paths.items() if path.is_file()}
+    if not paths:
+        raise ValueError(f"{folder}: no sweep/CORNER/sweep_table.csv for any of {', '.join(CORNERS)}")
+    return paths
+
+
+def plot(folder, output, corners=None, source="schematic"):
+    """Draw the tables into output and return the corners drawn. source says what was simulated."""
+    paths = table_paths(folder, corners)
+    tables = {corner: read_table(path) for corner, path in paths.items()}
+    macro = {corner: read_macro_energy(path) for corner, path in paths.items()}
+
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    folder, output = Path(argv[0]), Path(argv[1])
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 6), sharex=True)
-    for corner in CORNERS:
-        codes, frequencies, energies = read_table(folder / "sweep" / corner / "sweep_table.csv")
+    figure, (top, bottom, whole) = plt.subplots(3, 1, figsize=(6, 8), sharex=True)
+    for corner, (codes, frequencies, energies) in tables.items():
         top.semilogy(codes, frequencies, marker=".", label=corner)
         bottom.plot(codes, energies, marker=".", label=corner)
+        whole.semilogy(codes, macro[corner], marker=".", label=corner)
 
     top.set_ylabel("frequency (Hz)")
     top.grid(True, which="both", alpha=0.3)
     top.legend()
     bottom.set_ylabel("ring energy per cycle (pJ)")
-    bottom.set_xlabel("code")
     bottom.set_ylim(0, 2.0)
     bottom.grid(True, alpha=0.3)
-    figure.suptitle("devtick sweep, schematic")
+    whole.set_ylabel("macro energy per cycle (pJ)")
+    whole.set_xlabel("code")
+    whole.grid(True, which="both", alpha=0.3)
+    figure.suptitle(f"devtick sweep, {source}", fontsize="medium")
     figure.tight_layout()
     figure.savefig(output, dpi=90)
+    plt.close(figure)
+    return list(tables)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m devtick.plot_sweep", description=__doc__)
+    parser.add_argument("folder", help="run folder that holds sweep/CORNER/sweep_table.csv")
+    parser.add_argument("output", help="PNG file to write")
+    parser.add_argument("corners", nargs="*", help="corners that must be drawn (default: every one with a table)")
+    parser.add_argument("--source", default="schematic", help="what was simulated, for the title")
+    args = parser.parse_args(argv)
+    try:
+        drawn = plot(args.folder, args.output, args.corners or None, args.source)
+    except (OSError, ValueError) as error:
+        print(f"devtick.plot_sweep: {error}", file=sys.stderr)
+        return 1
+    print(f"sweep plot of {', '.join(drawn)} in {args.output}")
     return 0
 
 

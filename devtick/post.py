@@ -7,6 +7,7 @@ import os
 import re
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -15,41 +16,61 @@ from devtick.measure import MeasureError
 from devtick.wrdata import WaveformError, read_wrdata
 
 CODES = 32
-SWEEP_PERIODS = 3
-CLOCK_PERIODS = 4
-TRIM_DELAY = 5e-6
-TRIM_PERIODS = 4
-STARTUP_FINAL = 4
 
 
 class PostError(ValueError):
     pass
 
 
-def _measured(path, function, *args):
+def _measured(path, function, *args, **options):
     # name the file, since a sweep reads 32 of them
     try:
-        return function(*args)
+        return function(*args, **options)
     except MeasureError as error:
         raise PostError(f"{path}: {error}") from None
 
 
 # sweep
 
-def sweep(directory, vdd):
-    frequencies, energies, powers = [], [], []
-    for code in range(CODES):
-        path = directory / f"sweep_{code:02d}.dat"
-        data = read_wrdata(path, ["v(clk)", "i(vring)", "i(vdd)"])
-        time, clock = data["time"], data["v(clk)"]
-        ring = -data["i(vring)"]
-        total = -(data["i(vring)"] + data["i(vdd)"])
+SWEEP_PERIODS = 3
+# the deck stops at the fourth rising edge, or at the eighth when it doubles the run
+SWEEP_STOP_EDGES = 4
 
-        frequencies.append(_measured(path, measure.frequency, time, clock, vdd, SWEEP_PERIODS))
-        energies.append(_measured(path, measure.energy_per_cycle,
-                                  time, clock, ring, vdd, SWEEP_PERIODS))
-        powers.append(_measured(path, measure.average_power,
-                                time, clock, total, vdd, SWEEP_PERIODS))
+
+class CodeFigures(NamedTuple):
+    frequency: float
+    energy: float
+    power: float
+    duty: float
+
+
+def sweep_record(directory, code):
+    return directory / f"sweep_{code:02d}.dat"
+
+
+def sweep_code(path, vdd):
+    """Frequency, ring energy per cycle, supply power and duty of one code's record."""
+    data = read_wrdata(path, ["v(clk)", "i(vring)", "i(vdd)"])
+    time, clock = data["time"], data["v(clk)"]
+    ring = -data["i(vring)"]
+    total = -(data["i(vring)"] + data["i(vdd)"])
+
+    figures = CodeFigures(
+        frequency=_measured(path, measure.frequency, time, clock, vdd, SWEEP_PERIODS),
+        energy=_measured(path, measure.energy_per_cycle, time, clock, ring, vdd, SWEEP_PERIODS),
+        power=_measured(path, measure.average_power, time, clock, total, vdd, SWEEP_PERIODS),
+        duty=_measured(path, measure.duty_percent, time, clock, vdd, SWEEP_PERIODS),
+    )
+    _measured(path, measure.check_running, time, clock, vdd, SWEEP_PERIODS, SWEEP_STOP_EDGES)
+    return figures
+
+
+def sweep(directory, vdd):
+    codes = [sweep_code(sweep_record(directory, code), vdd) for code in range(CODES)]
+    frequencies = [figures.frequency for figures in codes]
+    energies = [figures.energy for figures in codes]
+    powers = [figures.power for figures in codes]
+    duties = [figures.duty for figures in codes]
 
     ratios = measure.adjacent_ratios(frequencies)
     code_100k = measure.nearest_code(frequencies, 100e3)
@@ -60,10 +81,10 @@ def sweep(directory, vdd):
 
     with open(directory / "sweep_table.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["code", "f_hz", "epc_pj", "p_uw"])
+        writer.writerow(["code", "f_hz", "epc_pj", "p_uw", "duty_pct"])
         for code in range(CODES):
-            writer.writerow([code, f"{frequencies[code]:.7g}",
-                             f"{energies[code] * 1e12:.7g}", f"{powers[code] * 1e6:.7g}"])
+            writer.writerow([code, f"{frequencies[code]:.7g}", f"{energies[code] * 1e12:.7g}",
+                             f"{powers[code] * 1e6:.7g}", f"{duties[code]:.5g}"])
 
     return [
         ("f_bottom_khz", frequencies[0] / 1e3),
@@ -79,10 +100,17 @@ def sweep(directory, vdd):
         ("epc_10m_ratio", energies[code_10m] / epc_100k),
         ("p_1m_uw", powers[code_1m] * 1e6),
         ("epc_worst_pj", worst * 1e12),
+        ("duty_min_pct", min(duties)),
+        ("duty_max_pct", max(duties)),
     ]
 
 
 # clock
+
+CLOCK_PERIODS = 4
+CLOCK_STOP_EDGES = 8
+TOP_STOP_EDGES = 16
+
 
 def clock(directory, vdd):
     path = directory / "clock.dat"
@@ -90,21 +118,30 @@ def clock(directory, vdd):
     time, signal = data["time"], data["v(clk)"]
     frequency = _measured(path, measure.frequency, time, signal, vdd, CLOCK_PERIODS)
     swing = _measured(path, measure.swing_percent, time, signal, vdd, CLOCK_PERIODS)
+    duty = _measured(path, measure.duty_percent, time, signal, vdd, CLOCK_PERIODS)
+    _measured(path, measure.check_running, time, signal, vdd, CLOCK_PERIODS, CLOCK_STOP_EDGES)
     return [
         ("swing_pct", swing),
         ("ln_f", math.log(frequency)),
         ("f_mhz", frequency / 1e6),
+        ("duty_pct", duty),
     ]
 
 
 def top(directory, vdd):
     path = directory / "top.dat"
     data = read_wrdata(path, ["v(clk)"])
-    frequency = _measured(path, measure.frequency, data["time"], data["v(clk)"], vdd, CLOCK_PERIODS)
+    time, signal = data["time"], data["v(clk)"]
+    frequency = _measured(path, measure.frequency, time, signal, vdd, CLOCK_PERIODS)
+    _measured(path, measure.check_running, time, signal, vdd, CLOCK_PERIODS, TOP_STOP_EDGES)
     return [("f_top_mhz", frequency / 1e6)]
 
 
 # startup
+
+STARTUP_FINAL = 4
+STARTUP_STOP_EDGES = 16
+
 
 def startup(directory, vdd):
     paths = sorted(directory.glob("startup_*.dat"))
@@ -118,11 +155,13 @@ def startup(directory, vdd):
         if not re.fullmatch(r"[A-Za-z0-9_]+", case):
             raise PostError(f"{path}: case name '{case}' is not a figure name")
         data = read_wrdata(path, ["v(clk)"])
-        edges = _measured(path, measure.rising_edges, data["time"], data["v(clk)"], vdd)
+        time, signal = data["time"], data["v(clk)"]
+        edges = _measured(path, measure.rising_edges, time, signal, vdd)
         if len(edges) < 2:
             raise PostError(f"{path}: no clock ({len(edges)} rising edges)")
         periods = np.diff(edges)
-        cycles = _measured(path, measure.settled_cycles, periods)
+        cycles = _measured(path, measure.settled_cycles, periods, final_count=STARTUP_FINAL)
+        _measured(path, measure.check_running, time, signal, vdd, STARTUP_FINAL, STARTUP_STOP_EDGES)
         figures.append((f"start_cycles_{case}", cycles))
         finals[case] = periods[-STARTUP_FINAL:].mean()
 
@@ -142,6 +181,33 @@ def startup(directory, vdd):
 
 # trim
 
+TRIM_DELAY = 5e-6
+TRIM_PERIODS = 4
+TRIM_WINDOW = 32
+TRIM_TARGET = 32
+REFERENCE_LINE = re.compile(r"trim_reference_hz\s*=\s*(\S*)")
+
+
+def trim_reference(directory):
+    """Reference frequency in Hz, from the line that the trim deck prints into run.log."""
+    path = directory / "run.log"
+    if not path.is_file():
+        raise PostError(f"{path}: no such file, so no trim reference frequency")
+    lines = [line.strip() for line in path.read_text(errors="replace").splitlines()
+             if line.strip().startswith("trim_reference_hz")]
+    if len(lines) != 1:
+        raise PostError(f"{path}: {len(lines)} trim_reference_hz lines, exactly 1 expected")
+
+    match = REFERENCE_LINE.fullmatch(lines[0])
+    try:
+        value = float(match.group(1)) if match else math.nan
+    except ValueError:
+        value = math.nan
+    if not (math.isfinite(value) and value > 0):
+        raise PostError(f"{path}: '{lines[0]}' does not give a positive frequency")
+    return value
+
+
 def trim(directory, vdd):
     path = directory / "trim.dat"
     data = read_wrdata(path, ["v(clk)", "v(done)"])
@@ -160,8 +226,11 @@ def trim(directory, vdd):
             f"after done, {TRIM_PERIODS} needed")
 
     frequency = (len(edges) - 1) / (edges[-1] - edges[0])
+
+    # the logic counts target ring cycles in a window of 32 reference cycles
+    target = trim_reference(directory) * TRIM_TARGET / TRIM_WINDOW
     return [
-        ("ratio", frequency / 1e6),
+        ("ratio", frequency / target),
         ("f_mhz", frequency / 1e6),
     ]
 

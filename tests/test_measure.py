@@ -112,6 +112,9 @@ def test_good_table_reads(tmp_path):
     (GOOD + " 3.00000000e-09  0.0 -1.0e-05  4.0 \n", "columns"),
     (GOOD.replace("1.80000000e+00", "1.8O000000e+00"), "not a number"),
     (GOOD.replace("1.80000000e+00", "nan"), "nan"),
+    (GOOD.replace("1.80000000e+00", "inf"), "bad.dat:3: nan or inf"),
+    (GOOD.replace("-1.00000000e-05 \n 2.00", "-inf \n 2.00"), "bad.dat:3: nan or inf"),
+    (GOOD.split("\n", 1)[0] + "\n\n   \n\n", "no data"),
     (GOOD.replace("2.00000000e-09", "1.00000000e-09"), "does not increase"),
     (GOOD.replace("2.00000000e-09", "0.50000000e-09"), "does not increase"),
     (GOOD.replace(" i(vring)", " v(clk)  "), "repeated"),
@@ -204,6 +207,74 @@ def test_swing_over_the_measured_periods_only():
     time, (clock,) = resample(8 * US, (time, values))
     assert measure.swing_percent(time, clock, VDD, 4) == pytest.approx(100 * 1.6 / 1.8)
     assert measure.swing_percent(time, clock, VDD, 6) == pytest.approx(100 * 2.4 / 1.8)
+
+
+# duty cycle
+
+@pytest.mark.parametrize("share", [0.3, 0.5, 0.7])
+def test_duty_of_a_steady_clock(share):
+    rises = np.arange(1, 9) * US
+    time, (clock,) = resample(9 * US, clock_vertices(rises, np.full(8, share * US)))
+    assert measure.duty_percent(time, clock, VDD, 4) == pytest.approx(100 * share, rel=1e-6)
+
+
+def test_duty_averages_each_period():
+    # the last three periods are 2, 3 and 1.5 us, high for 0.2, 0.9 and 0.2 us
+    time, (clock,) = resample(11 * US, clock_vertices(RISES, HIGHS))
+    expected = 100 * (0.2 / 2 + 0.9 / 3 + 0.2 / 1.5) / 3
+    assert measure.duty_percent(time, clock, VDD, 3) == pytest.approx(expected, rel=1e-6)
+    assert measure.duty_percent(time, clock, VDD, 1) == pytest.approx(100 * 0.2 / 1.5, rel=1e-6)
+
+
+def test_duty_uses_half_the_supply():
+    # a trapezoid clock with slow edges: above 0.9 V for half of each period, above 0.45 V for more
+    rises = np.arange(1, 7) * US
+    time, (clock,) = resample(7 * US, clock_vertices(rises, np.full(6, 0.5 * US), edge=0.2 * US))
+    assert measure.duty_percent(time, clock, VDD, 4) == pytest.approx(50.0, rel=1e-6)
+    assert measure.duty_percent(time, clock, VDD / 2, 4) == pytest.approx(60.0, rel=1e-6)
+
+
+def test_duty_needs_enough_periods():
+    time, (clock,) = resample(11 * US, clock_vertices(RISES, HIGHS))
+    with pytest.raises(MeasureError, match="6 needed"):
+        measure.duty_percent(time, clock, VDD, 6)
+
+
+# stalled clocks
+
+def stopped_clock(edges, tail):
+    """1 MHz clock with the given number of rising edges, and the record running on tail us past the last."""
+    rises = np.arange(1, edges + 1) * US
+    return resample(rises[-1] + tail * US, clock_vertices(rises, np.full(edges, 0.5 * US)))
+
+
+def test_a_running_clock_passes():
+    time, (clock,) = stopped_clock(8, 0.6)
+    measure.check_running(time, clock, VDD, 4, 8)
+    time, (clock,) = stopped_clock(9, 1.45)
+    measure.check_running(time, clock, VDD, 4, 8)
+
+
+def test_too_few_edges_fail():
+    time, (clock,) = stopped_clock(7, 0.6)
+    with pytest.raises(MeasureError, match="stalled: 7 rising edges where the deck stops at 8"):
+        measure.check_running(time, clock, VDD, 4, 8)
+
+
+def test_a_long_tail_fails():
+    time, (clock,) = stopped_clock(8, 1.55)
+    with pytest.raises(MeasureError, match="1.55 periods before the end"):
+        measure.check_running(time, clock, VDD, 4, 8)
+    measure.check_running(time, clock, VDD, 4, 8, slack=1.6)
+
+
+def test_the_tail_is_judged_in_measured_periods():
+    # the last four periods are 2 us, so a 2.5 us tail is 1.25 of them
+    rises = np.array([1.0, 2.0, 3.0, 4.0, 6.0, 8.0, 10.0, 12.0]) * US
+    time, (clock,) = resample(14.5 * US, clock_vertices(rises, np.full(8, 0.5 * US)))
+    measure.check_running(time, clock, VDD, 4, 8)
+    with pytest.raises(MeasureError, match="stalled"):
+        measure.check_running(time, clock, VDD, 7, 8)
 
 
 # integration, energy and power

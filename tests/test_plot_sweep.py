@@ -1,8 +1,8 @@
-"""The sweep plot reads exactly 32 codes a corner and refuses anything else."""
+"""The sweep plot reads exactly 32 codes a corner, draws the corners that ran, and refuses anything else."""
 
 import pytest
 
-from devtick.plot_sweep import main, read_table
+from devtick.plot_sweep import main, plot, read_macro_energy, read_table
 
 
 def write_table(path, codes):
@@ -30,9 +30,62 @@ def test_refuses_short_and_garbled_tables(tmp_path):
         read_table(path)
 
 
-def test_writes_a_plot(tmp_path):
+def test_writes_a_plot(tmp_path, capsys):
     for corner in ("typ", "slow", "fast"):
         write_table(tmp_path / "sweep" / corner / "sweep_table.csv", 32)
     output = tmp_path / "sweep.png"
     assert main([str(tmp_path), str(output)]) == 0
     assert output.stat().st_size > 1000
+    assert "typ, slow, fast" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("corners", [["slow"], ["fast", "typ"]])
+def test_draws_the_corners_that_ran(tmp_path, corners):
+    for corner in corners:
+        write_table(tmp_path / "sweep" / corner / "sweep_table.csv", 32)
+    output = tmp_path / "sweep.png"
+    assert plot(tmp_path, output, source="extracted cero_ring") == [
+        corner for corner in ("typ", "slow", "fast") if corner in corners]
+    assert output.stat().st_size > 1000
+
+
+def test_missing_tables_fail(tmp_path, capsys):
+    output = tmp_path / "sweep.png"
+    assert main([str(tmp_path), str(output)]) == 1
+    assert "no sweep/CORNER/sweep_table.csv" in capsys.readouterr().err
+
+    # a corner that is asked for must be there
+    write_table(tmp_path / "sweep" / "typ" / "sweep_table.csv", 32)
+    assert main([str(tmp_path), str(output), "typ", "slow"]) == 1
+    assert "slow" in capsys.readouterr().err
+    assert not output.exists()
+    assert main([str(tmp_path), str(output), "typ"]) == 0
+
+
+@pytest.mark.parametrize("text", [
+    "code,f_hz,epc_pj,p_uw\n0,6180,0.7,0.2\n",
+    "code,f_hz,p_uw\n" + "".join(f"{code},6180,0.2\n" for code in range(32)),
+    "code,f_hz,epc_pj,p_uw\n" + "".join(f"{code},6180,0.7,0.2\n" for code in range(31)) + "31,,0.7,0.2\n",
+])
+def test_a_garbled_table_fails(tmp_path, capsys, text):
+    write_table(tmp_path / "sweep" / "typ" / "sweep_table.csv", 32)
+    path = tmp_path / "sweep" / "fast" / "sweep_table.csv"
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    output = tmp_path / "sweep.png"
+    assert main([str(tmp_path), str(output)]) == 1
+    assert "fast" in capsys.readouterr().err
+    assert not output.exists()
+
+
+def test_macro_energy_is_power_over_frequency(tmp_path):
+    path = tmp_path / "sweep_table.csv"
+    path.write_text("code,f_hz,epc_pj,p_uw\n0,1e4,0.7,0.2\n1,1e6,0.7,1.0\n")
+    assert read_macro_energy(path) == pytest.approx([20.0, 1.0])
+
+    path.write_text("code,f_hz,epc_pj,p_uw\n0,1e4,0.7,\n")
+    with pytest.raises(ValueError):
+        read_macro_energy(path)
+    path.write_text("code,f_hz,epc_pj\n0,1e4,0.7\n")
+    with pytest.raises(ValueError):
+        read_macro_energy(path)

@@ -91,12 +91,14 @@ def sweep_frequencies(small_step_first):
     return 5e3 * np.concatenate([[1.0], np.cumprod(steps)])
 
 
-def write_sweep(folder, frequencies, energies, bias=0.3e-6):
-    """One file a code, with a long first period and constant supply currents."""
-    for code, (frequency, energy) in enumerate(zip(frequencies, energies)):
+def write_sweep(folder, frequencies, energies, bias=0.3e-6, duties=None, edges=6):
+    """One file a code, with a long first period and constant supply currents, ending just after its last edge."""
+    if duties is None:
+        duties = np.full(len(frequencies), 0.5)
+    for code, (frequency, energy, duty) in enumerate(zip(frequencies, energies, duties)):
         period = 1 / frequency
-        rises = period * np.array([0.5, 2.0, 3.0, 4.0, 5.0])
-        time, clock = clock_wave(rises, 5.6 * period)
+        rises = period * np.concatenate([[0.5], np.arange(2.0, edges + 1)])
+        time, clock = clock_wave(rises, rises[-1] + 0.6 * period, duty=duty)
         ring = energy / (VDD * period)
         write_wrdata(folder / f"sweep_{code:02d}.dat", {
             "time": time,
@@ -124,7 +126,7 @@ def test_sweep_figures(tmp_path, capsys, small_step_first, codes):
     assert list(figures) == [
         "f_bottom_khz", "f_top_mhz", "span_ratio", "step_min", "step_max",
         "code_100k", "code_1m", "code_10m", "epc_100k_pj", "epc_bottom_ratio",
-        "epc_10m_ratio", "p_1m_uw", "epc_worst_pj"]
+        "epc_10m_ratio", "p_1m_uw", "epc_worst_pj", "duty_min_pct", "duty_max_pct"]
 
     tight = dict(rel=1e-5)
     assert figures["f_bottom_khz"] == pytest.approx(5.0, **tight)
@@ -149,6 +151,25 @@ def test_sweep_figures(tmp_path, capsys, small_step_first, codes):
     assert [float(row["epc_pj"]) for row in rows] == pytest.approx(energies * 1e12, **tight)
     powers = (energies * frequencies + VDD * 0.3e-6) * 1e6
     assert [float(row["p_uw"]) for row in rows] == pytest.approx(powers, **tight)
+    assert [float(row["duty_pct"]) for row in rows] == pytest.approx([50.0] * 32, rel=1e-4)
+
+
+@pytest.mark.parametrize("low_code, high_code", [(5, 20), (20, 5)])
+def test_sweep_duty_extremes(tmp_path, capsys, low_code, high_code):
+    duties = np.full(32, 0.5)
+    duties[low_code], duties[high_code] = 0.3, 0.62
+    frequencies = sweep_frequencies(True)
+    write_sweep(tmp_path, frequencies, sweep_energies(1.2e-12, 0.8e-12, 0.9e-12, 9, 22),
+                duties=duties)
+    code, figures, error = run(capsys, "sweep", tmp_path, "--vdd", "1.8")
+    assert code == 0, error
+    assert figures["duty_min_pct"] == pytest.approx(30.0, rel=1e-4)
+    assert figures["duty_max_pct"] == pytest.approx(62.0, rel=1e-4)
+
+    with open(tmp_path / "sweep_table.csv", newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    assert float(rows[low_code]["duty_pct"]) == pytest.approx(30.0, rel=1e-4)
+    assert float(rows[high_code]["duty_pct"]) == pytest.approx(62.0, rel=1e-4)
 
 
 @pytest.mark.parametrize("energies, worst", [
@@ -210,6 +231,32 @@ def test_sweep_fails_on_bad_input(tmp_path, capsys):
     assert code == 1 and "sweep_20.dat" in error
 
 
+@pytest.mark.parametrize("edges", [4, 8])
+def test_sweep_records_of_either_length(tmp_path, capsys, edges):
+    frequencies = sweep_frequencies(True)
+    write_sweep(tmp_path, frequencies, sweep_energies(1.2e-12, 0.8e-12, 0.9e-12, 9, 22), edges=edges)
+    code, figures, error = run(capsys, "sweep", tmp_path, "--vdd", "1.8")
+    assert code == 0, error
+    # four edges leave the long first period among the last three
+    assert figures["f_bottom_khz"] == pytest.approx(5.0 * (3 / 3.5 if edges == 4 else 1), rel=1e-5)
+
+
+@pytest.mark.parametrize("code", [0, 17, 31])
+def test_sweep_fails_on_a_stalled_code(tmp_path, capsys, code):
+    frequencies = sweep_frequencies(True)
+    write_sweep(tmp_path, frequencies, sweep_energies(1.2e-12, 0.8e-12, 0.9e-12, 9, 22))
+
+    # five edges, then the run goes on to its time limit with clk low
+    period = 1 / frequencies[code]
+    time, clock = clock_wave(period * np.array([0.5, 2.0, 3.0, 4.0, 5.0]), 40 * period)
+    write_wrdata(tmp_path / f"sweep_{code:02d}.dat", {
+        "time": time, "v(clk)": clock,
+        "i(vring)": np.full_like(time, -1e-6), "i(vdd)": np.full_like(time, -1e-7)})
+    result, figures, error = run(capsys, "sweep", tmp_path, "--vdd", "1.8")
+    assert result == 1 and f"sweep_{code:02d}.dat" in error and "stalled" in error
+    assert not figures
+
+
 def test_sweep_needs_three_periods(tmp_path, capsys):
     frequencies = sweep_frequencies(True)
     write_sweep(tmp_path, frequencies, sweep_energies(1.2e-12, 0.8e-12, 0.9e-12, 9, 22))
@@ -223,10 +270,10 @@ def test_sweep_needs_three_periods(tmp_path, capsys):
 
 # clock
 
-def write_clock(folder, last_period=1 * US, name="clock.dat"):
-    # two slow periods, then the settled ones
+def write_clock(folder, last_period=1 * US, name="clock.dat", duty=0.5):
+    # two slow periods, then the settled ones, up to the eighth edge
     rises = np.concatenate([[1, 3, 5] * np.array(US), 5 * US + last_period * np.arange(1, 6)])
-    time, values = clock_wave(rises, rises[-1] + 0.7 * last_period, low=0.05, high=1.75)
+    time, values = clock_wave(rises, rises[-1] + 0.7 * last_period, low=0.05, high=1.75, duty=duty)
     # overshoot on the first edge, outside the last four periods
     values[np.argmin(np.abs(time - rises[0]))] = 2.4
     write_wrdata(folder / name, {"time": time, "v(clk)": values})
@@ -236,10 +283,42 @@ def test_clock_figures(tmp_path, capsys):
     write_clock(tmp_path)
     code, figures, error = run(capsys, "clock", tmp_path, "--vdd", "1.8")
     assert code == 0, error
-    assert list(figures) == ["swing_pct", "ln_f", "f_mhz"]
+    assert list(figures) == ["swing_pct", "ln_f", "f_mhz", "duty_pct"]
     assert figures["swing_pct"] == pytest.approx(100 * 1.7 / 1.8, rel=1e-6)
     assert figures["f_mhz"] == pytest.approx(1.0, rel=1e-6)
     assert figures["ln_f"] == pytest.approx(math.log(1e6), abs=1e-5)
+    assert figures["duty_pct"] == pytest.approx(50.0, rel=1e-4)
+
+
+def test_clock_duty(tmp_path, capsys):
+    write_clock(tmp_path, duty=0.3)
+    code, figures, error = run(capsys, "clock", tmp_path, "--vdd", "1.8")
+    assert code == 0, error
+    assert figures["duty_pct"] == pytest.approx(30.0, rel=1e-4)
+
+
+def test_clock_that_stops_fails(tmp_path, capsys):
+    # six rising edges at 1 MHz, then clk held low until 60 us
+    time, values = clock_wave(np.arange(1, 7) * US, 60 * US)
+    write_wrdata(tmp_path / "clock.dat", {"time": time, "v(clk)": values})
+    code, figures, error = run(capsys, "clock", tmp_path, "--vdd", "1.8")
+    assert code == 1 and "stalled" in error and "6 rising edges" in error and not figures
+
+    # all eight edges, then held low
+    time, values = clock_wave(np.arange(1, 9) * US, 60 * US)
+    write_wrdata(tmp_path / "clock.dat", {"time": time, "v(clk)": values})
+    code, figures, error = run(capsys, "clock", tmp_path, "--vdd", "1.8")
+    assert code == 1 and "stalled" in error and "before the end" in error and not figures
+
+
+@pytest.mark.parametrize("tail, passes", [(1.4, True), (1.6, False)])
+def test_clock_tail_after_the_last_edge(tmp_path, capsys, tail, passes):
+    rises = np.arange(1, 9) * US
+    time, values = clock_wave(rises, rises[-1] + tail * US)
+    write_wrdata(tmp_path / "clock.dat", {"time": time, "v(clk)": values})
+    code, figures, error = run(capsys, "clock", tmp_path, "--vdd", "1.8")
+    assert (code == 0) == passes, error
+    assert bool(figures) == passes
 
 
 def test_clock_frequency_follows_the_period(tmp_path, capsys):
@@ -268,21 +347,49 @@ def test_clock_fails_on_bad_input(tmp_path, capsys):
     assert code == 1 and "4 needed" in error
 
 
+# top
+
+def write_top(folder, edges=16, end_after=0.3):
+    period = 0.025 * US
+    rises = 1.2 * US + period * np.arange(edges)
+    time, values = clock_wave(rises, rises[-1] + end_after * period)
+    write_wrdata(folder / "top.dat", {"time": time, "v(clk)": values})
+
+
+def test_top_figures(tmp_path, capsys):
+    write_top(tmp_path)
+    code, figures, error = run(capsys, "top", tmp_path, "--vdd", "1.8")
+    assert code == 0, error
+    assert figures == {"f_top_mhz": pytest.approx(40.0, rel=1e-6)}
+
+
+@pytest.mark.parametrize("edges, end_after", [(15, 0.3), (16, 400)])
+def test_top_that_stops_fails(tmp_path, capsys, edges, end_after):
+    write_top(tmp_path, edges, end_after)
+    code, figures, error = run(capsys, "top", tmp_path, "--vdd", "1.8")
+    assert code == 1 and "top.dat" in error and "stalled" in error and not figures
+
+
 # startup
 
-def write_startup(folder, case, periods):
+def write_startup(folder, case, periods, end_after=0.3 * US):
     rises = 1 * US + np.concatenate([[0.0], np.cumsum(periods)])
-    time, values = clock_wave(rises, rises[-1] + 0.3 * US)
+    time, values = clock_wave(rises, rises[-1] + end_after)
     write_wrdata(folder / f"startup_{case}.dat", {"time": time, "v(clk)": values})
 
 
-SETTLED = [1.0 * US] * 6
+def started(leading, period):
+    """Fifteen periods, as the deck stops at the sixteenth edge: the leading ones, then 1 us."""
+    return [period] * leading + [1.0 * US] * (15 - leading)
+
+
+SETTLED = started(0, 1.0 * US)
 
 
 @pytest.mark.parametrize("first, second, worst", [(3, 6, 6), (6, 3, 6), (0, 2, 2)])
 def test_startup_worst_case(tmp_path, capsys, first, second, worst):
-    write_startup(tmp_path, "c00_reset", [1.6 * US] * first + SETTLED)
-    write_startup(tmp_path, "c31_reset", [0.7 * US] * second + SETTLED)
+    write_startup(tmp_path, "c00_reset", started(first, 1.6 * US))
+    write_startup(tmp_path, "c31_reset", started(second, 0.7 * US))
     code, figures, error = run(capsys, "startup", tmp_path, "--vdd", "1.8")
     assert code == 0, error
     assert figures == {"start_cycles_c00_reset": first, "start_cycles_c31_reset": second,
@@ -292,13 +399,32 @@ def test_startup_worst_case(tmp_path, capsys, first, second, worst):
 @pytest.mark.parametrize("first, second, worst", [(1.0, 1 / 3, 66.7), (1 / 3, 1.0, 200.0)])
 def test_startup_mode_error(tmp_path, capsys, first, second, worst):
     # a case that ends with three edges running has a third of the reset case's period
-    write_startup(tmp_path, "c00_reset", [first * US] * 8)
-    write_startup(tmp_path, "c00_powerup", [second * US] * 8)
-    write_startup(tmp_path, "c31_reset", [0.5 * US] * 8)
-    write_startup(tmp_path, "c31_cmlow", [0.52 * US] * 8)
+    write_startup(tmp_path, "c00_reset", [first * US] * 15)
+    write_startup(tmp_path, "c00_powerup", [second * US] * 15)
+    write_startup(tmp_path, "c31_reset", [0.5 * US] * 15)
+    write_startup(tmp_path, "c31_cmlow", [0.52 * US] * 15)
     code, figures, error = run(capsys, "startup", tmp_path, "--vdd", "1.8")
     assert code == 0, error
     assert figures["start_mode_err_pct"] == pytest.approx(worst, abs=0.05)
+
+
+def test_startup_mode_from_the_last_periods(tmp_path, capsys):
+    # the power-up case starts at three times the period and ends in the reset case's mode
+    write_startup(tmp_path, "c00_reset", [1.0 * US] * 15)
+    write_startup(tmp_path, "c00_powerup", started(4, 3.0 * US))
+    code, figures, error = run(capsys, "startup", tmp_path, "--vdd", "1.8")
+    assert code == 0, error
+    assert figures["start_cycles_c00_powerup"] == 4
+    assert figures["start_mode_err_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("periods, end_after", [([1.0 * US] * 12, 0.3 * US), (SETTLED, 30 * US)])
+def test_startup_that_stops_fails(tmp_path, capsys, periods, end_after):
+    write_startup(tmp_path, "c00_reset", SETTLED)
+    write_startup(tmp_path, "c00_cmhigh", periods, end_after)
+    code, figures, error = run(capsys, "startup", tmp_path, "--vdd", "1.8")
+    assert code == 1 and "startup_c00_cmhigh.dat" in error and "stalled" in error
+    assert not figures
 
 
 def test_startup_needs_reset_case(tmp_path, capsys):
@@ -311,7 +437,7 @@ def test_startup_fails_on_bad_input(tmp_path, capsys):
     code, _, error = run(capsys, "startup", tmp_path, "--vdd", "1.8")
     assert code == 1 and "no startup_" in error
 
-    write_startup(tmp_path, "q0_c00", [1.5 * US] * 2 + SETTLED)
+    write_startup(tmp_path, "q0_c00", started(2, 1.5 * US))
     time = np.linspace(0.0, 10 * US, 20)
     write_wrdata(tmp_path / "startup_q1_c00.dat", {"time": time, "v(clk)": np.full_like(time, 1.8)})
     code, figures, error = run(capsys, "startup", tmp_path, "--vdd", "1.8")
@@ -321,7 +447,7 @@ def test_startup_fails_on_bad_input(tmp_path, capsys):
     code, _, error = run(capsys, "startup", tmp_path, "--vdd", "1.8")
     assert code == 1 and "too few" in error
 
-    write_startup(tmp_path, "q1_c00", [1.5 * US] * 2 + SETTLED)
+    write_startup(tmp_path, "q1_c00", started(2, 1.5 * US))
     path = tmp_path / "startup_q1_c00.dat"
     path.write_text(path.read_text().replace("v(clk)", "v(out)"))
     code, _, error = run(capsys, "startup", tmp_path, "--vdd", "1.8")
@@ -334,16 +460,26 @@ def test_startup_fails_on_bad_input(tmp_path, capsys):
 
 # trim
 
-def write_trim(folder, done_at=20 * US, done_level=VDD, after=0.8 * US):
-    """Clock at 0.7 us, then 0.5 us while done is settling, then after."""
+def write_trim(folder, done_at=20 * US, done_level=VDD, after=0.8 * US, last_edges=7,
+               reference="1.0E+06"):
+    """Clock at 0.7 us, then 0.5 us while done is settling, then last_edges edges after, and the run log."""
     rises = np.concatenate([
         np.arange(1.0, 19.5, 0.7) * US,
         np.arange(20.1, 24.7, 0.5) * US,
-        25.1 * US + after * np.arange(7),
+        25.1 * US + after * np.arange(last_edges),
     ])
     time, clock = clock_wave(rises, rises[-1] + 0.3 * after)
     done = np.where(time < done_at, 0.0, done_level)
     write_wrdata(folder / "trim.dat", {"time": time, "v(clk)": clock, "v(done)": done})
+    write_run_log(folder, reference)
+
+
+def write_run_log(folder, reference):
+    lines = ["Circuit: * trim", "No. of Data Rows : 44131"]
+    if reference is not None:
+        lines.append(f"trim_reference_hz = {reference}")
+    lines += ["trim_code = 13", "trim_miss = 0"]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
 
 
 def test_trim_figures(tmp_path, capsys):
@@ -355,6 +491,54 @@ def test_trim_figures(tmp_path, capsys):
     write_trim(tmp_path, after=1.6 * US)
     code, figures, _ = run(capsys, "trim", tmp_path, "--vdd", "1.8")
     assert figures["ratio"] == pytest.approx(0.625, rel=1e-6)
+
+
+@pytest.mark.parametrize("reference, ratio", [("2.5E+06", 0.5), ("500000", 2.5), ("1e6", 1.25)])
+def test_trim_ratio_follows_the_reference(tmp_path, capsys, reference, ratio):
+    write_trim(tmp_path, reference=reference)
+    code, figures, error = run(capsys, "trim", tmp_path, "--vdd", "1.8")
+    assert code == 0, error
+    assert figures["ratio"] == pytest.approx(ratio, rel=1e-6)
+    assert figures["f_mhz"] == pytest.approx(1.25, rel=1e-6)
+
+
+@pytest.mark.parametrize("reference, message", [
+    (None, "0 trim_reference_hz lines"),
+    ("", "positive frequency"),
+    ("$&fref", "positive frequency"),
+    ("1 MHz", "positive frequency"),
+    ("0", "positive frequency"),
+    ("-1e6", "positive frequency"),
+    ("nan", "positive frequency"),
+])
+def test_trim_fails_without_its_reference(tmp_path, capsys, reference, message):
+    write_trim(tmp_path, reference=reference)
+    code, figures, error = run(capsys, "trim", tmp_path, "--vdd", "1.8")
+    assert code == 1 and "run.log" in error and message in error and not figures
+
+
+def test_trim_fails_on_a_repeated_or_missing_log(tmp_path, capsys):
+    write_trim(tmp_path)
+    path = tmp_path / "run.log"
+    path.write_text(path.read_text() + "trim_reference_hz = 2e6\n")
+    code, figures, error = run(capsys, "trim", tmp_path, "--vdd", "1.8")
+    assert code == 1 and "2 trim_reference_hz lines" in error and not figures
+
+    path.unlink()
+    code, figures, error = run(capsys, "trim", tmp_path, "--vdd", "1.8")
+    assert code == 1 and "run.log" in error and not figures
+
+
+def test_trim_needs_five_edges_after_done(tmp_path, capsys):
+    # edges from 25.1 us, 5 us after done at 20 us: five edges give the four periods
+    write_trim(tmp_path, last_edges=5)
+    code, figures, error = run(capsys, "trim", tmp_path, "--vdd", "1.8")
+    assert code == 0, error
+    assert figures["f_mhz"] == pytest.approx(1.25, rel=1e-6)
+
+    write_trim(tmp_path, last_edges=4)
+    code, figures, error = run(capsys, "trim", tmp_path, "--vdd", "1.8")
+    assert code == 1 and "3 clock periods" in error and "4 needed" in error and not figures
 
 
 def test_trim_waits_after_done(tmp_path, capsys):

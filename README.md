@@ -42,14 +42,14 @@ On a fresh machine of this kind (ngspice 45, Icarus Verilog and signoff on the P
 
 | Job | Command |
 |---|---|
-| The 32-code sweep at typical, printing frequency, ring energy per cycle and supply power for each code | `python3 -m pip install -e ".[plot]" && make sweep` |
+| The 32-code sweep at typical, printing frequency, ring energy per cycle, supply power and duty cycle for each code, then drawing build/sweep.png | `python3 -m pip install -e ".[plot]" && make sweep` |
 | The tests | `python3 -m pip install -e ".[test]" && make test` |
 
-`make sweep` takes about 15 minutes on one core. `make test` runs every pytest, which includes the Icarus bench of the trim logic (`make logic`) and a d_cosim deck of the logic in ngspice.
+`make sweep` takes about 15 minutes on one core. It prints a line for each code as soon as the next code's record appears, and ends with the whole table. `make sweep CORNER=slow` runs another corner, and `CORNER=typ,slow,fast` runs all three into one plot. `make test` runs every pytest, which includes the Icarus bench of the trim logic (`make logic`) and a d_cosim deck of the logic in ngspice.
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges what the project builds against the locked limits in signoff/devtick.limits.toml and signoff/corners.limits.toml. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. `.ci/run` installs the Python packages, builds the d_cosim image of the trim logic, runs `signoff run` on every configuration in signoff/, runs `make test`, and prints signoff/pending.
+The project needs the `signoff` command, which judges what the project builds against the locked limits in signoff/devtick.limits.toml and signoff/corners.limits.toml. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. `.ci/run` installs the Debian packages whose commands are missing and the Python packages of pyproject.toml, builds the d_cosim image of the trim logic, runs `signoff run` on every configuration in signoff/, runs `make test`, and prints signoff/pending.
 
 ## Layout of the project
 

@@ -1,9 +1,17 @@
-# pfet feed leakage sets the low codes at the fast corner
+# Fast corner: pfet leakage set the bottom code, and the top was too low
 
-At the fast corner (ff, 70 C, 1.98 V) a minimum pfet_01v8 carries 1.95 nA with its gate at its source and |Vds| at 1.98 V, and 0.72 nA at half the supply (sizing tables, feed devices). The nfet feed at code 0 carries about 0.2 nA, and the replica cannot raise vbiasp above vdd, so vbiasp sits within 12 mV of vdd at code 0 and the pfet feeds run on leakage. A stage trips on whichever half reaches its latch first, so at the low codes the pfet half sets the delay. In the full sign-off run, code 0 ran at 26.8 kHz at the fast corner against the specification's 20 kHz, the lowest codes there stepped by only 1.08 to 1.16, and the span came to 760 against 3000 (791 in the later run of .ci/run). The bias bench shows the pfet feed at code 0 carrying 1.44 times the nfet feed there, while at every other code and corner it carries 0.39 to 0.87 times the nfet feed.
+At the fast corner (ff, 70 C, 1.98 V, res and cap low) the first circuit spanned 26.8 kHz to 21.2 MHz, a ratio of 791 against the specification's 3000. A minimum pfet_01v8 carries 1.95 nA with its gate at its source and |Vds| at 1.98 V, and 0.72 nA at half the supply, while the nfet feed at code 0 carried about 0.6 nA. The replica cannot raise vbiasp above vdd, so at the low codes the pfet feeds ran on leakage, and since a stage trips on whichever half reaches its latch first, the pfet half set the delay. The reset pfet on outb, also at minimum length, leaked into outb beside the feed and pulled the duty cycle to 37.6%. At the top, the low-resistance ladder spans the least voltage at this corner, so code 31 was the slowest of the three corners.
 
-A second pfet path was found while writing the cell's comments, and has not been simulated on its own: the reset pfet on outb is also a minimum pfet, so at the fast corner it leaks into outb against the nfet feed that discharges it. A longer reset pfet (L 0.5 leaks about 1 pA there) removes that path but not the feeds' own leakage.
+Each attempt below is a single-code run of the schematic (estimated wire loads, the sweep's options, 16 rising edges, frequency over the last four periods), at code 0 and code 31 of the fast corner unless the line says otherwise.
 
-A separate design study (schematic, outside the project) tried a pfet switch in series with each pfet feed, turned off by a detector when four pfet feed units with their gates at vdd leak more than one nfet feed carries at vbiasn. It brought code 0 at the fast corner to 11 kHz (with 2.1 pJ a cycle of ring energy there) in its runs, at the cost of a fifth device in the pfet stack and a new control signal; it has not been checked at every code and corner.
+| Attempt | Change | Code 0 | Code 31 | Span | What else moved |
+|---|---|---|---|---|---|
+| 0 | first circuit (sign-off run) | 26.8 kHz | 21.2 MHz | 791 | duty 37.6% at code 0 |
+| 1 | reset pfet at L 0.5 | 21.9 kHz | 21.2 MHz | 970 | duty 49.8% |
+| 2 | and a long pfet switch in series with each pfet feed, open at codes 0 to 7 | 10.6 kHz | 21.2 MHz | 2000 | slow and typical unchanged below code 8, since there the nfet half already set the delay |
+| 3 | and the top 15 ladder segments 5% longer each than the one below | 10.6 kHz | 33.2 MHz | 3140 | slow codes 29 to 31 stepped 1.048 and 1.038, under the 1.05 limit |
+| 4 | and 1000 diode units in place of 500, with 3% grading | 6.3 kHz | 23.6 MHz | 3730 | slow steps 1.068 and 1.054 at codes 29 to 31 |
 
-Not fixed yet. The feeds stay at minimum size, so the fix has to come from the cell or the bias. The rows bottom_hz and step_min at the fast corner stand in signoff/pending with this reason.
+The circuit keeps attempt 4. The diode of 1000 units halves I0 at every corner, which moves the bottom code down by the full factor while the compressed top moves less. The graded segments lift the top at the fast corner, but at the slow corner (res high, 0 C, 1.62 V) the top codes are already held by the latch's regeneration time, so grading past 3% made the last steps too small. Both ends of the range are therefore set against each other, and the sweep's span at the fast corner and step_min at the slow corner are the rows to watch.
+
+A leakage detector that opens the pfet feeds whenever four pfet units with their gates at vdd out-leak one nfet feed was also studied outside the project. It brought code 0 to 11 kHz, but it adds a control loop, where the code decode (pfeed_off high at codes 0 to 7, from sel3 and sel4) is fixed and needs no settling. A diode whose gate is taken six taps up the ladder (64 units) reached a span of 3530, but it is no longer diode-connected, as the specification has it, and it took the slow corner's I0 down to 0.06 nA, where code 0 at the slow corner ran with periods scattered by 7%.
