@@ -23,7 +23,7 @@ cwclk clk 0 15f
 * half-supply reference for the measures
 vmid mid 0 {vdd/2}
 
-* edge counter on clk, so that a run can stop after 4, 6, 8 or 16 rising edges (stop when v(seen8) > 0.5)
+* edge counter on clk, so that a run can stop after 2, 4, 6, 8 or 16 rising edges (stop when v(seen8) > 0.5)
 aclk [clk] [clk_d] clk_sense
 .model clk_sense adc_bridge(in_low={vdd/2} in_high={vdd/2})
 .model count_stage d_tff
@@ -38,5 +38,5 @@ acount4 count_one count3b count_zero count_zero count4 count4b count_stage
 acount5 count_one count4b count_zero count_zero count5 count5b count_stage
 aseen6 [count2 count3] count6 count_and
 .model count_and d_and
-aseen [count3 count6 count4 count5] [seen4 seen6 seen8 seen16] count_out
+aseen [count2 count3 count6 count4 count5] [seen2 seen4 seen6 seen8 seen16] count_out
 .model count_out dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)

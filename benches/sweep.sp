@@ -22,7 +22,7 @@ vsel3 sel3s 0 {vdd*(floor(code/8)%2)}
 vsel4 sel4s 0 {vdd*(floor(code/16)%2)}
 ven  ens   0 pwl(0 0 1u 0 1.001u {vdd})
 
-.save v(clk) i(vring) i(vdd) v(seen4) v(seen8)
+.save v(clk) i(vring) i(vdd) v(mid) v(seen2) v(seen4) v(seen8)
 
 .control
 set wr_singlescale
@@ -43,21 +43,11 @@ while index < length(codes)
     let guess = 2e6 * 1.2^(k - 16)
   end
 
-  * The low codes need a step of at most about a 1000th of the period, or single periods come out
-  * up to 20% short (design note on time-step convergence). From about 100 kHz up the limit is
-  * 10 ns, which gives the frequency of 2 ns to five digits at codes 13 and 31.
-  let tmax = 1 / (1500 * guess)
-  if guess > 1e5
-    let tmax = 10e-9
-  end
-  let tmax = tmax / step_scale
-
   * The release timers hold the ring for up to 40 us at the corners, longer in a mismatch sample,
   * whose low codes also run up to twenty times slower than the guess. The stop at the last edge ends
   * every healthy run well before tstop.
   let tstop = 200e-6 + 40e-3 * 0.55^k + 3 * stop_edges / guess
   alterparam code = $&k
-  reset
 
   * chgtol 1e-16 below code 7; from code 7 up, 1e-15 gives the same frequency to within 0.1%
   if k < 7
@@ -65,6 +55,33 @@ while index < length(codes)
   else
     option chgtol=1e-15
   end
+
+  * The low codes need a step of at most about a 1000th of the period, or single periods come out
+  * up to 20% short (design note on the settled clock and time step). A mismatch sample can run
+  * twenty times slower than the guess, so below 100 kHz a coarse run to the second edge measures
+  * the period first. From 100 kHz up the limit is 10 ns, which gives the frequency of 2 ns to five
+  * digits at codes 13 and 31.
+  let tmax = 10e-9
+  if guess < 1e5
+    reset
+    delete all
+    stop when v(seen2) > 0.5
+    let coarse = 1 / (30 * guess)
+    tran $&coarse $&tstop 0 $&coarse
+    let half = v(mid)[0]
+    let first = 0
+    let second = 0
+    meas tran first when v(clk)=$&half rise=1
+    meas tran second when v(clk)=$&half rise=2
+    let period = 1 / guess
+    if second > first
+      let period = second - first
+    end
+    let tmax = period / 1000
+    destroy all
+  end
+  let tmax = tmax / step_scale
+  reset
   delete all
   if stop_edges > 4
     stop when v(seen8) > 0.5

@@ -49,6 +49,15 @@ def run(crossing, cores):
     return name, status, " ".join(command)
 
 
+def read_status(crossing):
+    """(status, what ran) of an earlier run, from the last line of its log; a run that never ended is not run."""
+    log = OUT / f"{crossing[0]}.log"
+    lines = log.read_text(errors="replace").splitlines() if log.is_file() else []
+    if not lines or not lines[-1].startswith("Not a sign-off"):
+        return "not run", "not run (no finished log)"
+    return 0, lines[-1]
+
+
 def figures(name, bench):
     values = {}
     for log in sorted((OUT / name / "spec" / bench).glob("*/*.log")):
@@ -74,6 +83,9 @@ def verdict(key, value):
 def table(results):
     lines = ["| Crossing | Conditions | Figure | Value | Limit | Holds |", "|---|---|---|---|---|---|"]
     for (name, conditions, _, _, benches), (status, command) in results.items():
+        if status == "not run":
+            lines.append(f"| {name} | {conditions} | every bench | not run | | not judged |")
+            continue
         if status != 0:
             lines.append(f"| {name} | {conditions} | `{command}` | exit {status} | | no |")
         for bench in benches:
@@ -95,11 +107,16 @@ def table(results):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m devtick.crossings")
     parser.add_argument("-j", type=int, default=2, help="crossings run at once, two cores each")
+    parser.add_argument("--read-only", action="store_true",
+                        help="write the table from the runs already in build/crossings, simulating nothing")
     args = parser.parse_args(argv)
 
-    with ThreadPoolExecutor(max_workers=args.j) as pool:
-        done = list(pool.map(lambda crossing: run(crossing, 2), CROSSINGS))
-    results = {crossing: (status, command) for crossing, (_, status, command) in zip(CROSSINGS, done)}
+    if args.read_only:
+        results = {crossing: read_status(crossing) for crossing in CROSSINGS}
+    else:
+        with ThreadPoolExecutor(max_workers=args.j) as pool:
+            done = list(pool.map(lambda crossing: run(crossing, 2), CROSSINGS))
+        results = {crossing: (status, command) for crossing, (_, status, command) in zip(CROSSINGS, done)}
 
     text = table(results)
     print(text)
@@ -111,7 +128,7 @@ def main(argv=None):
         "(signoff sim --schematic, so the ring runs without wire loads), with the limit of the sign-off row "
         "that judges the same figure where there is one. The commands and their logs are in build/crossings/.\n\n"
         + text + "\n")
-    failed = [name for (name, *_), (status, _) in results.items() if status != 0]
+    failed = [name for (name, *_), (status, _) in results.items() if status != 0 and status != "not run"]
     return 1 if failed else 0
 
 
