@@ -36,7 +36,7 @@ foreach code 0 31
     reset
     if $code = 0
       let tmax = 0.25e-6
-      let tstop = 14e-3
+      let tstop = 22e-3
       set prefix = c00
       option chgtol=1e-16
     else

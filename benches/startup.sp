@@ -35,10 +35,11 @@ foreach code 0 31
     alterparam code = $code
     alterparam mode = $mode
     reset
-    * code 0 runs at 1 to 6 kHz, so 0.25 us is well under a 600th of its period
+    * code 0 runs at 1 to 6 kHz, so 0.25 us is a 700th of its period at the fast corner and less
+    * elsewhere
     if $code = 0
       let tmax = 0.25e-6
-      let tstop = 12e-3
+      let tstop = 20e-3
       set prefix = c00
       option chgtol=1e-16
     else

@@ -43,10 +43,10 @@ while index < length(codes)
     let guess = 2e6 * 1.2^(k - 16)
   end
 
-  * The release timers hold the ring for up to 40 us at the corners, longer in a mismatch sample,
-  * whose low codes also run up to twenty times slower than the guess. The stop at the last edge ends
-  * every healthy run well before tstop.
-  let tstop = 200e-6 + 40e-3 * 0.55^k + 3 * stop_edges / guess
+  * The release timers hold the ring for up to 40 us at the corners, and a mismatch sample can run
+  * the low codes up to twenty times slower than the guess (design note on the mismatch samples). The
+  * stop at the last edge ends every healthy run well before tstop.
+  let tstop = 200e-6 + 40e-3 * 0.7^k + 3 * stop_edges / guess
   alterparam code = $&k
 
   * chgtol 1e-16 below code 7; from code 7 up, 1e-15 gives the same frequency to within 0.1%

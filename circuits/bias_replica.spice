@@ -12,12 +12,29 @@ xsn   vbn_mux eni       vbiasn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xsp   vbn_mux enb       vbiasn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpd   vbiasn  enb       vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* pfet feeds off at codes 0 to 7, where the pfet feed leaks more than the nfet feed carries at the
-* fast corner; there the nfet half alone sets the ramp (design note on the pfet feed leakage)
-xfp1  fo      sel3      vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfp2  pfeed_off sel4      fo    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfn1  pfeed_off sel3      vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfn2  pfeed_off sel4      vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pfet feeds off at codes 0 to 7 where a pfet feed leaks more than the nfet feed carries there, as
+* at the fast corner. The detector sets 4 pfet feed units with their gates at vdd against 4 diode
+* units: at typical and slow a pfet leaks 15 pA or less against about 200 pA, at the fast corner
+* 1 to 2 nA against 300 pA, so node leak sits near a rail at every corner and the gate after it
+* draws no crowbar current. Below code 8 with mismatch, the pfet half rescues a weak nfet feed, so
+* the feeds are opened only where the leakage demands it (design note on the fast corner).
+xlp1  leak    vdd       vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlp2  leak    vdd       vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlp3  leak    vdd       vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlp4  leak    vdd       vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xln1  leak    vdiode    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xln2  leak    vdiode    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xln3  leak    vdiode    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xln4  leak    vdiode    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlip  quiet   leak      vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long: leak sits 0.6 V under vdd at the fast corner
+xlin  quiet   leak      vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pfeed_off = leaky and code below 8: a three-input nor of quiet, sel3 and sel4
+xfp1  fo1     quiet     vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfp2  fo2     sel3      fo1   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfp3  pfeed_off sel4    fo2   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfn1  pfeed_off quiet   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfn2  pfeed_off sel3    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfn3  pfeed_off sel4    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * nfet replica, 8 feed units in series: an eighth of one feed's current, so that the replica costs
 * little beside the ring at the top codes (design note on the replica current)

@@ -72,13 +72,13 @@ The plan was reviewed before any design work by reviewers who saw only the speci
      - minor
      - SETTLE is a parameter. The synchroniser takes two of its cycles, so the bias has SETTLE minus 2 reference cycles (2 us at 1 MHz with SETTLE 4).
      - trim bench at 1 MHz
-     - span 5620 typical, 10570 slow, 791 fast: missed at fast, where the pfet leakage floor lifts the bottom code (on the pending list)0
+     - the 1 MHz search on transistors holds its row at typical, slow and fast (trim_1m and trim_1m_corners); below code 8 only vbiasn has to settle, since the pfet feeds are off there
    * - R11
      - The ladder's Thevenin resistance reaches 4 to 5 MOhm at the top tap, not under 1 MOhm.
      - minor
      - No large decoupling on vbiasn; release timer a holds the ring about 4 us after enable so that vbiasn has settled.
-     - startup bench at code 31
-     - span 5620 typical, 10570 slow, 791 fast: missed at fast, where the pfet leakage floor lifts the bottom code (on the pending list)1
+     - startup bench at code 31; make records (doubled run at codes 13, 21 and 31)
+     - release timer a now holds the ring about 10 us at typical; the doubled runs move no frequency by more than the figure in the design note on the settled clock
    * - R12
      - A 32 kHz target read as 32.768 kHz can end at 2.11 times 32.000 kHz.
      - minor
