@@ -2,7 +2,7 @@
 .include $ROOT/circuits/devtick_analog.spice
 .include $ROOT/benches/fixture.inc
 
-* code 15 is the typical code nearest 1 MHz
+* code 15 runs at 0.67 MHz at typical on the extracted ring, and code 16 at 0.94 MHz
 .param code=15
 
 vdd   vdd      0 {vdd}

@@ -96,7 +96,10 @@ def table(results):
                 key = f"{bench}.{figure}"
                 if key in CHECKS:
                     limit, kind = CHECKS[key]
-                    shown = {"min": f">= {limit}", "max": f"<= {limit}"}.get(kind, f"{limit[0]} to {limit[1]}")
+                    if kind == "range":
+                        shown = f"{limit[0]} to {limit[1]}"
+                    else:
+                        shown = f">= {limit}" if kind == "min" else f"<= {limit}"
                     holds = "yes" if verdict(key, value) else "no"
                 else:
                     shown, holds = "", ""

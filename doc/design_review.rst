@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who saw only the specification and the plan. They worked concrete cases by hand and reported the faults below (R1 to R12). A second reading of the plan against the specification added S1 to S3. Each line gives the failing case, its severity, the fix, the run or test that covers it, and the result so far. Figures name their run and are from the schematic unless a line says otherwise.
+The plan was reviewed before any design work by reviewers who saw only the specification and the plan. They worked concrete cases by hand and reported the faults below (R1 to R12). A second reading of the plan against the specification added S1 to S3. Each line gives the failing case, its severity, the fix, the run or test that covers it, and the result so far. Figures name their run, and those of the sign-off run are on the extracted ring.
 
 .. list-table::
    :header-rows: 1
@@ -16,21 +16,21 @@ The plan was reviewed before any design work by reviewers who saw only the speci
    * - R1
      - Fast, 70 C, res low: a 12.5 mV ladder step gives a span of 800 to 2900 against the 3000 limit.
      - serious
-     - Step raised to 17 mV (31 segments of 0.35 by 171 um res_high_po, 160 kOhm).
+     - Step raised to 17 mV (31 segments of 0.35 by 171 um res_high_po, 160 kOhm); later the top 15 segments graded 3% longer each, a diode of 1000 units and the pfet feeds opened at the fast corner's low codes (L1 below).
      - sweep span_ratio at fast
-     - span 5620 typical, 10570 slow, 791 fast: missed at fast, where the pfet leakage floor lifts the bottom code (on the pending list)
+     - span 10510 typical, 18090 slow, 3471 fast (sign-off run, extracted ring): met
    * - R2
      - The ramp ends near the feed's own gate voltage, so the bottom code runs fast and the span compresses; leakage lifts the floor at fast and 70 C.
      - serious
      - Period law kept in the plan; latch and input devices at L 0.5; I0 of 0.2 nA from a 500-unit diode.
      - sweep f_bottom_khz and step_min at fast
-     - bottom code 6.18 kHz typical, 3.79 kHz slow, 26.8 kHz fast: missed at fast; the floor there is the pfet feed's leakage, not the latch (design note on the pfet leakage floor)
+     - bottom code 1.94 kHz typical, 1.12 kHz slow, 4.06 kHz fast; smallest step 1.106 typical, 1.059 slow, 1.158 fast (sign-off run): met
    * - R3
      - Slow, 0 C, res high: the top taps reach strong inversion and the top steps fall toward 1.05.
      - serious
      - Top segments may be graded; the step row is checked at slow before sizing is frozen.
      - sweep step_min at slow
-     - smallest step 1.068 at slow (codes 30 to 31), 1.092 typical, 1.078 fast: met without graded segments
+     - smallest step at slow 1.059 (codes 30 to 31) with the 3% grading (sign-off run): met; 5% grading gave 1.038 (design note on the fast corner)
    * - R4
      - sel followed the level of start, so a pulsed start searched with code_in on the mux and a held start left the last probe on it.
      - serious
@@ -54,19 +54,19 @@ The plan was reviewed before any design work by reviewers who saw only the speci
      - serious
      - Diode and replica as multiplied kit instances (m for the current, mult for the mismatch); each code starts from reset and stops at its sixth rising edge.
      - CI wall time and the sweep's run time
-     - one sweep takes 12 to 15 minutes on one core at typical; the full sign-off run of .ci/run took 2735 s on 8 cores with other work running
+     - the sweep now takes about 35 to 45 minutes on one core with eight runs sharing the machine, because the diode's 100 instances, the extracted ring and the step limit of the low codes cost more time points and more per point; the time of the whole of CI is in the README
    * - R8
      - The kit's mismatch gives a minimum feed about 55 mV of threshold sigma, so sigma of ln f is near 0.5, not 0.15.
      - serious
      - Budget corrected; the 0.15 stretch row is expected unmet; replica of 16 averaged units (4 by 4, not 8 by 8, so that vbiasn settles within the release delay).
      - clock ln_f sigma; sweep step rows with 8 samples
-     - sigma of ln f 0.272 at code 13 over 8 samples (stretch row, unmet as expected); adjacent-code ratios 1.083 to 1.517 over the 8 samples
+     - sigma of ln f 0.39 at code 15 over 8 samples (stretch row, unmet; the diode's spread is modelled three times too wide); adjacent-code ratios 1.101 to 1.602 over the 8 samples (sign-off run): met
    * - R9
      - A wide diode or replica shifts with corners 3 times less than a minimum feed, so I0 would not track the feeds.
      - serious
      - Diode and replica are made of feed-sized units.
      - sweep at slow and fast
-     - a feed at the diode's voltage with half the supply on its drain carries 1.99 I0 typical, 1.49 I0 slow, 3.1 I0 fast (bias bench), the spread coming from the feed's drain voltage
+     - a feed at the diode's voltage with half the supply on its drain carries 2.09 I0 typical, 1.54 I0 slow, 3.37 I0 fast with I0 of 0.1 nA (bias bench, schematic)
    * - R10
      - A 1 MHz reference gives only a few microseconds of settling after a code step, while vbiasp slews for tens of microseconds after enable at code 0.
      - minor
@@ -90,7 +90,7 @@ The plan was reviewed before any design work by reviewers who saw only the speci
      - serious
      - The ring's reset is released only when both release timers have run. Both timers start from their reset state at power-up, so the supply ramp holds the ring in reset.
      - startup bench case powerup (supply ramp with en tied high, seeded with the three-edge pattern); row startup_mode
-     - the three-edge seed never survives: every case ends in the reset case's mode; the supply-ramp case at code 31 ended 14% from it in the full run, before the mirror-gate capacitor of timer a, and 2.5 to 6.1% after it over the three corners (row startup_mode, limit 10%)
+     - every start-up case ends within 0.71% of the reset case's final period over the three corners (row startup_mode, limit 10%, sign-off run)
    * - S2
      - A start soon after en is ignored while done still shows the previous search.
      - serious
@@ -102,4 +102,156 @@ The plan was reviewed before any design work by reviewers who saw only the speci
      - serious
      - The ring stays in reset until release timer a (about 4 us, from diode-matched units) and timer b (a pfet feed unit charging 8 fF, so it waits for vbiasp at the low codes) have run. start_cycles counts the clock's periods from its first edge until every later period stays within 2% of the mean of the last four.
      - startup bench at codes 0 and 31
-     - start_cycles 0 at code 0 at every corner. At code 31 the supply-ramp case took 9 (typical) and 10 (fast) periods in the full run; after the mirror-gate capacitor of timer a the worst case is 4 periods (fast), met
+     - start_cycles 2 typical, 1 slow, 0 fast at the worst of codes 0 and 31 and the four start cases (sign-off run): met
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was then read and run by reviewers who had no part in it. Their findings are L1 to L16 below, with the same columns. Figures name their run. "Sign-off run" means the full ``signoff run signoff/devtick.toml`` inside ``.ci/run`` on a clean clone, described in the README, and its energy, power and top-code figures are on the extracted ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - L1
+     - Fast corner: the sweep spanned 26.8 kHz to 21.2 MHz, 791 against 3000, with the pfet feeds on leakage at the low codes and the lowest top of the three corners.
+     - serious
+     - Reset pfet at L 0.5; a long pfet switch in series with each pfet feed, open at codes 0 to 7 (pfeed_off from sel3 and sel4); 1000 diode units in place of 500; the top 15 ladder segments graded 3% longer each (design note on the fast corner, four attempts with their figures).
+     - sweep f_bottom_khz, span_ratio and step_min at every corner
+     - met: 4.06 kHz to 14.09 MHz at fast, span 3471 (sign-off run, extracted ring); every other row at every corner and over the samples holds
+   * - L2
+     - The sweep read the upper codes before the bias had settled (code 21 at typical 9.31 MHz against 9.61 MHz settled).
+     - serious
+     - Release timer a holds the ring about 10 us (typical) while the ladder recovers; the drawn ring keeps switching buses away from the bias spines, which the first drawing did not (7 fF from en_rb to vbiasn kicked vbiasn at release).
+     - make records: codes 0, 4, 13, 21 and 31 at typical and fast with the run doubled (design note on the settled clock and time step)
+     - not met at every code: doubling the run moves typical code 0 by 4.0% and code 4 by 2.0%, fast codes 13 and 21 by 1.5% and 0.8%, and the other six figures by at most 0.36% (make records); vbiasp is still settling there when timer b releases the ring (design note on the settled clock and time step)
+   * - L3
+     - The low-code periods depended on the step limit (code 4 scattered from 23.3 to 33.0 us at a 150th of the period).
+     - serious
+     - The sweep's step limit is a 1500th of a low guess of the period below 100 kHz (about a 1000th of the typical period) and 10 ns above.
+     - make records: the same codes with every step limit halved
+     - at a 1000th of the period code 0 at typical moves 0.02% against a 2000th, and codes 13 and 31 do not move from 2 ns to 10 ns (single-code runs); the halved-step run of make records had not finished
+   * - L4
+     - Four slips in the measurement code passed the tests: start-up mode from the first four periods, a trim record one edge short, a wrdata file of blank lines, an inf sample.
+     - minor
+     - A test for each, checked by putting the slip in and seeing the test fail.
+     - tests/test_post.py, tests/test_measure.py
+     - all four tests fail on their slip and pass without it (make test)
+   * - L5
+     - The trim post script divided by a 1 MHz literal.
+     - minor
+     - The trim bench prints its reference frequency, and the post script reads it from the run's log and fails without it.
+     - tests at 0.5, 1 and 2.5 MHz references, and with the line missing or garbled
+     - pass (make test)
+   * - L6
+     - The rows R10 and R11 repeated R1's result.
+     - minor
+     - Each row has its own result.
+     - this table
+     - fixed
+   * - L7
+     - .ci/run only checked that its tools existed.
+     - minor
+     - .ci/run installs missing Debian packages and the Python packages, and fails on any failed install.
+     - .ci/run with a planted missing package (nokit-tools), which failed cleanly
+     - fixed
+   * - L8
+     - make sweep was silent for 15 minutes and printed abbreviated figures, and the plot needed all three corners.
+     - minor
+     - make sweep prints a line per code as it finishes, then a table with units and what each column includes, and plots whatever corners ran.
+     - tests/test_sweep_job.py, tests/test_plot_sweep.py; one make sweep at typical
+     - fixed
+   * - L9
+     - CI took 1994 s before the extracted ring was added, against the 30-minute aim.
+     - minor
+     - Sweeps stop at their fourth rising edge, and the step limit above 100 kHz is 10 ns.
+     - the CI run's time
+     - not met: see the README for the time of the whole of CI, which is over the 30-minute aim
+   * - L10
+     - At 32 kHz the 100 nA bias current is 90% of the supply energy per cycle.
+     - minor
+     - Recorded, not changed, since the bias current is a pin of the specification; the datasheet gives the macro's energy per cycle against code.
+     - datasheet
+     - the datasheet gives the macro's energy per cycle: 7.09 pJ at the code nearest 32 kHz at typical, where the ring is 16% of it, and 1.29 pJ near 10 MHz, where it is 84% (sign-off run)
+   * - L11
+     - The minimum-length reset pfet leaked into outb at fast and code 0 (clk high for 37.6% of the period).
+     - serious
+     - Reset pfet at L 0.5; rows duty_min and duty_max (40% to 60%) at every corner.
+     - sweep duty_min_pct and duty_max_pct
+     - duty 49.4% to 49.9% typical, 48.4% to 50.0% slow, 49.3% to 49.9% fast over all codes (rows duty_min and duty_max, sign-off run): met
+   * - L12
+     - The diode, replica and timer units were one kit instance each, whose units share one mismatch draw, so every sample sat about three codes fast.
+     - serious
+     - Diode of 100 instances of 10 copies (the right mean, a spread three times too wide, at a quarter of the simulation time of 1000 instances); replica and both timers of separate units (design note on the diode's mismatch).
+     - sweep step rows with 8 samples; diode voltage with mismatch, seeds 1 to 5
+     - adjacent-code ratios 1.101 to 1.602 over the 8 samples; a sample's code 0 runs at 590 to 1210 Hz against 1.94 kHz without mismatch (sign-off run)
+   * - L13
+     - A clock that stopped was reported as healthy.
+     - serious
+     - Every clock measurement fails when the record has fewer edges than its deck's stop count or its last edge is more than 1.5 periods before the end.
+     - tests/test_post.py and tests/test_measure.py, with the review's record
+     - fixed (make test)
+   * - L14
+     - The replica carried one feed's current at every code, 0.59 pJ a cycle beside 0.5 pJ in the ring at slow and code 31.
+     - serious
+     - Both replica arrays are 8 units in series, an eighth of a feed's current (design note on the replica current).
+     - sweep p_uw against code; datasheet
+     - supply power at the code nearest 1 MHz 1.65 uW typical, and the macro's energy per cycle near 10 MHz 1.29 pJ against 1.07 pJ in the ring (sign-off run)
+   * - L15
+     - With en tied high the supply ramps were not tried beyond 2 us at typical.
+     - minor
+     - Ramps of 20 us and 1 ms at slow and fast, codes 0 and 31, in the crossings (benches/ramp.sp).
+     - make crossings
+     - the supply-ramp runs are part of make crossings, which had not finished (doc/crossings.md lists what ran)
+   * - L16
+     - The pfet leakage note and the pending list disagreed.
+     - minor
+     - The note and the list are rewritten together.
+     - signoff/pending, design note on the fast corner
+     - fixed
+
+Changes to the architecture
+---------------------------
+
+Closing the fast corner and the review findings changed the architecture in the places below. Each row names the case that the change fixes and the case that it could break, with the run that covers the latter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 25 25 20
+
+   * - Change
+     - What it is
+     - Fixes
+     - Could break
+     - Result of that run
+   * - A1
+     - pfet feed switch (W 0.42, L 0.5) in series with each pfet feed, opened below code 8 where a leakage detector (four pfet feed units with gates at vdd against four diode units) finds the pfet out-leaking
+     - fast corner: pfet leakage set the low codes
+     - the step from code 7 to 8 at the fast corner, where the pfet half returns; duty at the low codes; start-up at code 0 with only the nfet half. A first version that opened the switches by code alone broke the step from code 7 to 8 with mismatch (up to 2.64), because a weak nfet feed is then not rescued by the pfet half (design note on the mismatch steps)
+     - fast corner, codes 7 to 8: step 1.28 at the fast corner; duty 49.3% to 49.9%; start_cycles 0 at fast; the 8 samples 1.101 to 1.602 (sign-off run)
+   * - A2
+     - top 15 ladder segments 3% longer each than the one below
+     - fast corner: top code too low for the span
+     - top steps at the slow corner, where the latch's regeneration time holds the top codes
+     - smallest step at slow 1.059 at codes 30 to 31 (sign-off run)
+   * - A3
+     - diode of 1000 units (I0 0.1 nA) in place of 500
+     - fast corner: bottom code
+     - low codes with mismatch, where the weakest feed of a sample carries a few pA against leakage; simulation time
+     - the samples hold their steps; a sweep takes about 35 to 45 minutes
+   * - A4
+     - replica of 8 units in series on each side
+     - replica energy at the top codes
+     - vbiasp settling from code 8 up, which timer b waits for
+     - start-up rows met at every corner (sign-off run); L2 above shows vbiasp still settling at some codes
+   * - A5
+     - release waits for timer b only while the pfet feeds are on; timer a of 8 units into 24 fF (about 10 us at typical)
+     - start-up time at the fast corner's low codes; settled clock at the top codes
+     - at the fast corner a code step from below 8 to 8 or above before timer b has run resets the ring until it has; the trim bench must start its search after the release (it starts at 20 us)
+     - trim bench at typical, slow and fast in the sign-off run (see the README for the ratios)

@@ -1,6 +1,6 @@
 # devtick
 
-devtick is a trimmed always-on clock macro for a wearable sensor SoC, on SKY130. Its core is a constant energy-per-cycle ring oscillator (CERO): seven current-fed differential delay cells, each with a back-to-back latch that cuts the short-circuit current, so the ring's energy per cycle stays nearly flat over four decades of frequency. @INTROFIG@ A 5-bit code picks one of 32 taps on a res_high_po ladder that carries the 100 nA bench current, the tap sets the gate of every nfet feed, and a pfet replica sets the pfet feeds. SystemVerilog trim logic counts ring cycles against a reference clock and searches for the lowest code that reaches a target count.
+devtick is a trimmed always-on clock macro for a wearable sensor SoC, on SKY130. Its core is a constant energy-per-cycle ring oscillator (CERO): seven current-fed differential delay cells, each with a back-to-back latch that cuts the short-circuit current, so the ring's energy per cycle stays nearly flat over four decades of frequency. On the extracted ring it spans 1.9 kHz to 20 MHz at typical with 1.07 to 1.25 pJ a cycle in the ring. A 5-bit code picks one of 32 taps on a res_high_po ladder that carries the 100 nA bench current, the tap sets the gate of every nfet feed, and a pfet replica sets the pfet feeds. SystemVerilog trim logic counts ring cycles against a reference clock and searches for the lowest code that reaches a target count.
 
 ```
  ibias 100 nA ──> bias_ladder ──tap[31:0]──> tap_mux ──vbn_mux──> bias_replica ──vbiasn, vbiasp──> cero_ring ──> clk
@@ -13,7 +13,30 @@ devtick is a trimmed always-on clock macro for a wearable sensor SoC, on SKY130.
                                                       └──> sel[4:0], done, miss, trim_code[4:0]
 ```
 
-@RESULTS@
+## Results
+
+The figures below come from the full run of `signoff run signoff/devtick.toml` that `.ci/run` made on a clean clone of commit 713c728 (with its circuits, benches and layout unchanged since). Every bench simulates the drawn ring as Magic extracts it from its layout (1066 um2, 263 fF of wiring), with the ladder, mux and replica on their schematics, so the rows that the specification sets on the extracted layout are judged there. The cero_ring row comes from `signoff run signoff/cero_ring.toml` in the same CI run, which passed DRC, LVS and its planted layout fault. Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high) and fast (ff, 1.98 V, 70 C, res and cap low). signoff/pending lists every row that is not met or not built.
+
+| Row | Limit | Typical | Slow | Fast | Status |
+|---|---|---|---|---|---|
+| Bottom code frequency | at most 20 kHz | 1.94 kHz | 1.12 kHz | 4.06 kHz | met |
+| Top-to-bottom frequency ratio | at least 3000 | 10510 | 18090 | 3471 | met |
+| Smallest ratio of adjacent codes | at least 1.05 | 1.106 | 1.059 | 1.158 | met |
+| Largest ratio of adjacent codes | at most 2.0 | 1.491 | 1.737 | 1.345 | met |
+| Adjacent-code ratios, 8 mismatch samples at typical | 1.05 to 2.0 | 1.101 to 1.602 | | | met |
+| Ring energy per cycle, code nearest 100 kHz | at most 2.0 pJ | 1.15 pJ | 0.88 pJ | 1.46 pJ | met |
+| Energy at the bottom code and the 10 MHz code over the 100 kHz figure | 0.4 to 2.5 | 1.09 and 0.94 | | | met |
+| Supply power with the bias current, code nearest 1 MHz | at most 3 uW | 1.65 uW | | | met |
+| Top code frequency, slow corner at 0 C and 70 C | at least 10 MHz | | 20.3 and 17.7 MHz | | met |
+| Output clock swing from enable, code 15 | at least 95% | 100.3% | 100.4% | 100.3% | met |
+| Periods from enable to a settled clock, worst start (codes 0 and 31) | at most 8 | 2 | 1 | 0 | met |
+| Final period of every start against the reset case (project's own row) | at most 10% | 0.18% | 0.01% | 0.71% | met |
+| Duty cycle over all codes (project's own rows) | 40% to 60% | 49.4% to 49.9% | 48.4% to 50.0% | 49.3% to 49.9% | met |
+| Ring energy per cycle at code 16, drawn ring alone (configuration cero_ring) | at most 2.0 pJ | 1.12 pJ | 0.84 pJ | 1.44 pJ | met |
+| Stretch: worst energy per cycle at typical | at most 1 pJ | 1.25 pJ | | | missed |
+| Stretch: sigma of ln f at code 15, 8 samples | at most 0.15 | 0.39 | | | missed |
+
+The transistor-level trim at 1 MHz (rows trim_1m at typical and trim_1m_corners at slow and fast) was still running when this table was written; its figures are in the run's report and in signoff/pending if they miss. Clocks are measured over the last three periods of a record that stops at its fourth rising edge. Doubling that record still moves typical codes 0 and 4 by up to 4% and fast codes 13 and 21 by up to 1.5%, because vbiasp is still settling there (design note on the settled clock and time step). The sweep at one corner takes about 35 to 45 minutes on one core with other runs beside it, and the whole of CI took over an hour on 8 cores, above the 30-minute aim.
 
 ## Quick start
 

@@ -1,8 +1,8 @@
 # devtick datasheet
 
-devtick is an always-on clock for SKY130 whose supply power follows its frequency. A ring of seven CERO delay cells runs from sub-threshold feed currents. Each cell holds its outputs in a back-to-back latch and lets a feed device ramp one output until the latch snaps, so little short-circuit current flows and the energy per cycle stays near 0.7 pJ (typical, schematic) across more than three decades of frequency. A 5-bit code picks the feed current from a 32-tap ladder, and the trim logic finds the code for a target frequency against a reference clock.
+devtick is an always-on clock for SKY130 whose supply power follows its frequency. A ring of seven CERO delay cells runs from sub-threshold feed currents. Each cell holds its outputs in a back-to-back latch and lets a feed device ramp one output until the latch snaps, so little short-circuit current flows and the ring's energy per cycle stays nearly flat over four decades of frequency. A 5-bit code picks the feed current from a 32-tap ladder, and the trim logic finds the code for a target frequency against a reference clock.
 
-All figures here are from the schematic with junction areas and estimated wire loads, from the full sign-off run of `.ci/run` described in the README, unless a line says otherwise. No layout has been drawn yet.
+Unless a line says otherwise, every figure here comes from the full sign-off run described in the README (`signoff run signoff/devtick.toml` inside `.ci/run` on a clean clone), with the drawn ring extracted from its layout and the ladder, mux and replica on their schematics. Typical is tt, 1.8 V, 27 C; slow is ss, 1.62 V, 0 C, res and cap high; fast is ff, 1.98 V, 70 C, res and cap low.
 
 ## Pins
 
@@ -24,36 +24,64 @@ All figures here are from the schematic with junction areas and estimated wire l
 
 ## Operation
 
-With en low, vbiasn is pulled to vss, vbiasp to vdd, and every cell holds out low and outb high. When en rises, the bias comes up and two release timers hold the ring in reset until it has settled: timer a lasts about 3.5 us (typical) and covers vbiasn at the top codes, and timer b waits for vbiasp, which takes about 50 us at code 0. The ring then starts from its reset state with one edge travelling round, and clk follows. The same timers hold the ring through a supply ramp with en tied high. From either start the clock settles within 2% of its final period in at most 4 periods at codes 0 and 31 (startup bench, three corners).
+With en low, vbiasn is pulled to vss, vbiasp to vdd, and every cell holds out low and outb high. When en rises, vbiasn is connected to the selected tap, and a release timer built from diode-matched units holds the ring in reset for about 10 us (typical) while the ladder recovers from the charge that vbiasn draws. A second timer waits for vbiasp, which the replica sets at an eighth of one feed's current; at the low codes it takes up to a few hundred microseconds. The ring then starts from its reset state with one edge travelling round, and clk follows. The same timers hold the ring through a supply ramp with en tied high.
 
-The ring's frequency against code, with its energy per cycle, is plotted below from the three corner sweeps. Codes near 1 MHz are 13 (typical), 11 (slow) and 15 (fast). Adjacent codes differ by 1.07 to 1.75 times, so a trim lands within 0.97 to 2.06 times its target.
-
-![Frequency and ring energy per cycle against code at the three corners, schematic](plots/sweep.png)
+Where a minimum pfet leaks more with its gate at vdd than the nfet feed carries, which happens at the fast corner below code 8, a detector in the replica block opens the pfet feeds and the nfet feeds alone ramp the outputs. The release then does not wait for vbiasp. At typical and slow the pfet feeds stay on at every code. At the fast corner a code step from below 8 to 8 or above in the first tens of microseconds after en holds the ring in reset until the second timer has run.
 
 ## Performance
 
 | Figure | Typical | Slow | Fast | Unit |
 |---|---|---|---|---|
-| Code 0 frequency | 6.18 | 3.79 | 26.8 | kHz |
-| Code 31 frequency | 34.7 | 40.0 | 21.2 | MHz |
-| Ring energy per cycle, code nearest 100 kHz | 0.68 | 0.52 | 1.02 | pJ |
-| Ring energy per cycle, code 0 | 0.73 | 0.56 | 1.42 | pJ |
-| Supply power at the code nearest 1 MHz, bias current included | 0.97 | 0.77 | 1.15 | uW |
-| Frequency at code 13 | 1.03 | 2.12 | 0.54 | MHz |
-| Sigma of ln f at code 13, 8 mismatch samples | 0.272 | | | |
+| Code 0 frequency | 1.94 | 1.12 | 4.06 | kHz |
+| Code 31 frequency | 20.4 | 20.3 | 14.1 | MHz |
+| Adjacent-code ratios | 1.106 to 1.491 | 1.059 to 1.737 | 1.158 to 1.345 | |
+| Code nearest 32 kHz, 100 kHz, 1 MHz, 10 MHz | 7, 10, 16, 25 | 6, 8, 14, 24 | 7, 11, 19, 29 | |
+| Ring energy per cycle, all codes | 1.07 to 1.25 | 0.84 to 1.01 | 1.38 to 1.73 | pJ |
+| Supply power near 32 kHz | 0.221 | 0.192 | 0.284 | uW |
+| Supply power near 100 kHz | 0.305 | 0.241 | 0.388 | uW |
+| Supply power near 1 MHz | 1.65 | 1.14 | 2.83 | uW |
+| Supply power near 10 MHz | 12.0 | 10.0 | 19.9 | uW |
+| Macro energy per cycle near 32 kHz, 100 kHz, 1 MHz, 10 MHz | 7.09, 2.97, 1.76, 1.29 | 6.42, 2.87, 1.07, 0.96 | 9.16, 4.08, 2.89, 1.92 | pJ |
+| Ring share of the macro's energy, same codes | 16, 39, 64, 84 | 14, 31, 79, 88 | 16, 36, 50, 72 | % |
+| Duty cycle, all codes | 49.4 to 49.9 | 48.4 to 50.0 | 49.3 to 49.9 | % |
+| Periods from the first edge to a settled clock, codes 0 and 31 | 2 | 1 | 0 | |
+| Top code at 0 C and 70 C | | 20.3 and 17.7 | | MHz |
 
-Typical is tt, 1.8 V, 27 C; slow is ss, 1.62 V, 0 C, res and cap high; fast is ff, 1.98 V, 70 C, res and cap low. At the slow corner and 70 C the top code runs at 32.2 MHz. The fast corner misses the specification's bottom-code limit (20 kHz) and span (3000), because a minimum pfet feed leaks about 0.9 nA there against 0.6 nA in the nfet feed at code 0.
+Supply power counts both supplies with the 100 nA bench current drawn from vdd, so at the low codes the bias current sets most of it: at the code nearest 32 kHz it is 180 nW of the 221 nW at typical. The ring's energy per cycle stays within 17% over the whole range at each corner.
+
+With mismatch at typical (8 samples), adjacent codes differ by 1.101 to 1.602, code 0 runs at 590 to 1210 Hz and code 31 at 14.9 to 18.6 MHz, and the sigma of ln f at code 15 is 0.39. The diode is modelled with its spread from sample to sample about three times too wide (design note on the diode's mismatch), so the real spread should be smaller. The duty cycle of a sample can sit between 34% and 65% at the low codes.
+
+Start-up from en is the release delay plus a period or two. Single-code runs of the schematic gave a release 12 us after en at typical and 20 us at slow at code 15, 5 us at fast, and about 100 us at typical at code 0, where timer b waits for vbiasp.
+
+![Frequency, ring energy per cycle and the macro's energy per cycle against code at the three corners, extracted ring](plots/sweep.png)
 
 ## Trim procedure
 
-1. Hold rst_n low for at least two reference cycles, then release it, with en high and the reference running.
-2. Set target to the wanted frequency times 32 reference periods (for a 1 MHz reference and a 1 MHz clock, 32; for a 32.768 kHz crystal and 32.768 kHz, 32).
-3. Raise start. The search probes five codes, each after SETTLE minus 2 reference cycles of settling (2 cycles with the default SETTLE of 4) and a 32-cycle window, and raises done after 184 reference cycles.
-4. Read trim_code and store it. miss high means that even code 31 was too slow.
-5. In later power-ups, drive code_in with the stored code and leave rst_n released with no search; sel then follows code_in.
+1. Raise en with the reference running, and wait at least 30 us (the release at the slow corner takes about 20 us).
+2. Hold rst_n low for at least two reference cycles, then release it.
+3. Set target to the wanted frequency times 32 reference periods. For a 1 MHz reference and a 1 MHz clock that is 32; for a 32.768 kHz crystal and a 32.768 kHz clock it is also 32.
+4. Raise start. The search probes five codes, each after SETTLE minus 2 reference cycles of settling (2 cycles with the default SETTLE of 4) and a 32-cycle window, and raises done after 184 reference cycles.
+5. Read trim_code and store it. miss high means that even code 31 was too slow.
+6. In later power-ups, drive code_in with the stored code and leave rst_n released with no search; sel then follows code_in.
 
-The settling cycles must cover the bias after a code step. At a 1 MHz reference that is 2 us, which covers vbiasn at the top codes. For low targets, where vbiasp settles over tens of microseconds, a lower reference frequency gives proportionally more time. On transistors at typical, a search for 1 MHz with a 1 MHz reference ended at 187.5 us, and the clock then ran at 1.029 MHz (trim bench, d_cosim).
+| Target | Reference | target | Trim time | Settling per probe |
+|---|---|---|---|---|
+| 32 kHz | 32 kHz | 32 | 5.8 ms | 62 us |
+| 100 kHz | 32 kHz | 100 | 5.8 ms | 62 us |
+| 1 MHz | 1 MHz | 32 | 184 us | 2 us |
+| 10 MHz | 1 MHz | 320 | 184 us | 2 us |
+
+The settling cycles must cover the bias after a code step. At a 1 MHz reference 2 us covers vbiasn from the middle codes up. Below code 8 only vbiasn matters, and a 32 kHz reference gives 62 us. At the fast corner a search that steps from below code 8 to 8 or above before the release's second timer has run holds the ring in reset until it has, so a search should start at least 100 us after en. The trimmed code lands between 31/32 and 2.06 times the target for a step of at most 2.0 between codes.
+
+On transistors, the trim bench (trim logic in d_cosim, 1 MHz reference, target 32, 220 us) runs at typical, slow and fast in the sign-off run; its ratios are in the README.
 
 ## Area
 
-No layout exists yet. From the netlists, the gate area of every MOSFET adds up to about 30 um2 (500 of them in the ladder's diode) and the ladder's resistor bodies to 1860 um2 (31 strips of 0.35 by 171 um), so the resistor ladder sets the macro's size. An estimate with typical spacing gives about 0.008 mm2 for the analog part. The trim logic has not been through the flow yet.
+| Part | Area | Source |
+|---|---|---|
+| Ring core, drawn | 1066 um2 (86.5 by 12.3 um) | signoff run of signoff/cero_ring.toml, CELL.area_um2 |
+| Bias ladder | about 2100 um2 of resistor body (31 strips of 0.35 um by 171 to 248 um) and 63 um2 of diode gates (1000 units) | estimated from the devices |
+| Tap mux and replica | about 30 um2 of gate area (200 devices) | estimated from the devices |
+| Trim logic | not through the flow yet | |
+
+The ladder sets the macro's size. With typical spacing the analog part comes to about 0.006 mm2 beside the drawn core.
