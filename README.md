@@ -36,7 +36,7 @@ The figures below come from the full run of `signoff run signoff/devtick.toml` t
 | Stretch: worst energy per cycle at typical | at most 1 pJ | 1.25 pJ | | | missed |
 | Stretch: sigma of ln f at code 15, 8 samples | at most 0.15 | 0.39 | | | missed |
 
-The transistor-level trim at 1 MHz (rows trim_1m at typical and trim_1m_corners at slow and fast) was still running when this table was written; its figures are in the run's report and in signoff/pending if they miss. Clocks are measured over the last three periods of a record that stops at its fourth rising edge. Doubling that record still moves typical codes 0 and 4 by up to 4% and fast codes 13 and 21 by up to 1.5%, because vbiasp is still settling there (design note on the settled clock and time step). The sweep at one corner takes about 35 to 45 minutes on one core with other runs beside it, and the whole of CI took over an hour on 8 cores, above the 30-minute aim.
+The transistor-level trim at 1 MHz reached 1.070 times its target at the slow corner (code 14, row trim_1m_corners). At typical that run stopped the trim bench at its 45-minute limit, and the fast run had not ended when this was written, so trim_1m has no figure from this run; the bench's limit is now 90 minutes, which no finished run has checked yet. Clocks are measured over the last three periods of a record that stops at its fourth rising edge. Doubling that record still moves typical codes 0 and 4 by up to 4% and fast codes 13 and 21 by up to 1.5%, because vbiasp is still settling there (design note on the settled clock and time step). The sweep at one corner takes about 35 to 45 minutes on one core with other runs beside it, and the whole of CI took over an hour on 8 cores, above the 30-minute aim.
 
 ## Quick start
 
