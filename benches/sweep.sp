@@ -44,7 +44,7 @@ while index < length(codes)
   end
 
   * The release timers hold the ring for up to 40 us at the corners, and a mismatch sample can run
-  * the low codes up to twenty times slower than the guess (design note on the mismatch samples). The
+  * the low codes up to twenty times slower than the guess (design note on the mismatch steps). The
   * stop at the last edge ends every healthy run well before tstop.
   let tstop = 200e-6 + 40e-3 * 0.7^k + 3 * stop_edges / guess
   alterparam code = $&k

@@ -4,7 +4,7 @@
 * Input devices sit at the rails and the feed and latch pair beside the output. The other order
 * gave periods that wandered from one cycle to the next (design note on the stack order).
 * pfeed_off opens the pfet feeds at the low codes, where a minimum pfet leaks more than the nfet
-* feed carries (design note on the pfet feed leakage); the latch pfet stays on its input device.
+* feed carries (design note on the fast corner); the latch pfet stays on its input device.
 
 * outb half, driven by in
 xm1a  pa   in        vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ input: L 0.5 leaks 1 pA at fast, not 1.95 nA
