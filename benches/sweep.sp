@@ -4,9 +4,10 @@
 
 .param code=0
 
-* run controls: stop_edges 4 or 8 (8 doubles the run, to show that the clock has settled),
+* run controls: stop_edges 8 or 16 (16 doubles the run, to show that the clock has settled; the
+* first three periods after the release run up to 9% slow while vbiasp settles),
 * step_scale 2 halves every step limit, record_codes 1 runs only codes 0, 4, 13, 21 and 31
-.param stop_edges=4 step_scale=1 record_codes=0
+.param stop_edges=8 step_scale=1 record_codes=0
 .csparam stop_edges={stop_edges}
 .csparam step_scale={step_scale}
 .csparam record_codes={record_codes}
@@ -22,7 +23,7 @@ vsel3 sel3s 0 {vdd*(floor(code/8)%2)}
 vsel4 sel4s 0 {vdd*(floor(code/16)%2)}
 ven  ens   0 pwl(0 0 1u 0 1.001u {vdd})
 
-.save v(clk) i(vring) i(vdd) v(mid) v(seen2) v(seen4) v(seen8)
+.save v(clk) i(vring) i(vdd) v(mid) v(seen2) v(seen8) v(seen16)
 
 .control
 set wr_singlescale
@@ -83,10 +84,10 @@ while index < length(codes)
   let tmax = tmax / step_scale
   reset
   delete all
-  if stop_edges > 4
-    stop when v(seen8) > 0.5
+  if stop_edges > 8
+    stop when v(seen16) > 0.5
   else
-    stop when v(seen4) > 0.5
+    stop when v(seen8) > 0.5
   end
   tran $&tmax $&tstop 0 $&tmax
 

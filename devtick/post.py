@@ -33,8 +33,9 @@ def _measured(path, function, *args, **options):
 # sweep
 
 SWEEP_PERIODS = 3
-# the deck stops at the fourth rising edge, or at the eighth when it doubles the run
-SWEEP_STOP_EDGES = 4
+# the deck stops at the eighth rising edge, or at the sixteenth when it doubles the run, so the
+# three periods measured come after the three that vbiasp's settling slows
+SWEEP_STOP_EDGES = 8
 
 
 class CodeFigures(NamedTuple):

@@ -16,9 +16,9 @@ SUPPLIES = {"typ": 1.8, "fast": 1.98}
 
 # name, --at settings; the first is the reference that the others are held against
 RUNS = (
-    ("base", ("stop_edges=4", "step_scale=1")),
-    ("double", ("stop_edges=8", "step_scale=1")),
-    ("half_step", ("stop_edges=4", "step_scale=2")),
+    ("base", ("stop_edges=8", "step_scale=1")),
+    ("double", ("stop_edges=16", "step_scale=1")),
+    ("half_step", ("stop_edges=8", "step_scale=2")),
 )
 
 

@@ -5,7 +5,7 @@
 // each code step and keeps the lowest code whose count reaches target.
 // When every probe fails, a sixth window checks code 31 and miss is raised if that fails too.
 
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 module devtick_trim #(
     parameter int WINDOW = 32,

@@ -91,7 +91,7 @@ def sweep_frequencies(small_step_first):
     return 5e3 * np.concatenate([[1.0], np.cumprod(steps)])
 
 
-def write_sweep(folder, frequencies, energies, bias=0.3e-6, duties=None, edges=6):
+def write_sweep(folder, frequencies, energies, bias=0.3e-6, duties=None, edges=10):
     """One file a code, with a long first period and constant supply currents, ending just after its last edge."""
     if duties is None:
         duties = np.full(len(frequencies), 0.5)
@@ -231,14 +231,22 @@ def test_sweep_fails_on_bad_input(tmp_path, capsys):
     assert code == 1 and "sweep_20.dat" in error
 
 
-@pytest.mark.parametrize("edges", [4, 8])
+@pytest.mark.parametrize("edges", [8, 16])
 def test_sweep_records_of_either_length(tmp_path, capsys, edges):
     frequencies = sweep_frequencies(True)
     write_sweep(tmp_path, frequencies, sweep_energies(1.2e-12, 0.8e-12, 0.9e-12, 9, 22), edges=edges)
     code, figures, error = run(capsys, "sweep", tmp_path, "--vdd", "1.8")
     assert code == 0, error
-    # four edges leave the long first period among the last three
-    assert figures["f_bottom_khz"] == pytest.approx(5.0 * (3 / 3.5 if edges == 4 else 1), rel=1e-5)
+    # the long first period is not among the last three
+    assert figures["f_bottom_khz"] == pytest.approx(5.0, rel=1e-5)
+
+
+def test_a_sweep_record_of_four_edges_fails(tmp_path, capsys):
+    # the deck stops at the eighth edge; a record that ends at the fourth is a stalled clock
+    frequencies = sweep_frequencies(True)
+    write_sweep(tmp_path, frequencies, sweep_energies(1.2e-12, 0.8e-12, 0.9e-12, 9, 22), edges=4)
+    code, figures, error = run(capsys, "sweep", tmp_path, "--vdd", "1.8")
+    assert code == 1 and "stalled" in error and not figures
 
 
 @pytest.mark.parametrize("code", [0, 17, 31])

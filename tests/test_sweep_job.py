@@ -10,7 +10,7 @@ from devtick.wrdata import write_wrdata
 VDD = 1.8
 
 
-def write_code(folder, code, frequency=None, energy=0.7e-12, duty=0.5, edges=6, tail=0.5):
+def write_code(folder, code, frequency=None, energy=0.7e-12, duty=0.5, edges=10, tail=0.5):
     """One code's record as the sweep deck writes it, with constant supply currents."""
     frequency = frequency or 5e3 * 1.4 ** code
     period = 1 / frequency
@@ -103,7 +103,7 @@ def test_records_of_an_earlier_run_wait(tmp_path):
 def test_a_stalled_code_is_reported_and_fails(tmp_path):
     folder = tmp_path / "sweep" / "fast"
     for code in range(32):
-        write_code(folder, code, edges=4 if code == 0 else 6, tail=30 if code == 0 else 0.5)
+        write_code(folder, code, edges=4 if code == 0 else 10, tail=30 if code == 0 else 0.5)
     write_code(folder, 7, duty=0.3)
     out = Lines()
     watcher = sweep_job.Watcher("fast", folder, VDD, out=out)
@@ -205,7 +205,7 @@ def test_the_job_fails_with_signoff(project, capsys, monkeypatch):
 
 def test_the_job_fails_on_a_bad_code(project, capsys):
     _, stage = project
-    write_code(stage, 12, edges=6, tail=20)
+    write_code(stage, 12, edges=10, tail=20)
     assert sweep_job.main([]) == 1
     captured = capsys.readouterr()
     assert "typ code 12: " in captured.out and "stalled" in captured.out
