@@ -59,15 +59,19 @@ def read_status(crossing):
 
 
 def figures(name, bench):
+    """{(figure, run): value}; run names the run folder where a bench ran more than once (the top bench at 0 C and 70 C)."""
     values = {}
-    for log in sorted((OUT / name / "spec" / bench).glob("*/*.log")):
-        for line in log.read_text(errors="replace").splitlines():
-            match = FIGURE.match(line.strip())
-            if match:
-                try:
-                    values[match[1]] = float(match[2])
-                except ValueError:
-                    pass
+    folders = sorted(path for path in (OUT / name / "spec" / bench).glob("*") if path.is_dir())
+    for folder in folders:
+        run = folder.name if len(folders) > 1 else ""
+        for log in sorted(folder.glob("*.log")):
+            for line in log.read_text(errors="replace").splitlines():
+                match = FIGURE.match(line.strip())
+                if match:
+                    try:
+                        values[(match[1], run)] = float(match[2])
+                    except ValueError:
+                        pass
     return values
 
 
@@ -92,8 +96,9 @@ def table(results):
             values = figures(name, bench)
             if not values:
                 lines.append(f"| {name} | {conditions} | {bench} | no figures | | no |")
-            for figure, value in sorted(values.items()):
+            for (figure, run), value in sorted(values.items()):
                 key = f"{bench}.{figure}"
+                shown_key = f"{key} ({run})" if run else key
                 if key in CHECKS:
                     limit, kind = CHECKS[key]
                     if kind == "range":
@@ -103,7 +108,7 @@ def table(results):
                     holds = "yes" if verdict(key, value) else "no"
                 else:
                     shown, holds = "", ""
-                lines.append(f"| {name} | {conditions} | {key} | {value:.4g} | {shown} | {holds} |")
+                lines.append(f"| {name} | {conditions} | {shown_key} | {value:.4g} | {shown} | {holds} |")
     return "\n".join(lines)
 
 

@@ -18,19 +18,19 @@ The plan was reviewed before any design work by reviewers who saw only the speci
      - serious
      - Step raised to 17 mV (31 segments of 0.35 by 171 um res_high_po, 160 kOhm); later the top 15 segments graded 3% longer each, a diode of 1000 units and the pfet feeds opened at the fast corner's low codes (L1 below).
      - sweep span_ratio at fast
-     - span 10510 typical, 18090 slow, 3471 fast (sign-off run, extracted ring): met
+     - span 10114 typical, 17932 slow, 3483 fast (sign-off run, extracted ring): met
    * - R2
      - The ramp ends near the feed's own gate voltage, so the bottom code runs fast and the span compresses; leakage lifts the floor at fast and 70 C.
      - serious
      - Period law kept in the plan; latch and input devices at L 0.5; I0 of 0.2 nA from a 500-unit diode.
      - sweep f_bottom_khz and step_min at fast
-     - bottom code 1.94 kHz typical, 1.12 kHz slow, 4.06 kHz fast; smallest step 1.106 typical, 1.059 slow, 1.158 fast (sign-off run): met
+     - bottom code 2.02 kHz typical, 1.13 kHz slow, 4.06 kHz fast; smallest step 1.106 typical, 1.058 slow, 1.158 fast (sign-off run): met
    * - R3
      - Slow, 0 C, res high: the top taps reach strong inversion and the top steps fall toward 1.05.
      - serious
      - Top segments may be graded; the step row is checked at slow before sizing is frozen.
      - sweep step_min at slow
-     - smallest step at slow 1.059 (codes 30 to 31) with the 3% grading (sign-off run): met; 5% grading gave 1.038 (design note on the fast corner)
+     - smallest step at slow 1.058 (codes 30 to 31) with the 3% grading (sign-off run): met; 5% grading gave 1.038 (design note on the fast corner)
    * - R4
      - sel followed the level of start, so a pulsed start searched with code_in on the mux and a held start left the last probe on it.
      - serious
@@ -52,15 +52,15 @@ The plan was reviewed before any design work by reviewers who saw only the speci
    * - R7
      - About 580 devices and 11 periods a code gave 21 to 43 minutes of sweeps.
      - serious
-     - Diode and replica as multiplied kit instances (m for the current, mult for the mismatch); each code starts from reset and stops at its sixth rising edge.
+     - Diode and replica as multiplied kit instances (m for the current, mult for the mismatch); each code starts from reset and stops at its eighth rising edge, and the three periods before it are measured.
      - CI wall time and the sweep's run time
-     - the sweep now takes about 35 to 45 minutes on one core with eight runs sharing the machine, because the diode's 100 instances, the extracted ring and the step limit of the low codes cost more time points and more per point; the time of the whole of CI is in the README
+     - the sweep now takes about 43 minutes on one core with eight runs sharing the machine (sign-off run), because the diode's 100 instances, the extracted ring, the step limit of the low codes and the eight edges of each code cost more time points and more per point; the time of the whole of CI is in the README
    * - R8
      - The kit's mismatch gives a minimum feed about 55 mV of threshold sigma, so sigma of ln f is near 0.5, not 0.15.
      - serious
      - Budget corrected; the 0.15 stretch row is expected unmet; replica of 16 averaged units (4 by 4, not 8 by 8, so that vbiasn settles within the release delay).
      - clock ln_f sigma; sweep step rows with 8 samples
-     - sigma of ln f 0.39 at code 15 over 8 samples (stretch row, unmet; the diode's spread is modelled three times too wide); adjacent-code ratios 1.101 to 1.602 over the 8 samples (sign-off run): met
+     - sigma of ln f 0.39 at code 15 over 8 samples (stretch row, unmet; the diode's spread is modelled three times too wide); adjacent-code ratios 1.087 to 1.692 over the 8 samples (sign-off run): met
    * - R9
      - A wide diode or replica shifts with corners 3 times less than a minimum feed, so I0 would not track the feeds.
      - serious
@@ -124,19 +124,19 @@ The first whole circuit was then read and run by reviewers who had no part in it
      - serious
      - Reset pfet at L 0.5; a long pfet switch in series with each pfet feed, open at codes 0 to 7 (pfeed_off from sel3 and sel4); 1000 diode units in place of 500; the top 15 ladder segments graded 3% longer each (design note on the fast corner, four attempts with their figures).
      - sweep f_bottom_khz, span_ratio and step_min at every corner
-     - met: 4.06 kHz to 14.09 MHz at fast, span 3471 (sign-off run, extracted ring); every other row at every corner and over the samples holds
+     - met: 4.06 kHz to 14.14 MHz at fast, span 3483 (sign-off run, extracted ring); every other row at every corner and over the samples holds
    * - L2
      - The sweep read the upper codes before the bias had settled (code 21 at typical 9.31 MHz against 9.61 MHz settled).
      - serious
-     - Release timer a holds the ring about 10 us (typical) while the ladder recovers; the drawn ring keeps switching buses away from the bias spines, which the first drawing did not (7 fF from en_rb to vbiasn kicked vbiasn at release).
-     - make records: codes 0, 4, 13, 21 and 31 at typical and fast with the run doubled (design note on the settled clock and time step)
-     - not met at every code: doubling the run moves typical code 0 by 4.0% and code 4 by 2.0%, fast codes 13 and 21 by 1.5% and 0.8%, and the other six figures by at most 0.36% (make records); vbiasp is still settling there when timer b releases the ring (design note on the settled clock and time step)
+     - Release timer a holds the ring about 10 us (typical) while the ladder recovers; the drawn ring keeps switching buses away from the bias spines; the sweep measures the three periods before the eighth rising edge, since the first three after the release run up to 8.7% slow while vbiasp settles (design note on the settled clock and time step).
+     - make records: codes 0, 4, 13, 21 and 31 at typical and fast, with the run doubled to the sixteenth edge
+     - met at nine of the ten: doubling the run moves typical codes by at most 0.152% and fast codes 0 to 21 by at most 0.290%; fast code 31 moves 0.520% against 0.5%, because the ladder's top node is still recovering with a time constant of about 1.8 us (make records, extracted ring); listed in signoff/pending with the analysis and the fixes still open
    * - L3
      - The low-code periods depended on the step limit (code 4 scattered from 23.3 to 33.0 us at a 150th of the period).
      - serious
-     - The sweep's step limit is a 1500th of a low guess of the period below 100 kHz (about a 1000th of the typical period) and 10 ns above.
+     - The sweep's step limit is a thousandth of the period below 100 kHz (measured by a coarse run to the second edge) and 10 ns above.
      - make records: the same codes with every step limit halved
-     - at a 1000th of the period code 0 at typical moves 0.02% against a 2000th, and codes 13 and 31 do not move from 2 ns to 10 ns (single-code runs); the halved-step run of make records had not finished
+     - met: halving every step limit moves no frequency by more than 0.038% and no energy per cycle by more than 0.003% (limit 1%; make records, extracted ring)
    * - L4
      - Four slips in the measurement code passed the tests: start-up mode from the first four periods, a trim record one edge short, a wrdata file of blank lines, an inf sample.
      - minor
@@ -170,27 +170,27 @@ The first whole circuit was then read and run by reviewers who had no part in it
    * - L9
      - CI took 1994 s before the extracted ring was added, against the 30-minute aim.
      - minor
-     - Sweeps stop at their fourth rising edge, and the step limit above 100 kHz is 10 ns.
+     - The step limit above 100 kHz is 10 ns; the sweeps, the longest runs, start first. Sweeps now stop at their eighth rising edge, so that they measure a settled clock (L2).
      - the CI run's time
-     - not met: see the README for the time of the whole of CI, which is over the 30-minute aim
+     - not met: the whole of CI took 6603 s on 8 cores (sign-off run, with make crossings on the same machine for its first 35 minutes), because eleven sweeps of about 43 minutes each fill the 8 cores twice
    * - L10
      - At 32 kHz the 100 nA bias current is 90% of the supply energy per cycle.
      - minor
      - Recorded, not changed, since the bias current is a pin of the specification; the datasheet gives the macro's energy per cycle against code.
      - datasheet
-     - the datasheet gives the macro's energy per cycle: 7.09 pJ at the code nearest 32 kHz at typical, where the ring is 16% of it, and 1.29 pJ near 10 MHz, where it is 84% (sign-off run)
+     - the datasheet gives the macro's energy per cycle: 7.01 pJ at the code nearest 32 kHz at typical, where the ring is 16% of it, and 1.26 pJ near 10 MHz, where it is 85% (sign-off run)
    * - L11
      - The minimum-length reset pfet leaked into outb at fast and code 0 (clk high for 37.6% of the period).
      - serious
      - Reset pfet at L 0.5; rows duty_min and duty_max (40% to 60%) at every corner.
      - sweep duty_min_pct and duty_max_pct
-     - duty 49.4% to 49.9% typical, 48.4% to 50.0% slow, 49.3% to 49.9% fast over all codes (rows duty_min and duty_max, sign-off run): met
+     - duty 49.3% to 49.9% typical, 48.4% to 49.9% slow, 49.3% to 49.9% fast over all codes (rows duty_min and duty_max, sign-off run): met
    * - L12
      - The diode, replica and timer units were one kit instance each, whose units share one mismatch draw, so every sample sat about three codes fast.
      - serious
      - Diode of 100 instances of 10 copies (the right mean, a spread three times too wide, at a quarter of the simulation time of 1000 instances); replica and both timers of separate units (design note on the diode's mismatch).
      - sweep step rows with 8 samples; diode voltage with mismatch, seeds 1 to 5
-     - adjacent-code ratios 1.101 to 1.602 over the 8 samples; a sample's code 0 runs at 590 to 1210 Hz against 1.94 kHz without mismatch (sign-off run)
+     - adjacent-code ratios 1.087 to 1.692 over the 8 samples; a sample's code 0 runs at 541 to 1372 Hz against 2.02 kHz without mismatch (sign-off run)
    * - L13
      - A clock that stopped was reported as healthy.
      - serious
@@ -202,13 +202,13 @@ The first whole circuit was then read and run by reviewers who had no part in it
      - serious
      - Both replica arrays are 8 units in series, an eighth of a feed's current (design note on the replica current).
      - sweep p_uw against code; datasheet
-     - supply power at the code nearest 1 MHz 1.65 uW typical, and the macro's energy per cycle near 10 MHz 1.29 pJ against 1.07 pJ in the ring (sign-off run)
+     - supply power at the code nearest 1 MHz 1.27 uW typical, and the macro's energy per cycle near 10 MHz 1.26 pJ against 1.07 pJ in the ring (sign-off run)
    * - L15
      - With en tied high the supply ramps were not tried beyond 2 us at typical.
      - minor
      - Ramps of 20 us and 1 ms at slow and fast, codes 0 and 31, in the crossings (benches/ramp.sp).
      - make crossings
-     - the supply-ramp runs are part of make crossings, which had not finished (doc/crossings.md lists what ran)
+     - met: every ramp case starts within 1 period at slow and within 8 at fast (code 31 after the 20 us ramp, at the limit), and ends within 0.03% and 3.5% of the reset case (make crossings, extracted ring); the 1 ms ramp at code 31 is not run, since it keeps the ring running through some 20,000 periods of simulation
    * - L16
      - The pfet leakage note and the pending list disagreed.
      - minor
@@ -234,24 +234,24 @@ Closing the fast corner and the review findings changed the architecture in the 
      - pfet feed switch (W 0.42, L 0.5) in series with each pfet feed, opened below code 8 where a leakage detector (four pfet feed units with gates at vdd against four diode units) finds the pfet out-leaking
      - fast corner: pfet leakage set the low codes
      - the step from code 7 to 8 at the fast corner, where the pfet half returns; duty at the low codes; start-up at code 0 with only the nfet half. A first version that opened the switches by code alone broke the step from code 7 to 8 with mismatch (up to 2.64), because a weak nfet feed is then not rescued by the pfet half (design note on the mismatch steps)
-     - fast corner, codes 7 to 8: step 1.28 at the fast corner; duty 49.3% to 49.9%; start_cycles 0 at fast; the 8 samples 1.101 to 1.602 (sign-off run)
+     - fast corner, codes 7 to 8: step 1.283 at the fast corner; duty 49.3% to 49.9%; start_cycles 0 at fast; the 8 samples 1.087 to 1.692 (sign-off run)
    * - A2
      - top 15 ladder segments 3% longer each than the one below
      - fast corner: top code too low for the span
      - top steps at the slow corner, where the latch's regeneration time holds the top codes
-     - smallest step at slow 1.059 at codes 30 to 31 (sign-off run)
+     - smallest step at slow 1.058 at codes 30 to 31 (sign-off run)
    * - A3
      - diode of 1000 units (I0 0.1 nA) in place of 500
      - fast corner: bottom code
      - low codes with mismatch, where the weakest feed of a sample carries a few pA against leakage; simulation time
-     - the samples hold their steps; a sweep takes about 35 to 45 minutes
+     - the samples hold their steps (1.087 to 1.692, sign-off run); a sweep takes about 43 minutes of one core
    * - A4
      - replica of 8 units in series on each side
      - replica energy at the top codes
      - vbiasp settling from code 8 up, which timer b waits for
-     - start-up rows met at every corner (sign-off run); L2 above shows vbiasp still settling at some codes
+     - start-up rows met at every corner (sign-off run); vbiasp still makes the first three periods after the release up to 8.7% slow at typical code 0, and the sweep measures after them (L2 above)
    * - A5
      - release waits for timer b only while the pfet feeds are on; timer a of 8 units into 24 fF (about 10 us at typical)
      - start-up time at the fast corner's low codes; settled clock at the top codes
      - at the fast corner a code step from below 8 to 8 or above before timer b has run resets the ring until it has; the trim bench must start its search after the release (it starts at 20 us)
-     - trim bench at typical, slow and fast in the sign-off run (see the README for the ratios)
+     - trim bench at typical, slow and fast: 1.301, 1.070 and 1.314 times the 1 MHz target (codes 17, 14 and 20; sign-off run)

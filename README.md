@@ -1,6 +1,6 @@
 # devtick
 
-devtick is a trimmed always-on clock macro for a wearable sensor SoC, on SKY130. Its core is a constant energy-per-cycle ring oscillator (CERO): seven current-fed differential delay cells, each with a back-to-back latch that cuts the short-circuit current, so the ring's energy per cycle stays nearly flat over four decades of frequency. On the extracted ring it spans 1.9 kHz to 20 MHz at typical with 1.07 to 1.25 pJ a cycle in the ring. A 5-bit code picks one of 32 taps on a res_high_po ladder that carries the 100 nA bench current, the tap sets the gate of every nfet feed, and a pfet replica sets the pfet feeds. SystemVerilog trim logic counts ring cycles against a reference clock and searches for the lowest code that reaches a target count.
+devtick is a trimmed always-on clock macro for a wearable sensor SoC, on SKY130. Its core is a constant energy-per-cycle ring oscillator (CERO): seven current-fed differential delay cells, each with a back-to-back latch that cuts the short-circuit current, so the ring's energy per cycle stays nearly flat over four decades of frequency. On the extracted ring it spans 2.0 kHz to 20 MHz at typical with 1.07 to 1.25 pJ a cycle in the ring. A 5-bit code picks one of 32 taps on a res_high_po ladder that carries the 100 nA bench current, the tap sets the gate of every nfet feed, and a pfet replica sets the pfet feeds. SystemVerilog trim logic counts ring cycles against a reference clock and searches for the lowest code that reaches a target count.
 
 ```
  ibias 100 nA ──> bias_ladder ──tap[31:0]──> tap_mux ──vbn_mux──> bias_replica ──vbiasn, vbiasp──> cero_ring ──> clk
@@ -15,28 +15,31 @@ devtick is a trimmed always-on clock macro for a wearable sensor SoC, on SKY130.
 
 ## Results
 
-The figures below come from the full run of `signoff run signoff/devtick.toml` that `.ci/run` made on a clean clone of commit 713c728 (with its circuits, benches and layout unchanged since). Every bench simulates the drawn ring as Magic extracts it from its layout (1066 um2, 263 fF of wiring), with the ladder, mux and replica on their schematics, so the rows that the specification sets on the extracted layout are judged there. The cero_ring row comes from `signoff run signoff/cero_ring.toml` in the same CI run, which passed DRC, LVS and its planted layout fault. Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high) and fast (ff, 1.98 V, 70 C, res and cap low). signoff/pending lists every row that is not met or not built.
+The figures below come from the full run of `signoff run signoff/devtick.toml` that `.ci/run` made on a clean clone of commit fbe4aa5 (later commits change only documents, the crossings table's layout and the pending list). Every bench simulates the drawn ring as Magic extracts it from its layout (1066 um2, 263 fF of wiring), with the ladder, mux and replica on their schematics, so the rows that the specification sets on the extracted layout are judged there; signoff's table words every row "on the schematic" because three blocks are not drawn. The cero_ring row comes from `signoff run signoff/cero_ring.toml` in the same CI run, which passed DRC, LVS and its planted layout fault. Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high) and fast (ff, 1.98 V, 70 C, res and cap low). signoff/pending lists every row that is not met or not built.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
-| Bottom code frequency | at most 20 kHz | 1.94 kHz | 1.12 kHz | 4.06 kHz | met |
-| Top-to-bottom frequency ratio | at least 3000 | 10510 | 18090 | 3471 | met |
-| Smallest ratio of adjacent codes | at least 1.05 | 1.106 | 1.059 | 1.158 | met |
-| Largest ratio of adjacent codes | at most 2.0 | 1.491 | 1.737 | 1.345 | met |
-| Adjacent-code ratios, 8 mismatch samples at typical | 1.05 to 2.0 | 1.101 to 1.602 | | | met |
-| Ring energy per cycle, code nearest 100 kHz | at most 2.0 pJ | 1.15 pJ | 0.88 pJ | 1.46 pJ | met |
-| Energy at the bottom code and the 10 MHz code over the 100 kHz figure | 0.4 to 2.5 | 1.09 and 0.94 | | | met |
-| Supply power with the bias current, code nearest 1 MHz | at most 3 uW | 1.65 uW | | | met |
+| Bottom code frequency | at most 20 kHz | 2.02 kHz | 1.13 kHz | 4.06 kHz | met |
+| Top-to-bottom frequency ratio | at least 3000 | 10114 | 17932 | 3483 | met |
+| Smallest ratio of adjacent codes | at least 1.05 | 1.106 | 1.058 | 1.158 | met |
+| Largest ratio of adjacent codes | at most 2.0 | 1.489 | 1.736 | 1.352 | met |
+| Adjacent-code ratios, 8 mismatch samples at typical | 1.05 to 2.0 | 1.087 to 1.692 | | | met |
+| Ring energy per cycle, code nearest 100 kHz | at most 2.0 pJ | 1.14 pJ | 0.88 pJ | 1.46 pJ | met |
+| Energy at the bottom code and the 10 MHz code over the 100 kHz figure | 0.4 to 2.5 | 1.10 and 0.94 | | | met |
+| Supply power with the bias current, code nearest 1 MHz | at most 3 uW | 1.27 uW | | | met |
 | Top code frequency, slow corner at 0 C and 70 C | at least 10 MHz | | 20.3 and 17.7 MHz | | met |
 | Output clock swing from enable, code 15 | at least 95% | 100.3% | 100.4% | 100.3% | met |
 | Periods from enable to a settled clock, worst start (codes 0 and 31) | at most 8 | 2 | 1 | 0 | met |
+| Trimmed frequency over a 1 MHz target, transistors with the trim logic in d_cosim | 0.96 to 2.1 | 1.301 (code 17) | 1.070 (code 14) | 1.314 (code 20) | met |
 | Final period of every start against the reset case (project's own row) | at most 10% | 0.18% | 0.01% | 0.71% | met |
-| Duty cycle over all codes (project's own rows) | 40% to 60% | 49.4% to 49.9% | 48.4% to 50.0% | 49.3% to 49.9% | met |
+| Duty cycle over all codes (project's own rows) | 40% to 60% | 49.3% to 49.9% | 48.4% to 49.9% | 49.3% to 49.9% | met |
 | Ring energy per cycle at code 16, drawn ring alone (configuration cero_ring) | at most 2.0 pJ | 1.12 pJ | 0.84 pJ | 1.44 pJ | met |
 | Stretch: worst energy per cycle at typical | at most 1 pJ | 1.25 pJ | | | missed |
 | Stretch: sigma of ln f at code 15, 8 samples | at most 0.15 | 0.39 | | | missed |
 
-The transistor-level trim at 1 MHz reached 1.070 times its target at the slow corner (code 14, row trim_1m_corners). At typical that run stopped the trim bench at its 45-minute limit, and the fast run had not ended when this was written, so trim_1m has no figure from this run; the bench's limit is now 90 minutes, which no finished run has checked yet. Clocks are measured over the last three periods of a record that stops at its fourth rising edge. Doubling that record still moves typical codes 0 and 4 by up to 4% and fast codes 13 and 21 by up to 1.5%, because vbiasp is still settling there (design note on the settled clock and time step). The sweep at one corner takes about 35 to 45 minutes on one core with other runs beside it, and the whole of CI took over an hour on 8 cores, above the 30-minute aim.
+The trim rows at slow and fast are the project's own (trim_1m_corners); the locked trim_1m holds typical. The sweep measures each code over the three periods before its eighth rising edge, because the first three after the release run up to 8.7% slow while vbiasp settles; doubling the run moves every recorded code by less than 0.5% but fast code 31, at 0.52%, and halving the step limit moves no figure by more than 0.04% (make records; design note on the settled clock and time step). The crossings on the extracted ring (doc/crossings.md, `make crossings`, run once outside CI on the circuit of commit fbe4aa5) hold every limit but the top code at ss, 1.62 V, 70 C with res and cap low, 8.88 MHz against 10 MHz (design note on the top code with low resistors). Both misses stand in signoff/pending.
+
+The CI run took 6603 s on 8 cores, with the crossings sharing the machine for its first 35 minutes; a sweep took 60 minutes of one core in the first wave, with the crossings beside it, and 43 minutes in the second, with only CI's own runs on the machine. That is above the 30-minute aim: eleven sweeps (three corners and eight samples) fill the 8 cores twice.
 
 ## Quick start
 
@@ -47,10 +50,10 @@ On a fresh machine of this kind (ngspice 45, Icarus Verilog and signoff on the P
 | The 32-code sweep at typical, printing frequency, ring energy per cycle, supply power and duty cycle for each code, then drawing build/sweep.png | `python3 -m pip install -e ".[plot]" && make sweep` |
 | The tests | `python3 -m pip install -e ".[test]" && make test` |
 | The drawn ring core, into build/layout/cero_ring.gds, and its picture in doc/plots | `make layout`, `make layout-plot` |
-| The settling and time-step records of the sweep bench (about an hour of one core) | `make records` |
-| The crossings of the specification's ranges, into doc/crossings.md (some hours of two cores) | `make crossings` |
+| The settling and time-step records of the sweep bench (about 35 minutes on two cores) | `make records` |
+| The crossings of the specification's ranges on the extracted ring, into doc/crossings.md (about an hour on six cores) | `make crossings` |
 
-`make sweep` takes about half an hour on one core. It prints a line for each code as soon as the next code's record appears, and ends with the whole table. `make sweep CORNER=slow` runs another corner, and `CORNER=typ,slow,fast` runs all three into one plot. `make test` runs every pytest, which includes the Icarus bench of the trim logic (`make logic`) and a d_cosim deck of the logic in ngspice.
+`make sweep` takes about 45 minutes on one core. It prints a line for each code as soon as the next code's record appears, and ends with the whole table. `make sweep CORNER=slow` runs another corner, and `CORNER=typ,slow,fast` runs all three into one plot. `make test` runs every pytest, which includes the Icarus bench of the trim logic (`make logic`) and a d_cosim deck of the logic in ngspice.
 
 ## Sign-off
 

@@ -32,26 +32,28 @@ Where a minimum pfet leaks more with its gate at vdd than the nfet feed carries,
 
 | Figure | Typical | Slow | Fast | Unit |
 |---|---|---|---|---|
-| Code 0 frequency | 1.94 | 1.12 | 4.06 | kHz |
+| Code 0 frequency | 2.02 | 1.13 | 4.06 | kHz |
 | Code 31 frequency | 20.4 | 20.3 | 14.1 | MHz |
-| Adjacent-code ratios | 1.106 to 1.491 | 1.059 to 1.737 | 1.158 to 1.345 | |
+| Adjacent-code ratios | 1.106 to 1.489 | 1.058 to 1.736 | 1.158 to 1.352 | |
 | Code nearest 32 kHz, 100 kHz, 1 MHz, 10 MHz | 7, 10, 16, 25 | 6, 8, 14, 24 | 7, 11, 19, 29 | |
 | Ring energy per cycle, all codes | 1.07 to 1.25 | 0.84 to 1.01 | 1.38 to 1.73 | pJ |
 | Supply power near 32 kHz | 0.221 | 0.192 | 0.284 | uW |
-| Supply power near 100 kHz | 0.305 | 0.241 | 0.388 | uW |
-| Supply power near 1 MHz | 1.65 | 1.14 | 2.83 | uW |
-| Supply power near 10 MHz | 12.0 | 10.0 | 19.9 | uW |
-| Macro energy per cycle near 32 kHz, 100 kHz, 1 MHz, 10 MHz | 7.09, 2.97, 1.76, 1.29 | 6.42, 2.87, 1.07, 0.96 | 9.16, 4.08, 2.89, 1.92 | pJ |
-| Ring share of the macro's energy, same codes | 16, 39, 64, 84 | 14, 31, 79, 88 | 16, 36, 50, 72 | % |
-| Duty cycle, all codes | 49.4 to 49.9 | 48.4 to 50.0 | 49.3 to 49.9 | % |
+| Supply power near 100 kHz | 0.305 | 0.240 | 0.388 | uW |
+| Supply power near 1 MHz | 1.27 | 1.10 | 1.69 | uW |
+| Supply power near 10 MHz | 11.7 | 10.1 | 18.9 | uW |
+| Macro energy per cycle near 32 kHz, 100 kHz, 1 MHz, 10 MHz | 7.01, 2.94, 1.35, 1.26 | 6.40, 2.85, 1.03, 0.96 | 9.16, 4.03, 1.72, 1.81 | pJ |
+| Ring share of the macro's energy, same codes | 16, 39, 83, 85 | 14, 31, 82, 88 | 16, 36, 83, 77 | % |
+| Duty cycle, all codes | 49.3 to 49.9 | 48.4 to 49.9 | 49.3 to 49.9 | % |
 | Periods from the first edge to a settled clock, codes 0 and 31 | 2 | 1 | 0 | |
 | Top code at 0 C and 70 C | | 20.3 and 17.7 | | MHz |
 
-Supply power counts both supplies with the 100 nA bench current drawn from vdd, so at the low codes the bias current sets most of it: at the code nearest 32 kHz it is 180 nW of the 221 nW at typical. The ring's energy per cycle stays within 17% over the whole range at each corner.
+Supply power counts both supplies with the 100 nA bench current drawn from vdd, so at the low codes the bias current sets most of it: at the code nearest 32 kHz it is 180 nW of the 221 nW at typical. Over the whole range the ring's energy per cycle varies by 17% at typical, 20% at slow and 26% at fast (largest over smallest), most of it at the lowest codes, where leakage adds to it.
 
-With mismatch at typical (8 samples), adjacent codes differ by 1.101 to 1.602, code 0 runs at 590 to 1210 Hz and code 31 at 14.9 to 18.6 MHz, and the sigma of ln f at code 15 is 0.39. The diode is modelled with its spread from sample to sample about three times too wide (design note on the diode's mismatch), so the real spread should be smaller. The duty cycle of a sample can sit between 34% and 65% at the low codes.
+With mismatch at typical (8 samples), adjacent codes differ by 1.087 to 1.692, code 0 runs at 541 to 1372 Hz and code 31 at 14.9 to 18.6 MHz, and the sigma of ln f at code 15 is 0.39. The diode is modelled with its spread from sample to sample about three times too wide (design note on the diode's mismatch), so the real spread should be smaller. The duty cycle of a sample can sit between 30% and 64% at the low codes.
 
-Start-up from en is the release delay plus a period or two. Single-code runs of the schematic gave a release 12 us after en at typical and 20 us at slow at code 15, 5 us at fast, and about 100 us at typical at code 0, where timer b waits for vbiasp.
+At the crossings of the supply, temperature and passive corners (make crossings, extracted ring, doc/crossings.md) every block works and every limit holds but one: with slow transistors and low resistors at 1.62 V and 70 C the top code runs at 8.88 MHz (11.5 MHz at 0 C), under the 10 MHz that the slow corner must reach, so a search for 10 MHz can end with miss there (design note on the top code with low resistors). After a 20 us supply ramp with en tied high the fast corner's top code takes 8 periods to settle, at the limit of the start-up row.
+
+Start-up from en is the release delay plus a period or two. Single-code runs of the schematic gave a release 12 us after en at typical and 20 us at slow at code 15, and 5 us at fast. At code 0, where timer b waits for vbiasp, the first rising edge came 0.65 ms after en at typical, and the first three periods ran 8.7%, 2.2% and 0.4% slow before the clock settled to within 0.01% (single-code run of the sweep bench to the sixteenth edge, extracted ring). At the fast corner's top code the clock creeps up by about 2% over the first 5 us after the release while the ladder recovers (design note on the settled clock and time step). The sweep figures here are taken over the fifth to seventh periods.
 
 ![Frequency, ring energy per cycle and the macro's energy per cycle against code at the three corners, extracted ring](plots/sweep.png)
 
@@ -73,7 +75,7 @@ Start-up from en is the release delay plus a period or two. Single-code runs of 
 
 The settling cycles must cover the bias after a code step. At a 1 MHz reference 2 us covers vbiasn from the middle codes up. Below code 8 only vbiasn matters, and a 32 kHz reference gives 62 us. At the fast corner a search that steps from below code 8 to 8 or above before the release's second timer has run holds the ring in reset until it has, so a search should start at least 100 us after en. The trimmed code lands between 31/32 and 2.06 times the target for a step of at most 2.0 between codes.
 
-On transistors, the trim bench (trim logic in d_cosim, 1 MHz reference, target 32, 220 us) runs at typical, slow and fast in the sign-off run; its ratios are in the README.
+On transistors, the trim bench (trim logic in d_cosim, 1 MHz reference, target 32, 220 us, extracted ring) trims to 1.301 times the target at typical, 1.070 at slow and 1.314 at fast (rows trim_1m and trim_1m_corners, sign-off run).
 
 ## Area
 
