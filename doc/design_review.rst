@@ -172,7 +172,7 @@ The first whole circuit was then read and run by reviewers who had no part in it
      - minor
      - The step limit above 100 kHz is 10 ns; the sweeps, the longest runs, start first. Sweeps now stop at their eighth rising edge, so that they measure a settled clock (L2).
      - the CI run's time
-     - not met: the whole of CI took 6603 s on 8 cores (sign-off run, with make crossings on the same machine for its first 35 minutes), because eleven sweeps of about 43 minutes each fill the 8 cores twice
+     - not met: the whole of CI took 6603 s on 8 cores (sign-off run, with make crossings on the same machine for its first 35 minutes) and 5661 s alone on the machine (rerun on commit e30f9a6), because eleven sweeps of about 43 minutes each fill the 8 cores twice
    * - L10
      - At 32 kHz the 100 nA bias current is 90% of the supply energy per cycle.
      - minor
