@@ -59,17 +59,17 @@ def read_status(crossing):
 
 
 def figures(name, bench):
-    """{(figure, run): value}; run names the run folder where a bench ran more than once (the top bench at 0 C and 70 C)."""
+    """{(figure, label): value}; label names the run folder where a bench ran more than once (the top bench at 0 C and 70 C)."""
     values = {}
     folders = sorted(path for path in (OUT / name / "spec" / bench).glob("*") if path.is_dir())
     for folder in folders:
-        run = folder.name if len(folders) > 1 else ""
+        label = folder.name if len(folders) > 1 else ""
         for log in sorted(folder.glob("*.log")):
             for line in log.read_text(errors="replace").splitlines():
                 match = FIGURE.match(line.strip())
                 if match:
                     try:
-                        values[(match[1], run)] = float(match[2])
+                        values[(match[1], label)] = float(match[2])
                     except ValueError:
                         pass
     return values
@@ -96,9 +96,9 @@ def table(results):
             values = figures(name, bench)
             if not values:
                 lines.append(f"| {name} | {conditions} | {bench} | no figures | | no |")
-            for (figure, run), value in sorted(values.items()):
+            for (figure, label), value in sorted(values.items()):
                 key = f"{bench}.{figure}"
-                shown_key = f"{key} ({run})" if run else key
+                shown_key = f"{key} ({label})" if label else key
                 if key in CHECKS:
                     limit, kind = CHECKS[key]
                     if kind == "range":
