@@ -1,4 +1,3 @@
-# logic begin
 LOGIC_DIR := build/logic
 COSIM_DIR := build/cosim
 
@@ -6,9 +5,7 @@ COSIM_DIR := build/cosim
 
 # The figures are read back from the log, so a bench that dies before its summary fails too
 logic:
-	@mkdir -p $(LOGIC_DIR)
-	iverilog -g2012 -Wall -o $(LOGIC_DIR)/devtick_trim_tb.vvp tb/devtick_trim_tb.sv rtl/devtick_trim.sv
-	cd $(LOGIC_DIR) && vvp -n devtick_trim_tb.vvp > bench.log 2>&1; status=$$?; cat bench.log; exit $$status
+	SIGNOFF_DIR=$(LOGIC_DIR) sh benches/logic.sh
 	@awk '/^failures = [0-9]+$$/ { failures = $$3; seen++ } \
 	     /^reset_unknown = [0-9]+$$/ { unknown = $$3; seen++ } \
 	     END { if (seen != 2) { print "logic: summary lines missing"; exit 1 } \
@@ -19,17 +16,13 @@ cosim: $(COSIM_DIR)/devtick_trim.vvp
 $(COSIM_DIR)/devtick_trim.vvp: rtl/devtick_trim.sv
 	@mkdir -p $(COSIM_DIR)
 	iverilog -g2012 -Wall -s devtick_trim -o $@ rtl/devtick_trim.sv
-# logic end
 
-# sizing begin
 .PHONY: sizing
 
 # Device tables and plots for doc/sizing.md, from ngspice sweeps at every corner (two at a time)
 sizing:
 	python3 devtick/sizing.py
-# sizing end
 
-# tests begin
 .PHONY: test sweep
 
 # every pytest, which includes the Icarus logic bench and the d_cosim deck
@@ -42,9 +35,7 @@ CORNER ?= typ
 
 sweep:
 	python3 -m devtick.sweep_job --corner $(CORNER)
-# tests end
 
-# layout begin
 .PHONY: layout layout-plot
 
 # the drawn ring core; the GDS stays in build/
@@ -54,7 +45,6 @@ layout:
 # the picture of the drawn core in doc/plots, through KLayout's Python module
 layout-plot: layout
 	$${PYTHON_EXE:-python3} layout/plot_layout.py build/layout/cero_ring.gds doc/plots/cero_ring_layout.png
-# layout end
 
 .PHONY: records crossings
 
@@ -67,3 +57,10 @@ records:
 # written to doc/crossings.md
 crossings:
 	python3 -m devtick.crossings
+
+.PHONY: flow
+
+# the stock OpenROAD flow of devtick_trim on sky130hd, clean, into build/flow/ (two threads), then its figures
+flow:
+	flow/run.sh
+	python3 -m devtick.flow_report

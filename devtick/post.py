@@ -49,7 +49,7 @@ def sweep_record(directory, code):
     return directory / f"sweep_{code:02d}.dat"
 
 
-def sweep_code(path, vdd):
+def sweep_code(path, vdd, periods=SWEEP_PERIODS, stop_edges=SWEEP_STOP_EDGES):
     """Frequency, ring energy per cycle, supply power and duty of one code's record."""
     data = read_wrdata(path, ["v(clk)", "i(vring)", "i(vdd)"])
     time, clock = data["time"], data["v(clk)"]
@@ -57,12 +57,12 @@ def sweep_code(path, vdd):
     total = -(data["i(vring)"] + data["i(vdd)"])
 
     figures = CodeFigures(
-        frequency=_measured(path, measure.frequency, time, clock, vdd, SWEEP_PERIODS),
-        energy=_measured(path, measure.energy_per_cycle, time, clock, ring, vdd, SWEEP_PERIODS),
-        power=_measured(path, measure.average_power, time, clock, total, vdd, SWEEP_PERIODS),
-        duty=_measured(path, measure.duty_percent, time, clock, vdd, SWEEP_PERIODS),
+        frequency=_measured(path, measure.frequency, time, clock, vdd, periods),
+        energy=_measured(path, measure.energy_per_cycle, time, clock, ring, vdd, periods),
+        power=_measured(path, measure.average_power, time, clock, total, vdd, periods),
+        duty=_measured(path, measure.duty_percent, time, clock, vdd, periods),
     )
-    _measured(path, measure.check_running, time, clock, vdd, SWEEP_PERIODS, SWEEP_STOP_EDGES)
+    _measured(path, measure.check_running, time, clock, vdd, periods, stop_edges)
     return figures
 
 

@@ -1,27 +1,23 @@
-// Self-checking testbench of devtick_trim around a behavioural ring
+// Self-checking testbench of devtick_trim around the real-number model of the ring
 
 `timescale 1ns / 1ps
 
-module devtick_trim_tb;
+module devtick_trim_tb #(
+    parameter string PARAMS = "model/devtick_typ.params"
+);
 
     localparam int WINDOW = 32;
     localparam int SETTLE = 4;
     localparam int STEP = SETTLE + WINDOW;
     localparam int SEARCH_LIMIT = 190;
-
-    // Ring frequency against code (Hz), 1.38 a step with a few odd steps
-    real ring_hz [32] = '{
-        4000.0, 5520.0, 7618.0, 10512.0, 12089.0, 16683.0, 23023.0, 31771.0,
-        43844.0, 60505.0, 111934.0, 154469.0, 213167.0, 294171.0, 358888.0, 495266.0,
-        683467.0, 943184.0, 1562500.0, 2082551.0, 2873921.0, 3966010.0, 5473094.0, 10672534.0,
-        14728097.0, 20324773.0, 28048187.0, 38706499.0, 42577148.0, 58756465.0, 81083921.0, 111895811.0
-    };
+    localparam int CASE_LIMIT = 2000;
+    localparam int EQUAL_CODE = 18;
 
     logic clk_ref = 1'b0;
     logic rst_n = 1'b1;
     logic en = 1'b0;
     logic start = 1'b0;
-    logic osc = 1'b0;
+    logic osc;
     logic [9:0] target = 10'd32;
     logic [4:0] code_in = 5'd9;
     logic [4:0] sel, trim_code;
@@ -32,40 +28,22 @@ module devtick_trim_tb;
         .code_in(code_in), .osc(osc), .sel(sel), .done(done), .miss(miss), .trim_code(trim_code)
     );
 
+    devtick_model #(.PARAMS(PARAMS)) ring (.en(en), .sel(sel), .osc(osc));
+
     // Reference clock
-    real ref_hz = 1.0e6;
+    // Both clocks run on whole picoseconds: the model rounds each half period of the ring, and
+    // the reference half period is held in ps, so a whole count a window is exact.
+    longint ref_half_ps = 500000;
 
-    always #(0.5e9 / ref_hz) clk_ref = ~clk_ref;
+    always #(ref_half_ps / 1000.0) clk_ref = ~clk_ref;
 
-    // Behavioural ring
-    real ring_phase = 0.0;
-
-    function automatic real ring_frequency();
-        if (en !== 1'b1 || unknown(sel))
-            return 0.0;
-        return ring_hz[sel];
+    function automatic real reference_hz();
+        return 0.5e12 / ref_half_ps;
     endfunction
 
-    // The ring advances in slices of a twentieth of a reference cycle, so a code step
-    // takes effect within one slice, as if the bias settled at once.
-    always begin : ring
-        real hz, left_ns, slice_ns;
-        hz = ring_frequency();
-        if (hz == 0.0)
-            @(en or sel);
-        else begin
-            left_ns = (1.0 - ring_phase) * 0.5e9 / hz;
-            slice_ns = 0.05e9 / ref_hz;
-            if (left_ns < slice_ns)
-                slice_ns = left_ns;
-            #(slice_ns);
-            ring_phase += slice_ns * 2.0 * hz / 1.0e9;
-            if ((1.0 - ring_phase) * 0.5e9 / hz < 0.002) begin
-                osc = ~osc;
-                ring_phase = 0.0;
-            end
-        end
-    end
+    task automatic set_reference(input real hz);
+        ref_half_ps = longint'(0.5e12 / hz);
+    endtask
 
     // Icarus 13 reports a concatenation as unknown even when every bit is known, so the
     // reduction XOR is used in place of $isunknown.
@@ -86,7 +64,7 @@ module devtick_trim_tb;
         if (!ok) begin
             failures++;
             case_ok = 1'b0;
-            $display("  FAIL %s: %s (at %0d ns)", case_name, what, $time);
+            $display("  FAIL %s: %s (at %.1f us)", case_name, what, $realtime / 1.0e3);
         end
     endtask
 
@@ -100,8 +78,8 @@ module devtick_trim_tb;
     always @(posedge clk_ref or sel or done or miss or trim_code)
         if (watch_unknown && unknown({sel, done, miss, trim_code})) begin
             if (reset_unknown < 10)
-                $display("  unknown output at %0d ns: sel %b done %b miss %b trim_code %b",
-                         $time, sel, done, miss, trim_code);
+                $display("  unknown output at %.1f us: sel %b done %b miss %b trim_code %b",
+                         $realtime / 1.0e3, sel, done, miss, trim_code);
             reset_unknown++;
         end
 
@@ -122,9 +100,13 @@ module devtick_trim_tb;
             end
         end
 
-    // Expected search, from the table
+    // Expected search, from the model
+    function automatic longint ring_half_ps(input int code);
+        return longint'(0.5e9 / ring.frequency(code) * 1000.0);
+    endfunction
+
     function automatic real window_count(input int code);
-        return ring_hz[code] * WINDOW / ref_hz;
+        return real'(WINDOW) * ref_half_ps / ring_half_ps(code);
     endfunction
 
     function automatic bit passes(input int code);
@@ -150,20 +132,40 @@ module devtick_trim_tb;
         return 1'b0;
     endfunction
 
-    function automatic string expected_probes();
-        int low = 0, high = 31, probe;
-        string text = "";
+    // Code of the given probe of the bisection, or -1 past the last
+    function automatic int expected_probe(input int index);
+        int low = 0, high = 31, probe, step = 0;
         while (low < high) begin
             probe = (low + high) / 2;
-            text = {text, $sformatf(" %0d", probe)};
+            if (step == index)
+                return probe;
+            step++;
             if (passes(probe))
                 high = probe;
             else
                 low = probe + 1;
         end
-        if (low == 31)
-            text = {text, " 31"};
+        return (low == 31 && step == index) ? 31 : -1;
+    endfunction
+
+    function automatic string expected_probes();
+        string text = "";
+        for (int i = 0; expected_probe(i) >= 0; i++)
+            text = {text, $sformatf(" %0d", expected_probe(i))};
         return text;
+    endfunction
+
+    // Lowest code from 1 up that reaches hz, so that it always has a code below
+    function automatic int code_above(input real hz);
+        for (int code = 1; code < 31; code++)
+            if (ring.frequency(code) >= hz)
+                return code;
+        return 31;
+    endfunction
+
+    // Count midway between a code and the one below on a log scale, at the present reference
+    function automatic int midway_count(input int code);
+        return int'($sqrt(window_count(code) * window_count(code - 1)));
     endfunction
 
     function automatic string logged_probes();
@@ -172,6 +174,20 @@ module devtick_trim_tb;
             text = {text, $sformatf(" %0d", probe_code[i])};
         return text;
     endfunction
+
+    // Watchdog, in reference cycles of the case under way
+    int case_cycles = 0;
+
+    always @(negedge clk_ref) begin
+        case_cycles++;
+        if (case_cycles > CASE_LIMIT) begin
+            $display("  FAIL %s: watchdog, case still running after %0d reference cycles", case_name, CASE_LIMIT);
+            failures++;
+            failed++;
+            report();
+            $finish_and_return(1);
+        end
+    end
 
     // Case steps
     task automatic apply_reset();
@@ -190,12 +206,14 @@ module devtick_trim_tb;
     task automatic begin_case(input string name, input real hz, input int count);
         case_name = name;
         case_ok = 1'b1;
+        case_cycles = 0;
         logging = 1'b0;
         en = 1'b0;
         start = 1'b0;
         target = 10'(count);
-        ref_hz = hz;
+        set_reference(hz);
         apply_reset();
+        $display("  reference %.4g kHz, target %0d", reference_hz() / 1.0e3, target);
         probe_count = 0;
         logging = 1'b1;
     endtask
@@ -248,16 +266,27 @@ module devtick_trim_tb;
             check(probe_cycles[i] >= STEP,
                   $sformatf("code %0d held %0d cycles, under one step", probe_code[i], probe_cycles[i]));
         if (!miss) begin
-            ratio = ring_hz[trim_code] / (target * ref_hz / WINDOW);
+            ratio = window_count(trim_code) / target;
             check(ratio >= 0.96 && ratio <= 2.1, $sformatf("trimmed frequency %.3f times the target", ratio));
         end
     endtask
 
     // Cases
-    int cycles;
+    int cycles, last_pass, control_code;
     bit done_with_en_low;
+    real top_hz, next_hz, bottom_hz, control_hz;
 
     initial begin
+        wait (ring.loaded === 1'b1);
+        top_hz = ring.frequency(31);
+        next_hz = ring.frequency(30);
+        bottom_hz = ring.frequency(0);
+
+        // The control cases run near 1 MHz, at the reference that puts target 32 midway between
+        // the codes either side of 1 MHz, so that both codes sit well away from target
+        control_code = code_above(1.0e6);
+        control_hz = $sqrt(ring.frequency(control_code) * ring.frequency(control_code - 1)) * WINDOW / 32.0;
+
         begin_case("search at 1 MHz", 1.0e6, 32);
         check(sel === code_in, "sel does not carry code_in before a search");
         code_in = 5'd22;
@@ -273,7 +302,7 @@ module devtick_trim_tb;
         check(done === 1'b1 && sel === trim_code, "done or sel did not hold after the search");
         end_case();
 
-        begin_case("pulsed start", 1.0e6, 32);
+        begin_case("pulsed start", control_hz, 32);
         en = 1'b1;
         wait_cycles(4);
         pulse_start(1);
@@ -283,7 +312,7 @@ module devtick_trim_tb;
         check(done === 1'b1 && sel === trim_code, "done or sel did not hold after the search");
         end_case();
 
-        begin_case("held start", 1.0e6, 32);
+        begin_case("held start", control_hz, 32);
         en = 1'b1;
         wait_cycles(4);
         start = 1'b1;
@@ -296,7 +325,7 @@ module devtick_trim_tb;
         check(done === 1'b1 && dut.busy === 1'b0 && sel === trim_code, "falling start disturbed the result");
         end_case();
 
-        begin_case("start again during a search", 1.0e6, 32);
+        begin_case("start again during a search", control_hz, 32);
         en = 1'b1;
         wait_cycles(4);
         pulse_start(2);
@@ -317,7 +346,7 @@ module devtick_trim_tb;
         check(done === 1'b1 && dut.busy === 1'b0 && sel === trim_code, "a start during the search was kept");
         end_case();
 
-        begin_case("start raised with en", 1.0e6, 32);
+        begin_case("start raised with en", control_hz, 32);
         wait_cycles(10);
         en = 1'b1;
         pulse_start(1);
@@ -325,7 +354,7 @@ module devtick_trim_tb;
         check_search(cycles, SEARCH_LIMIT);
         end_case();
 
-        begin_case("start one cycle after en", 1.0e6, 32);
+        begin_case("start one cycle after en", control_hz, 32);
         wait_cycles(10);
         en = 1'b1;
         wait_cycles(1);
@@ -335,14 +364,15 @@ module devtick_trim_tb;
         end_case();
 
         // A first search leaves done high, and the second must not show it while en is low
-        begin_case("en low at start", 1.0e6, 32);
+        begin_case("en low at start", control_hz, 32);
         en = 1'b1;
         wait_cycles(4);
         pulse_start(1);
         wait_done(SEARCH_LIMIT + STEP, cycles);
         check_search(cycles, SEARCH_LIMIT);
         en = 1'b0;
-        target = 10'd100;
+        target = 10'(midway_count(control_code < 28 ? control_code + 3 : 31));
+        $display("  second search, target %0d", target);
         wait_cycles(10);
         probe_count = 0;
         pulse_start(1);
@@ -362,17 +392,26 @@ module devtick_trim_tb;
         check_search(cycles, SEARCH_LIMIT);
         end_case();
 
-        // Drop en inside the window of the last probe, which passes only on a full window
-        begin_case("en falling mid-window", 1.0e6, 32);
+        // Drop en inside the window of the last passing probe, which fails on the part of the
+        // window before en fell, so only a restarted window passes it
+        begin_case("en falling mid-window", control_hz, 32);
+        last_pass = -1;
+        for (int i = 0; expected_probe(i) >= 0; i++)
+            if (passes(expected_probe(i)))
+                last_pass = i;
+        check(last_pass >= 0, "no probe passes, so no window can be cut");
+        check(last_pass < 0 || window_count(expected_probe(last_pass)) * (SETTLE + 12) / WINDOW < target,
+              "the cut window would pass too");
         en = 1'b1;
         wait_cycles(4);
         pulse_start(1);
         cycles = 0;
-        while (!(dut.busy === 1'b1 && sel === 5'(expected_code()) && probe_count == 5) && cycles < 400) begin
+        while (!(dut.busy === 1'b1 && probe_count == last_pass + 1 && sel === 5'(expected_probe(last_pass)))
+               && cycles < 400) begin
             @(negedge clk_ref);
             cycles++;
         end
-        check(cycles < 400, "the last probe never came");
+        check(cycles < 400, "the last passing probe never came");
         wait_cycles(SETTLE + 12);
         en = 1'b0;
         wait_cycles(20);
@@ -382,18 +421,21 @@ module devtick_trim_tb;
         check_search(cycles, SEARCH_LIMIT);
         end_case();
 
-        // Code 18 runs at 1.5625 MHz, a whole 50 counts a window, which must pass
-        begin_case("count equal to target", 1.0e6, 50);
+        // A reference half period of twice the ring's gives EQUAL_CODE exactly 64 counts a window
+        begin_case("count equal to target", 0.25e12 / ring_half_ps(EQUAL_CODE), 64);
+        check(window_count(EQUAL_CODE) == 64.0, $sformatf("code %0d counts %f, not 64", EQUAL_CODE,
+                                                          window_count(EQUAL_CODE)));
         en = 1'b1;
         wait_cycles(4);
         pulse_start(1);
         wait_done(SEARCH_LIMIT + STEP, cycles);
         check_search(cycles, SEARCH_LIMIT);
-        check(trim_code === 5'd18, "a count equal to target did not pass");
+        check(trim_code === 5'(EQUAL_CODE), "a count equal to target did not pass");
         end_case();
 
-        // The ring tops out near 112 MHz, so a 20 MHz reference puts target 1000 out of reach
-        begin_case("target above the top code", 20.0e6, 1000);
+        // The reference puts the top code at two thirds of target 1000
+        begin_case("target above the top code", 1.5 * top_hz * WINDOW / 1000.0, 1000);
+        check(!passes(31), "the top code reaches target");
         en = 1'b1;
         wait_cycles(4);
         pulse_start(1);
@@ -403,17 +445,21 @@ module devtick_trim_tb;
         check(probe_count == 6 && probe_code[5] == 31 && probe_cycles[5] >= STEP, "code 31 was not measured");
         end_case();
 
-        begin_case("top code on the sixth window", 20.0e6, 150);
+        // Target 500 sits midway between codes 30 and 31 on a log scale
+        begin_case("top code on the sixth window", top_hz * WINDOW / (500.0 * $sqrt(top_hz / next_hz)), 500);
+        check(passes(31) && !passes(30), "target does not lie between codes 30 and 31");
         en = 1'b1;
         wait_cycles(4);
         pulse_start(1);
         wait_done(SEARCH_LIMIT + 2 * STEP, cycles);
         check_search(cycles, SEARCH_LIMIT + STEP);
         check(miss === 1'b0 && trim_code === 5'd31, "code 31 passed but the result is not 31 without miss");
+        check(probe_count == 6 && probe_code[5] == 31, "code 31 was not measured in a sixth window");
         end_case();
 
-        // A 10 kHz reference gives code 0 about 13 counts a window
-        begin_case("target below the bottom code", 10.0e3, 8);
+        // The reference gives code 0 1.6 times target 8
+        begin_case("target below the bottom code", bottom_hz * WINDOW / (1.6 * 8), 8);
+        check(passes(0), "the bottom code does not reach target");
         en = 1'b1;
         wait_cycles(4);
         pulse_start(1);
@@ -422,7 +468,7 @@ module devtick_trim_tb;
         check(trim_code === 5'd0 && miss === 1'b0, "result is not code 0");
         end_case();
 
-        begin_case("reset during and after a search", 1.0e6, 32);
+        begin_case("reset during and after a search", control_hz, 32);
         en = 1'b1;
         wait_cycles(4);
         pulse_start(1);
@@ -441,16 +487,6 @@ module devtick_trim_tb;
         check(sel === code_in, "sel does not return to code_in after reset");
         end_case();
 
-        report();
-        $finish(0);
-    end
-
-    // Watchdog on simulated time
-    initial begin
-        #200ms;
-        case_name = "watchdog";
-        check(1'b0, "bench did not finish");
-        failed++;
         report();
         $finish(0);
     end

@@ -1,14 +1,22 @@
-"""Trim logic testbench in Icarus, run through make logic."""
+"""Trim logic testbench in Icarus around the ring model, run through make logic and benches/logic.sh."""
 
+import os
 import re
 import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def run_bench(out, params):
+    environment = dict(os.environ, SIGNOFF_DIR=str(out), LOGIC_PARAMS=str(params))
+    return subprocess.run(["sh", "benches/logic.sh"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=900)
 
 
 def test_logic_bench():
-    result = subprocess.run(["make", "-s", "logic"], cwd=ROOT, capture_output=True, text=True)
+    result = subprocess.run(["make", "-s", "logic"], cwd=ROOT, capture_output=True, text=True, timeout=900)
     log = result.stdout + result.stderr
 
     failures = re.findall(r"^failures = (\d+)$", log, re.M)
@@ -26,3 +34,19 @@ def test_logic_bench():
     assert int(unknown[0]) == 0, log
     assert int(cases[0][0]) > 0 and int(cases[0][1]) == 0, log
     assert result.returncode == 0, log
+
+
+def test_missing_parameters(tmp_path):
+    result = run_bench(tmp_path / "run", tmp_path / "absent.params")
+    log = result.stdout + result.stderr
+    assert result.returncode != 0, log
+    assert "cannot open" in log, log
+    assert not re.search(r"^failures = ", log, re.M), log
+
+
+def test_garbled_parameters(tmp_path):
+    result = run_bench(tmp_path / "run", CASES / "logic_garbled.params")
+    log = result.stdout + result.stderr
+    assert result.returncode != 0, log
+    assert "unreadable line" in log, log
+    assert not re.search(r"^failures = ", log, re.M), log

@@ -1,0 +1,186 @@
+"""Model fit on sweeps made from the period law with known parameters, and the parameter file."""
+
+import math
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from devtick import model_bench, model_fit
+from devtick.model_fit import CODES, FitError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+KNOWN = {
+    "vdd_v": 1.8, "temp_c": 27.0,
+    "ladder_v0_v": 0.35, "ladder_step_v": 0.017, "grade_from": 16.0, "grade_per_segment": 0.03,
+    "feed_is_a": 1.3e-6, "feed_vt_v": 0.67, "feed_n": 1.42, "leak_a": 0.0,
+    "stages": 7.0, "ring_c_f": 39e-15, "ring_vx_v": -0.16, "ring_tfix_s": 2.1e-9,
+    "epc_dynamic_j": 1.1e-12, "ring_static_w": 3.6e-10, "chain_static_w": 1.9e-7, "chain_gain": 0.17,
+}
+
+
+def synthetic(params=KNOWN):
+    codes = np.arange(CODES)
+    gate = model_fit.tap_voltage(params, codes)
+    feed = model_fit.ekv_current(gate, params["feed_is_a"], params["feed_vt_v"], params["feed_n"],
+                                 params["temp_c"])
+    return model_fit.Sweep(params["vdd_v"], params["temp_c"], gate, feed,
+                           model_fit.frequency(params, codes), model_fit.energy_per_cycle(params, codes),
+                           model_fit.supply_power(params, codes))
+
+
+def test_known_parameters_fit_back_within_one_percent():
+    fitted = model_fit.fit(synthetic(), 16, 0.03)
+    for name, value in KNOWN.items():
+        if name == "leak_a":
+            continue
+        assert fitted[name] == pytest.approx(value, rel=0.01), name
+    # the leakage floor is held against the smallest feed current, where it would show
+    assert fitted["leak_a"] < 0.01 * model_fit.feed_current(KNOWN, KNOWN["ladder_v0_v"])
+    assert model_fit.freq_error_pct(fitted, synthetic()) < 0.1
+
+
+def test_leakage_floor_fits_back():
+    floor = 0.3 * model_fit.feed_current(KNOWN, KNOWN["ladder_v0_v"])
+    known = dict(KNOWN, leak_a=floor)
+    fitted = model_fit.fit(synthetic(known), 16, 0.03)
+    assert fitted["leak_a"] == pytest.approx(floor, rel=0.05)
+    assert fitted["ring_c_f"] == pytest.approx(known["ring_c_f"], rel=0.01)
+
+
+def test_frequency_error_is_the_worst_code_either_sign():
+    sweep = synthetic()
+    for sign in (1.0, -1.0):
+        for code in (3, 28):
+            frequencies = sweep.frequency_hz.copy()
+            frequencies[code] /= 1 + sign * 0.25
+            moved = sweep._replace(frequency_hz=frequencies)
+            errors = model_fit.frequency_errors_pct(KNOWN, moved)
+            assert model_fit.freq_error_pct(KNOWN, moved) == pytest.approx(25.0, rel=1e-6)
+            assert np.argmax(np.abs(errors)) == code
+            assert math.copysign(1, errors[code]) == sign
+
+
+def test_model_frequency_law_known_answer():
+    # code 0: V = 0.35, I = Is ln^2(1 + exp((0.35 - 0.67) / (2 n UT))), T = 14 (C (V + Vx) / I + tfix)
+    thermal = model_fit.BOLTZMANN * 300.15 / model_fit.CHARGE
+    current = 1.3e-6 * math.log1p(math.exp((0.35 - 0.67) / (2 * 1.42 * thermal))) ** 2
+    period = 14 * (39e-15 * (0.35 - 0.16) / current + 2.1e-9)
+    assert model_fit.frequency(KNOWN, 0) == pytest.approx(1 / period, rel=1e-9)
+    # code 20 has 19 plain segments and one 3% longer
+    assert model_fit.tap_voltage(KNOWN, 20) == pytest.approx(0.35 + 0.017 * (20 + 0.03 * (1 + 2 + 3 + 4)))
+
+
+@pytest.mark.parametrize("garble", ["short", "nan", "negative", "zero_supply"])
+def test_garbled_sweep_fails(garble):
+    sweep = synthetic()
+    if garble == "short":
+        sweep = sweep._replace(frequency_hz=sweep.frequency_hz[:31])
+    elif garble == "nan":
+        frequencies = sweep.frequency_hz.copy()
+        frequencies[7] = np.nan
+        sweep = sweep._replace(frequency_hz=frequencies)
+    elif garble == "negative":
+        feeds = sweep.feed_a.copy()
+        feeds[12] = -feeds[12]
+        sweep = sweep._replace(feed_a=feeds)
+    else:
+        sweep = sweep._replace(vdd=0.0)
+    with pytest.raises(FitError):
+        model_fit.fit(sweep, 16, 0.03)
+
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "model.params"
+    model_fit.write_params(path, KNOWN, ["made from known parameters"])
+    assert path.read_text().startswith("# made from known parameters\n")
+    assert model_fit.read_params(path) == pytest.approx(KNOWN)
+
+
+@pytest.mark.parametrize("edit", ["missing", "unknown", "repeated", "value"])
+def test_garbled_parameter_file_fails(tmp_path, edit):
+    path = tmp_path / "model.params"
+    model_fit.write_params(path, KNOWN, [])
+    lines = path.read_text().splitlines()
+    if edit == "missing":
+        lines = [line for line in lines if not line.startswith("feed_n ")]
+    elif edit == "unknown":
+        lines.append("feed_m = 1.0")
+    elif edit == "repeated":
+        lines.append(lines[0])
+    else:
+        lines = [line.replace("= 1.42", "= 1.42.0") for line in lines]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(FitError):
+        model_fit.read_params(path)
+
+
+def ladder_netlist(lengths):
+    lines = [".subckt bias_ladder ibias vss " + " ".join(f"tap{k}" for k in range(31))]
+    for segment, length in lengths.items():
+        lines.append(f"xr{segment} a{segment} b{segment} vss sky130_fd_pr__res_high_po w=0.35 l={length} mult=1")
+    return "\n".join(lines + [".ends bias_ladder"])
+
+
+def test_ladder_grading_from_netlist():
+    lengths = {k: round(171.0 * (1 + 0.03 * max(0, k - 16)), 1) for k in range(31, 0, -1)}
+    grade_from, per_segment = model_bench.ladder_grading(ladder_netlist(lengths))
+    assert grade_from == 16
+    assert per_segment == pytest.approx(0.03, rel=0.01)
+
+    # the project's own ladder
+    grade_from, per_segment = model_bench.ladder_grading((ROOT / "circuits/bias_ladder.spice").read_text())
+    assert (grade_from, round(per_segment, 3)) == (16, 0.03)
+
+
+@pytest.mark.parametrize("edit", ["missing_segment", "not_linear", "no_ladder"])
+def test_ladder_grading_garbled(edit):
+    lengths = {k: 171.0 * (1 + 0.03 * max(0, k - 16)) for k in range(1, 32)}
+    if edit == "missing_segment":
+        del lengths[9]
+    elif edit == "not_linear":
+        lengths[25] *= 1.1
+    text = ladder_netlist(lengths) if edit != "no_ladder" else ".subckt tap_mux a b\n.ends tap_mux"
+    with pytest.raises(model_bench.BenchError):
+        model_bench.ladder_grading(text)
+
+
+def test_dc_run_missing_code_fails():
+    text = "\n".join(f"tap_c{k} = 0.{k + 10}\nfeed_c{k} = 1e-9" for k in range(CODES) if k != 17)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_dc(text)
+
+
+def test_systemverilog_model_follows_the_python_equations(tmp_path):
+    params = tmp_path / "model.params"
+    model_fit.write_params(params, dict(KNOWN, leak_a=2e-12), ["known parameters"])
+    bench = tmp_path / "frequencies.sv"
+    bench.write_text(
+        "`timescale 1ns / 1ps\n"
+        "module frequencies;\n"
+        "    logic en = 1'b0;\n"
+        "    logic [4:0] sel = 5'd0;\n"
+        "    wire osc;\n"
+        f"    devtick_model #(.PARAMS(\"{params}\")) ring (.en(en), .sel(sel), .osc(osc));\n"
+        "    initial begin\n"
+        "        wait (ring.loaded);\n"
+        "        for (int code = 0; code < 32; code++)\n"
+        "            $display(\"%0d %.12e %.12e %.12e\", code, ring.frequency(code),\n"
+        "                     ring.energy_per_cycle(code), ring.supply_power(code));\n"
+        "        $finish;\n"
+        "    end\n"
+        "endmodule\n")
+    image = tmp_path / "frequencies.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(bench), str(ROOT / "model/devtick_model.sv")],
+                   check=True, capture_output=True)
+    output = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True).stdout
+    rows = [line.split() for line in output.splitlines() if line[:1].isdigit()]
+    assert len(rows) == CODES
+    known = dict(KNOWN, leak_a=2e-12)
+    for code, frequency, energy, power in rows:
+        code = int(code)
+        assert float(frequency) == pytest.approx(model_fit.frequency(known, code), rel=1e-9)
+        assert float(energy) == pytest.approx(model_fit.energy_per_cycle(known, code), rel=1e-9)
+        assert float(power) == pytest.approx(model_fit.supply_power(known, code), rel=1e-9)
