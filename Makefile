@@ -64,3 +64,10 @@ crossings:
 flow:
 	flow/run.sh
 	python3 -m devtick.flow_report
+
+.PHONY: model-drift
+
+# outside CI: the model bench at typical over the supply range and at slow and fast over temperature,
+# and the trimmed frequency's move when the model trimmed at 27 C runs at the ends (about 15 minutes on 8 cores)
+model-drift:
+	python3 -m devtick.model_drift

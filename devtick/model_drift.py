@@ -12,27 +12,31 @@ from devtick.model_fit import CODES, FitError
 
 CONFIG = "signoff/devtick.toml"
 OUT = Path("build/model_drift")
-# the model at typical, trimmed at 27 C and 1.8 V, then run at the ends of the supply and temperature ranges
-CONDITIONS = {"nominal": "vdd=1.8", "vdd_1v62": "vdd=1.62", "vdd_1v98": "vdd=1.98",
-              "temp_0": "temp=0", "temp_70": "temp=70"}
 TARGETS_HZ = (32e3, 100e3, 1e6, 10e6)
+
+# signoff sim runs: typical at three supplies, and slow and fast at their own temperature and at 27 C
+RUNS = {
+    "supply": ["--corner", "typ", "--at", "vdd=1.8,1.62,1.98"],
+    "temperature": ["--corner", "slow,fast"],
+}
+
+# trimmed at 27 C on the first folder of each, then run on the others
+CASES = (
+    ("typ", "1.62 V", "supply/spec/model/typ_vdd_1.8", "supply/spec/model/typ_vdd_1.62"),
+    ("typ", "1.98 V", "supply/spec/model/typ_vdd_1.8", "supply/spec/model/typ_vdd_1.98"),
+    ("slow", "0 C", "temperature/spec/model/slow_temp_27", "temperature/spec/model/slow"),
+    ("fast", "70 C", "temperature/spec/model/fast_temp_27", "temperature/spec/model/fast"),
+)
 
 
 def simulate(cores):
-    settings = [setting for condition in CONDITIONS.values() for setting in ("--at", condition)]
-    command = ["signoff", "sim", CONFIG, "model", "--corner", "typ", "--out", str(OUT), "-j", str(cores)]
-    with open(OUT / "sim.log", "w") as log:
-        subprocess.run(command + settings, stdout=log, stderr=subprocess.STDOUT)
-    return " ".join(command + settings)
-
-
-def folder(setting):
-    # signoff names a run folder after the corner and the settings that it adds
-    name, value = setting.split("=")
-    found = sorted(OUT.glob(f"spec/model/typ_{name}_{value}*"))
-    if len(found) != 1:
-        raise FileNotFoundError(f"{OUT}: {len(found)} run folders for typ with {setting}")
-    return found[0]
+    commands = []
+    for name, settings in RUNS.items():
+        command = ["signoff", "sim", CONFIG, "model", *settings, "--out", str(OUT / name), "-j", str(cores)]
+        with open(OUT / f"{name}.log", "w") as log:
+            subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
+        commands.append(" ".join(command))
+    return commands
 
 
 def trimmed_code(frequencies, target_hz):
@@ -41,15 +45,14 @@ def trimmed_code(frequencies, target_hz):
     return int(passing[0]) if passing.size else CODES - 1
 
 
-def drift_table(params):
+def drift(trimmed, running):
+    """For each target: code, trimmed frequency over target, and the move when run under the other parameters."""
     codes = np.arange(CODES)
-    nominal = model_fit.frequency(params["nominal"], codes)
+    nominal = model_fit.frequency(trimmed, codes)
     rows = []
     for target in TARGETS_HZ:
         code = trimmed_code(nominal, target)
-        moved = {name: model_fit.frequency(params[name], code) / nominal[code] - 1
-                 for name in CONDITIONS if name != "nominal"}
-        rows.append((target, code, nominal[code] / target, moved))
+        rows.append((target, code, nominal[code] / target, model_fit.frequency(running, code) / nominal[code] - 1))
     return rows
 
 
@@ -61,20 +64,19 @@ def main(argv=None):
 
     OUT.mkdir(parents=True, exist_ok=True)
     if not args.read_only:
-        print(simulate(args.j), flush=True)
+        for command in simulate(args.j):
+            print(command, flush=True)
+
+    print("| Corner | Run at | Target | Code | Trimmed over target | Move |")
+    print("|---|---|---|---|---|---|")
     try:
-        params = {name: model_fit.read_params(folder(setting) / "devtick_model.params")
-                  for name, setting in CONDITIONS.items()}
-    except (FileNotFoundError, FitError, OSError) as error:
+        for corner, condition, trimmed, running in CASES:
+            params = [model_fit.read_params(OUT / folder / "devtick_model.params") for folder in (trimmed, running)]
+            for target, code, ratio, moved in drift(*params):
+                print(f"| {corner} | {condition} | {target / 1e3:g} kHz | {code} | {ratio:.3f} | {moved * 100:+.1f}% |")
+    except (FitError, OSError) as error:
         print(f"devtick.model_drift: {error}", file=sys.stderr)
         return 1
-
-    print("| Target | Code | Trimmed over target | 1.62 V | 1.98 V | 0 C | 70 C |")
-    print("|---|---|---|---|---|---|---|")
-    for target, code, ratio, moved in drift_table(params):
-        print(f"| {target / 1e3:g} kHz | {code} | {ratio:.3f} | " +
-              " | ".join(f"{moved[name] * 100:+.1f}%" for name in ("vdd_1v62", "vdd_1v98", "temp_0", "temp_70")) +
-              " |")
     return 0
 
 

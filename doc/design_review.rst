@@ -48,7 +48,7 @@ The plan was reviewed before any design work by reviewers who saw only the speci
      - serious
      - The model follows the period law with an EKV feed current and a leakage floor.
      - model freq_error_pct
-     - not built yet (on the pending list)
+     - 8.0% typical, 15.4% slow at 0 C (11.1% at 27 C), 6.8% fast over all 32 codes, with the EKV curve fitted to the bias chain's own feed current (model bench, commit bf544ac, extracted ring): met; the aim of 10% is missed at slow and 0 C, where one n cannot follow the kit's nfet from weak to moderate inversion (design note on the model and its fit)
    * - R7
      - About 580 devices and 11 periods a code gave 21 to 43 minutes of sweeps.
      - serious
@@ -84,7 +84,7 @@ The plan was reviewed before any design work by reviewers who saw only the speci
      - minor
      - Model trims use a 32 kHz reference with targets 32 and 100.
      - model trim_32k_ratio and trim_100k_ratio
-     - not built yet (on the pending list)
+     - trimmed at 27 C with a 32 kHz reference: 1.460, 1.276, 1.325 for target 32 and 1.024, 1.036, 1.165 for target 100 at typical, slow and fast (model bench, commit bf544ac): met
    * - S1
      - With en tied high at power-up the ring is never reset, and a seed of three edges (stage outputs 0 0 1 1 0 0 0) runs at three times the code's frequency.
      - serious
@@ -255,3 +255,41 @@ Closing the fast corner and the review findings changed the architecture in the 
      - start-up time at the fast corner's low codes; settled clock at the top codes
      - at the fast corner a code step from below 8 to 8 or above before timer b has run resets the ring until it has; the trim bench must start its search after the release (it starts at 20 us)
      - trim bench at typical, slow and fast: 1.301, 1.070 and 1.314 times the 1 MHz target (codes 17, 14 and 20; sign-off run)
+
+Found while building the model, the logic bench and the flow
+------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - M1
+     - The sweep deck set chgtol 1e-15 from code 7 up before its ``reset``, which puts back the deck's options, so every code ran at 1e-16 and its comment that 1e-15 gives the same frequency had never been tried.
+     - minor
+     - Both tolerances are set after every reset (design note on reset and the deck's options).
+     - the sweep bench at codes 0, 4, 13, 21 and 31, typical and fast, against the sign-off run of commit fbe4aa5
+     - codes 0 and 4 unchanged, codes 13 to 31 within 0.06% in frequency, with about 38% fewer time points at code 27
+   * - M2
+     - With the two clocks in asynchronous groups, the ring's Gray count into gray_meta was not timed at all, while the count is only safe when the skew between its bits stays under one ring period.
+     - serious
+     - The crossing from osc to clk_ref gets a 20 ns bound with no hold check in place of a false path; the other direction stays false.
+     - flow bench (make flow)
+     - the Gray paths arrive within the bound with 18.7 ns to spare at the slow Liberty corner (make flow, commit bf544ac)
+   * - M3
+     - rst_n is released into the osc registers without a synchroniser, and that release is not timed.
+     - minor
+     - None: only differences of the count are used, and the Gray register agrees with the binary one a ring cycle after the release, long before the first window.
+     - logic bench case reset during and after a search
+     - passes (make logic)
+   * - M4
+     - A model of the ring built on a wait of the remaining half period read a wait cut short by picosecond rounding as a code step, so its phase reached 1 and it looped without advancing time.
+     - minor
+     - The model marks the end of the half period in the branch that waits for it, so rounding cannot be mistaken for a code step.
+     - tests/test_model_fit.py (model against its equations); logic bench
+     - fixed (make test)

@@ -17,6 +17,8 @@ devtick is a trimmed always-on clock macro for a wearable sensor SoC, on SKY130.
 
 The figures below come from the full run of `signoff run signoff/devtick.toml` that `.ci/run` made on a clean clone of commit fbe4aa5 (later commits change only documents, the crossings table's layout and the pending list). Every bench simulates the drawn ring as Magic extracts it from its layout (1066 um2, 263 fF of wiring), with the ladder, mux and replica on their schematics, so the rows that the specification sets on the extracted layout are judged there; signoff's table words every row "on the schematic" because three blocks are not drawn. The cero_ring row comes from `signoff run signoff/cero_ring.toml` in the same CI run, which passed DRC, LVS and its planted layout fault. Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high) and fast (ff, 1.98 V, 70 C, res and cap low). signoff/pending lists every row that is not met or not built.
 
+The rows of the model, the logic and the flow were added after that run. Their figures come from `signoff sim signoff/devtick.toml model --corner typ|slow|fast`, `signoff sim ... logic` and `make flow` on commit bf544ac, on the same extracted ring. The model's error at slow is at 0 C (11.1% at 27 C), and the trim rows are trimmed at 27 C at each corner's process and supply. The sweep deck now sets its tolerances after every reset, which moves no figure of the table by more than 0.06% (design note on reset and the deck's options).
+
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
 | Bottom code frequency | at most 20 kHz | 2.02 kHz | 1.13 kHz | 4.06 kHz | met |
@@ -34,6 +36,11 @@ The figures below come from the full run of `signoff run signoff/devtick.toml` t
 | Final period of every start against the reset case (project's own row) | at most 10% | 0.18% | 0.01% | 0.71% | met |
 | Duty cycle over all codes (project's own rows) | 40% to 60% | 49.3% to 49.9% | 48.4% to 49.9% | 49.3% to 49.9% | met |
 | Ring energy per cycle at code 16, drawn ring alone (configuration cero_ring) | at most 2.0 pJ | 1.12 pJ | 0.84 pJ | 1.44 pJ | met |
+| Largest model frequency error against the transistors, all 32 codes | at most 20% | 8.0% | 15.4% | 6.8% | met |
+| Trimmed frequency over a 32 kHz target, model trimmed at 27 C (32 kHz reference, window 32) | 0.96 to 2.1 | 1.460 (code 8) | 1.276 (code 7) | 1.325 (code 8) | met |
+| Trimmed frequency over a 100 kHz target, model trimmed at 27 C | 0.96 to 2.1 | 1.024 (code 10) | 1.036 (code 9) | 1.165 (code 11) | met |
+| Failures of the trim logic's bench around the model, and unknown outputs after reset | 0 and 0 | 0 and 0 | | | met |
+| Trim logic in the stock OpenROAD flow: routing violations, worst setup and hold slack at the slow and fast Liberty corners with a 5% derate | 0, at least 0 ns, at least 0 ns | 0, 11.0 ns, 0.14 ns | | | met |
 | Stretch: worst energy per cycle at typical | at most 1 pJ | 1.25 pJ | | | missed |
 | Stretch: sigma of ln f at code 15, 8 samples | at most 0.15 | 0.39 | | | missed |
 
@@ -43,7 +50,7 @@ The CI run took 6603 s on 8 cores, with the crossings sharing the machine for it
 
 ## Quick start
 
-On a fresh machine of this kind (ngspice 45, Icarus Verilog and signoff on the PATH, the SKY130 kit under PDK_ROOT), from the project root:
+On a fresh machine of this kind (ngspice 45, Icarus Verilog, OpenROAD, Yosys and signoff on the PATH, the SKY130 kit under PDK_ROOT and the stock OpenROAD flow under FLOW_HOME), from the project root:
 
 | Job | Command |
 |---|---|
@@ -52,12 +59,17 @@ On a fresh machine of this kind (ngspice 45, Icarus Verilog and signoff on the P
 | The drawn ring core, into build/layout/cero_ring.gds, and its picture in doc/plots | `make layout`, `make layout-plot` |
 | The settling and time-step records of the sweep bench (about 35 minutes on two cores) | `make records` |
 | The crossings of the specification's ranges on the extracted ring, into doc/crossings.md (about an hour on six cores) | `make crossings` |
+| The trim logic's bench around the model, in Icarus | `make logic` |
+| The stock OpenROAD flow of the trim logic on sky130hd (OpenROAD, Yosys and the flow under FLOW_HOME on the machine; about 2 minutes on two cores) | `make flow` |
+| The model bench at one corner: transistor runs, fit, and trims of the model | `signoff sim signoff/devtick.toml model --corner typ` |
+| The model trimmed at 27 C and run over the supply and temperature range | `make model-drift` |
+| The model against the transistors, from a run folder of the model bench at all three corners | `python3 -m devtick.plot_model FOLDER/spec doc/plots/model.png` |
 
 `make sweep` takes about 45 minutes on one core. It prints a line for each code as soon as the next code's record appears, and ends with the whole table. `make sweep CORNER=slow` runs another corner, and `CORNER=typ,slow,fast` runs all three into one plot. `make test` runs every pytest, which includes the Icarus bench of the trim logic (`make logic`) and a d_cosim deck of the logic in ngspice.
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges what the project builds against the locked limits in signoff/devtick.limits.toml and signoff/corners.limits.toml. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. `.ci/run` installs the Debian packages whose commands are missing and the Python packages of pyproject.toml, builds the d_cosim image of the trim logic, runs `signoff run` on every configuration in signoff/, runs `make test`, and prints signoff/pending.
+The project needs the `signoff` command, which judges what the project builds against the locked limits in signoff/devtick.limits.toml and signoff/corners.limits.toml. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. `.ci/run` installs the Debian packages whose commands are missing and the Python packages of pyproject.toml, builds the d_cosim image of the trim logic, runs `signoff run` on every configuration in signoff/, runs `make test`, and prints signoff/pending. OpenROAD, Yosys and the stock flow come with the machine like signoff, so `.ci/run` stops with a plain message when one is missing. Inside the sign-off run the bench flow synthesises rtl/devtick_trim.sv and takes it through the flow from scratch, the bench logic builds the logic's bench in Icarus, and the bench model simulates the transistors, fits the model and trims it.
 
 ## Layout of the project
 
@@ -65,11 +77,13 @@ The project needs the `signoff` command, which judges what the project builds ag
 |---|---|
 | circuits/ | One hand-written SPICE subcircuit a block (cero_cell, cero_ring, bias_replica), the ladder and mux typed out by the scripts beside them, and devtick_analog.spice, which joins the blocks |
 | layout/ | The gdstk script that draws the ring core, and the script that pictures it |
-| benches/ | ngspice decks: sweep, top, clock, startup, trim, the drawn ring's energy, the supply ramps of the crossings, and the fixture that they share |
+| benches/ | ngspice decks: sweep, top, clock, startup, trim, the drawn ring's energy, the bias chain for the model, the supply ramps of the crossings, and the fixture that they share; the logic bench's script |
 | crossings/ | The configuration of the crossings, outside sign-off |
 | rtl/ | devtick_trim.sv |
-| tb/ | The self-checking Icarus bench of the trim logic |
-| devtick/ | Python: waveform reader, period, energy, duty and ratio measurement, bench post scripts, the sweep job, the records and crossings runners, sizing tables |
+| model/ | devtick_model.sv, the real-number model of the ring, and the typical corner's fitted parameters |
+| flow/ | The stock OpenROAD flow's configuration, constraints and script for devtick_trim |
+| tb/ | The self-checking Icarus bench of the trim logic around the model, and the model's trim bench |
+| devtick/ | Python: waveform reader, period, energy, duty and ratio measurement, bench post scripts, the sweep job, the records and crossings runners, the model's fit and bench, the flow's report reader, sizing tables |
 | tests/ | pytest, with test inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
 | doc/ | Datasheet, design review, sizing tables, design notes and plots |

@@ -43,6 +43,8 @@ Where a minimum pfet leaks more with its gate at vdd than the nfet feed carries,
 | Supply power near 10 MHz | 11.7 | 10.1 | 18.9 | uW |
 | Macro energy per cycle near 32 kHz, 100 kHz, 1 MHz, 10 MHz | 7.01, 2.94, 1.35, 1.26 | 6.40, 2.85, 1.03, 0.96 | 9.16, 4.03, 1.72, 1.81 | pJ |
 | Ring share of the macro's energy, same codes | 16, 39, 83, 85 | 14, 31, 82, 88 | 16, 36, 83, 77 | % |
+| Bias current's share of the supply power, same codes | 81, 59, 14, 1.5 | 84, 68, 15, 1.6 | 70, 51, 12, 1.0 | % |
+| Release of the ring after en, code 15 (single-code runs of the schematic); the clock follows within a period | 12 | 20 | 5 | us |
 | Duty cycle, all codes | 49.3 to 49.9 | 48.4 to 49.9 | 49.3 to 49.9 | % |
 | Periods from the first edge to a settled clock, codes 0 and 31 | 2 | 1 | 0 | |
 | Top code at 0 C and 70 C | | 20.3 and 17.7 | | MHz |
@@ -55,7 +57,7 @@ At the crossings of the supply, temperature and passive corners (make crossings,
 
 Start-up from en is the release delay plus a period or two. Single-code runs of the schematic gave a release 12 us after en at typical and 20 us at slow at code 15, and 5 us at fast. At code 0, where timer b waits for vbiasp, the first rising edge came 0.65 ms after en at typical, and the first three periods ran 8.7%, 2.2% and 0.4% slow before the clock settled to within 0.01% (single-code run of the sweep bench to the sixteenth edge, extracted ring). At the fast corner's top code the clock creeps up by about 2% over the first 5 us after the release while the ladder recovers (design note on the settled clock and time step). The sweep figures here are taken over the fifth to seventh periods.
 
-![Frequency, ring energy per cycle and the macro's energy per cycle against code at the three corners, extracted ring](plots/sweep.png)
+![Frequency, ring energy per cycle and the macro's energy per cycle against code at the three corners, from the sweep tables of the sign-off run of commit fbe4aa5 (extracted ring), drawn by python3 -m devtick.plot_sweep](plots/sweep.png)
 
 ## Trim procedure
 
@@ -66,16 +68,39 @@ Start-up from en is the release delay plus a period or two. Single-code runs of 
 5. Read trim_code and store it. miss high means that even code 31 was too slow.
 6. In later power-ups, drive code_in with the stored code and leave rst_n released with no search; sel then follows code_in.
 
-| Target | Reference | target | Trim time | Settling per probe |
-|---|---|---|---|---|
-| 32 kHz | 32 kHz | 32 | 5.8 ms | 62 us |
-| 100 kHz | 32 kHz | 100 | 5.8 ms | 62 us |
-| 1 MHz | 1 MHz | 32 | 184 us | 2 us |
-| 10 MHz | 1 MHz | 320 | 184 us | 2 us |
+| Target | Reference | target | Trim time | Settling per probe | Trimmed over target, model at 27 C: typical, slow, fast |
+|---|---|---|---|---|---|
+| 32 kHz | 32 kHz | 32 | 5.8 ms | 62 us | 1.460, 1.276, 1.325 (codes 8, 7, 8) |
+| 100 kHz | 32 kHz | 100 | 5.8 ms | 62 us | 1.024, 1.036, 1.165 (codes 10, 9, 11) |
+| 1 MHz | 1 MHz | 32 | 184 us | 2 us | 1.287, 1.225, 1.104 (codes 17, 15, 18) |
+| 10 MHz | 1 MHz | 320 | 184 us | 2 us | 1.150, 1.007, 1.036 (codes 26, 24, 27) |
+
+The trim time counts the five probes of 36 reference cycles and the four cycles that start and done take. When every probe fails, a sixth window on code 31 adds 36 cycles (6.9 ms at a 32 kHz reference, 220 us at 1 MHz), and miss then says that even code 31 runs below the target: the trimmed code is 31 and the clock is slow. The 32 kHz and 100 kHz figures are trims of the model by devtick_trim in Icarus (model bench, rows trim_32k and trim_100k), and the 1 MHz and 10 MHz figures are the lowest model code that reaches the target, which is what the search returns. All come from the model bench's fits at each corner's process and supply at 27 C (`signoff sim signoff/devtick.toml model`, commit bf544ac, extracted ring).
+
+### Accuracy after trim
+
+A code trimmed at 27 C keeps its code when supply and temperature move, so the clock follows the ring's own sensitivity. On the model, trimmed at 27 C and run at the ends of each range (make model-drift, model bench fits of commit bf544ac, extracted ring):
+
+| Corner | Run at | 32 kHz (code) | 100 kHz | 1 MHz | 10 MHz |
+|---|---|---|---|---|---|
+| typical | 1.62 V | -8.1% (8) | -7.7% (10) | -6.2% (17) | -7.6% (26) |
+| typical | 1.98 V | +9.2% (8) | +8.6% (10) | +6.6% (17) | +5.6% (26) |
+| slow, 1.62 V | 0 C | +10.7% (7) | +16.5% (9) | +24.1% (15) | +10.6% (24) |
+| fast, 1.98 V | 70 C | -4.0% (8) | -15.5% (11) | -32.0% (18) | -27.2% (27) |
+
+The transistor runs behind the same fits give moves within 5 points of these everywhere (for example +21.3% in place of +16.5% at the slow corner's 100 kHz code, and -35.7% in place of -32.0% at the fast corner's 1 MHz code). Each move multiplies the trimmed ratio of the table above, so a clock trimmed at 27 C to 1.10 times 1 MHz at the fast corner runs at about 0.75 times the target at 70 C, below the trim window. Where the clock must stay within the window over temperature, trim at the temperature of use, or trim again as it moves: the fast corner's 1 MHz code moves by about 0.75% a degree.
+
+### Settling
 
 The settling cycles must cover the bias after a code step. At a 1 MHz reference 2 us covers vbiasn from the middle codes up. Below code 8 only vbiasn matters, and a 32 kHz reference gives 62 us. At the fast corner a search that steps from below code 8 to 8 or above before the release's second timer has run holds the ring in reset until it has, so a search should start at least 100 us after en. The trimmed code lands between 31/32 and 2.06 times the target for a step of at most 2.0 between codes.
 
 On transistors, the trim bench (trim logic in d_cosim, 1 MHz reference, target 32, 220 us, extracted ring) trims to 1.301 times the target at typical, 1.070 at slow and 1.314 at fast (rows trim_1m and trim_1m_corners, sign-off run).
+
+## Model
+
+model/devtick_model.sv is a real-number SystemVerilog model of the ring for system simulation. It drives osc at the frequency of the selected code while en is high and holds it low otherwise, and gives the ring's energy per cycle and the macro's supply power at that code. Its parameters are fitted at each corner to transistor runs of the bias chain and the whole macro (model bench, design note on the model and its fit), and model/devtick_typ.params holds the typical corner's. Its frequency agrees with the transistors to within 8.0% at typical, 15.4% at slow (0 C) and 6.8% at fast over all 32 codes, against the specification's 20% (model bench, commit bf544ac, extracted ring).
+
+![The model against the transistors at the three corners, and its error code by code, from the model bench runs of commit bf544ac (extracted ring), drawn by python3 -m devtick.plot_model](plots/model.png)
 
 ## Area
 
@@ -84,6 +109,11 @@ On transistors, the trim bench (trim logic in d_cosim, 1 MHz reference, target 3
 | Ring core, drawn | 1066 um2 (86.5 by 12.3 um) | signoff run of signoff/cero_ring.toml, CELL.area_um2 |
 | Bias ladder | about 2100 um2 of resistor body (31 strips of 0.35 um by 171 to 248 um) and 63 um2 of diode gates (1000 units) | estimated from the devices |
 | Tap mux and replica | about 30 um2 of gate area (200 devices) | estimated from the devices |
-| Trim logic | not through the flow yet | |
+| Trim logic | 7139 um2 of standard cells (644 cells, 117 of them flip-flops), on a die of 18402 um2 at 35% utilisation | stock OpenROAD flow on sky130hd (make flow, signoff bench flow), routed with no violation |
+| Total | about 14200 um2 (0.014 mm2) | the drawn core, about 6000 um2 for the rest of the analog part with typical spacing, and the logic's cells |
 
-The ladder sets the macro's size. With typical spacing the analog part comes to about 0.006 mm2 beside the drawn core.
+![The drawn ring core: seven CERO cells in one row with the output buffers, drawn by layout/cero_ring.py and pictured by layout/plot_layout.py](plots/cero_ring_layout.png)
+
+The ladder sets the size of the analog part, and the trim logic is about half of the whole. Placed alone by the flow, the logic takes a die of 18402 um2.
+
+The trim logic closes timing at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5% derate, with osc constrained to 50 MHz and clk_ref to 1 MHz: worst setup slack 11.0 ns and worst hold slack 0.14 ns (make flow on commit bf544ac, the same script that the sign-off bench flow runs). The ring's Gray count crosses into the reference domain under a 20 ns bound, so the skew between its bits stays below one ring period.
