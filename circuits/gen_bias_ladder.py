@@ -6,6 +6,7 @@ SEGMENT_LENGTH_UM = 171.0
 SEGMENT_WIDTH_UM = 0.35
 GRADE_FROM = 16
 GRADE_PER_SEGMENT = 0.03
+TOP_SEGMENT_FACTOR = 3
 DIODE_INSTANCES = 100
 COPIES_PER_INSTANCE = 10
 UNIT = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
@@ -13,7 +14,8 @@ UNIT = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.4
 
 def segment_length(k):
     # segment k joins tap k to tap k - 1 (tap 31 is ibias)
-    return SEGMENT_LENGTH_UM * (1 + GRADE_PER_SEGMENT * max(0, k - GRADE_FROM))
+    graded = SEGMENT_LENGTH_UM * (1 + GRADE_PER_SEGMENT * max(0, k - GRADE_FROM))
+    return graded * (TOP_SEGMENT_FACTOR if k == 31 else 1)
 
 
 units = DIODE_INSTANCES * COPIES_PER_INSTANCE
@@ -23,7 +25,9 @@ lines = [
     ".subckt bias_ladder ibias vss " + " ".join(f"tap{k}" for k in range(31)),
     "",
     f"* segments from ibias (tap 31) down: {SEGMENT_LENGTH_UM:g} um (16 mV a step at 100 nA) up to tap {GRADE_FROM},",
-    f"* then {GRADE_PER_SEGMENT:.0%} longer for each tap above it, so that the top codes still step at the fast corner",
+    f"* then {GRADE_PER_SEGMENT:.0%} longer for each tap above it, so that the top codes still step at the fast corner.",
+    f"* The top segment, which only code 31 reads, is {TOP_SEGMENT_FACTOR} times as long, so that the top code reaches",
+    "* 10 MHz with slow transistors and low resistors at 70 C (design note on the top code with low resistors)",
 ]
 for k in range(31, 0, -1):
     top = "ibias" if k == 31 else f"tap{k}"

@@ -1,18 +1,4 @@
-"""Figures of the stock OpenROAD flow of devtick_trim (flow/run.sh), read from its own reports.
-
-    python3 -m devtick.flow_report [WORK_HOME]       (default: build/flow of the project)
-
-Prints, one a line:
-    route_violations = N     detailed routing's DRC count, logs/.../5_2_route.json
-    setup_slack_ns = X       worst setup (and recovery) slack over the slow and fast corners
-    hold_slack_ns = Y        worst hold (and removal) slack over the slow and fast corners
-    area_um2 = A             standard-cell area of the logic (no tap or fill cells), logs/.../6_report.json
-    cells = N                its instance count
-and the slacks of each corner, as setup_slack_CORNER_ns and hold_slack_CORNER_ns. The slacks come from
-reports/.../6_corner_slack.rpt, which flow/final_corners.tcl writes after the final report, with the
-SDC's 5% derate and the extracted parasitics; they must agree with the final report's own worst slack.
-Exits non-zero, saying why, when a file is missing, a figure can't be found or a line can't be parsed.
-"""
+"""Figures of the stock OpenROAD flow of devtick_trim, from its own reports: python3 -m devtick.flow_report [WORK_HOME]."""
 
 import argparse
 import json

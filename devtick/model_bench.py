@@ -18,12 +18,12 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # Ring run: the sweep deck, stopped at the fourth rising edge and measured over the third period,
 # with a step limit of a 600th of the period at the low codes and reltol 1e-3 from 100 kHz up, on
-# four workers side by side, each with every fourth code (design note on the model bench)
+# two workers side by side, each with every second code (design note on the model and its fit)
 RING_CONTROLS = (".param stop_edges=4 step_scale=0.6 record_codes=0 code_first={first} code_stride={stride} "
                  "top_reltol=1e-3")
 RING_PERIODS = 1
 RING_STOP_EDGES = 4
-RING_WORKERS = 4
+RING_WORKERS = 2
 
 # Model trims: a 32 kHz reference with window 32, targets 32 and 100 (design review R12)
 TRIM_REFERENCE_HZ = 32e3
@@ -113,7 +113,7 @@ def read_ring(directory, vdd):
 
 
 def ladder_grading(netlist):
-    """Where the ladder's grading starts and how much longer each segment above it is, from its netlist."""
+    """Where the grading starts, how much longer each segment above it is, and the top segment's factor."""
     body = re.search(r"^\.subckt bias_ladder .*?^\.ends", netlist, re.M | re.S)
     if body is None:
         raise BenchError("the netlist holds no bias_ladder")
@@ -122,15 +122,19 @@ def ladder_grading(netlist):
     if sorted(lengths) != list(range(1, CODES)):
         raise BenchError(f"bias_ladder has segments {sorted(lengths)}, 1 to {CODES - 1} expected")
     weight = np.array([lengths[segment] / lengths[1] for segment in range(1, CODES)])
-    graded = np.flatnonzero(weight > 1 + 1e-3)
+
+    # the grading from the segments below the top one, which has a length of its own
+    below = weight[:-1]
+    graded = np.flatnonzero(below > 1 + 1e-3)
     if graded.size == 0:
-        return float(CODES), 0.0
-    grade_from = int(graded[0])
-    per_segment = (weight[-1] - 1) / (CODES - 1 - grade_from)
+        grade_from, per_segment = float(CODES), 0.0
+    else:
+        grade_from = int(graded[0])
+        per_segment = (below[-1] - 1) / (len(below) - grade_from)
     law = 1 + per_segment * np.maximum(0, np.arange(1, CODES) - grade_from)
-    if np.max(np.abs(weight / law - 1)) > 2e-3:
+    if np.max(np.abs(below / law[:-1] - 1)) > 2e-3:
         raise BenchError("the ladder's segments do not follow one linear grading, which the model assumes")
-    return float(grade_from), float(per_segment)
+    return float(grade_from), float(per_segment), float(weight[-1] / law[-1])
 
 
 def trim(params_path, directory, target):

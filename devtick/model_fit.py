@@ -14,7 +14,7 @@ STAGES = 7
 # the order of the parameter file, which devtick_model.sv reads
 PARAMETERS = [
     "vdd_v", "temp_c",
-    "ladder_v0_v", "ladder_step_v", "grade_from", "grade_per_segment",
+    "ladder_v0_v", "ladder_step_v", "grade_from", "grade_per_segment", "top_segment",
     "feed_is_a", "feed_vt_v", "feed_n", "leak_a",
     "stages", "ring_c_f", "ring_vx_v", "ring_tfix_s",
     "epc_dynamic_j", "ring_static_w", "chain_static_w", "chain_gain",
@@ -53,15 +53,17 @@ def thermal_voltage(temp_c):
     return BOLTZMANN * (temp_c + 273.15) / CHARGE
 
 
-def ladder_segments(code, grade_from, grade_per_segment):
+def ladder_segments(code, grade_from, grade_per_segment, top_segment):
+    # the top segment, which only code 31 reads, has its own length
     segments = np.arange(1, np.max(code) + 1)
     lengths = 1.0 + grade_per_segment * np.maximum(0.0, segments - grade_from)
+    lengths = np.where(segments == CODES - 1, lengths * top_segment, lengths)
     total = np.concatenate([[0.0], np.cumsum(lengths)])
     return total[code]
 
 
 def tap_voltage(params, code):
-    segments = ladder_segments(code, params["grade_from"], params["grade_per_segment"])
+    segments = ladder_segments(code, params["grade_from"], params["grade_per_segment"], params["top_segment"])
     return params["ladder_v0_v"] + params["ladder_step_v"] * segments
 
 
@@ -97,8 +99,8 @@ def supply_power(params, code):
 
 # Fit, one block at a time
 
-def fit_ladder(codes, tap_v, grade_from, grade_per_segment):
-    segments = ladder_segments(codes, grade_from, grade_per_segment)
+def fit_ladder(codes, tap_v, grade_from, grade_per_segment, top_segment):
+    segments = ladder_segments(codes, grade_from, grade_per_segment, top_segment)
     design = np.vstack([np.ones_like(segments), segments]).T
     (v0, step), *_ = np.linalg.lstsq(design, tap_v, rcond=None)
     return v0, step
@@ -152,14 +154,14 @@ def fit_energy(params, codes, frequency_hz, energy_j, power_w):
     return dynamic, static, chain_static, chain_gain
 
 
-def fit(sweep, grade_from, grade_per_segment):
+def fit(sweep, grade_from, grade_per_segment, top_segment):
     check_sweep(sweep)
     codes = np.arange(CODES)
     params = {"vdd_v": sweep.vdd, "temp_c": sweep.temp_c, "grade_from": grade_from,
-              "grade_per_segment": grade_per_segment, "stages": STAGES}
+              "grade_per_segment": grade_per_segment, "top_segment": top_segment, "stages": STAGES}
 
     params["ladder_v0_v"], params["ladder_step_v"] = fit_ladder(
-        codes, sweep.tap_v, grade_from, grade_per_segment)
+        codes, sweep.tap_v, grade_from, grade_per_segment, top_segment)
     params["feed_is_a"], params["feed_vt_v"], params["feed_n"] = fit_feed(
         tap_voltage(params, codes), sweep.feed_a, sweep.temp_c)
     params["leak_a"] = 0.0

@@ -1,7 +1,5 @@
 #!/usr/bin/env bash
-# The stock ORFS flow of devtick_trim, synthesis to routing and final reports, into build/flow/.
-# Usage: flow/run.sh                  a clean run, to the final reports and GDS (make flow runs it)
-#        flow/run.sh TARGET...        ORFS targets on the last run's files, e.g. do-6_report
+# The stock ORFS flow of devtick_trim into build/flow/, clean (make flow), or ORFS targets on the last run's files
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 

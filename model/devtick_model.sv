@@ -19,7 +19,7 @@ module devtick_model #(
 
     // Fitted parameters
     real vdd, temp_c;
-    real ladder_v0, ladder_step, grade_from, grade_per_segment;
+    real ladder_v0, ladder_step, grade_from, grade_per_segment, top_segment;
     real feed_is, feed_vt, feed_n, leak;
     real stages, ring_c, ring_vx, ring_tfix;
     real epc_dynamic, ring_static, chain_static, chain_gain;
@@ -29,8 +29,10 @@ module devtick_model #(
 
     function automatic real ladder_segments(input int code);
         ladder_segments = 0.0;
+        // the top segment, which only code 31 reads, has its own length
         for (int segment = 1; segment <= code; segment++)
-            ladder_segments += 1.0 + grade_per_segment * ((segment > grade_from) ? segment - grade_from : 0.0);
+            ladder_segments += (1.0 + grade_per_segment * ((segment > grade_from) ? segment - grade_from : 0.0))
+                               * ((segment == 31) ? top_segment : 1.0);
     endfunction
 
     function automatic real tap_voltage(input int code);
@@ -86,6 +88,7 @@ module devtick_model #(
             else if (name == "ladder_step_v") ladder_step = value;
             else if (name == "grade_from") grade_from = value;
             else if (name == "grade_per_segment") grade_per_segment = value;
+            else if (name == "top_segment") top_segment = value;
             else if (name == "feed_is_a") feed_is = value;
             else if (name == "feed_vt_v") feed_vt = value;
             else if (name == "feed_n") feed_n = value;
@@ -101,7 +104,7 @@ module devtick_model #(
             else $fatal(1, "devtick_model: unknown parameter %s in %s", name, PARAMS);
         end
         $fclose(file);
-        if (found != 18) $fatal(1, "devtick_model: %0d of 18 parameters in %s", found, PARAMS);
+        if (found != 19) $fatal(1, "devtick_model: %0d of 19 parameters in %s", found, PARAMS);
     endtask
 
     logic loaded = 1'b0;

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 KNOWN = {
     "vdd_v": 1.8, "temp_c": 27.0,
     "ladder_v0_v": 0.35, "ladder_step_v": 0.017, "grade_from": 16.0, "grade_per_segment": 0.03,
+    "top_segment": 3.0,
     "feed_is_a": 1.3e-6, "feed_vt_v": 0.67, "feed_n": 1.42, "leak_a": 0.0,
     "stages": 7.0, "ring_c_f": 39e-15, "ring_vx_v": -0.16, "ring_tfix_s": 2.1e-9,
     "epc_dynamic_j": 1.1e-12, "ring_static_w": 3.6e-10, "chain_static_w": 1.9e-7, "chain_gain": 0.17,
@@ -32,7 +33,7 @@ def synthetic(params=KNOWN):
 
 
 def test_known_parameters_fit_back_within_one_percent():
-    fitted = model_fit.fit(synthetic(), 16, 0.03)
+    fitted = model_fit.fit(synthetic(), 16, 0.03, 3.0)
     for name, value in KNOWN.items():
         if name == "leak_a":
             continue
@@ -45,7 +46,7 @@ def test_known_parameters_fit_back_within_one_percent():
 def test_leakage_floor_fits_back():
     floor = 0.3 * model_fit.feed_current(KNOWN, KNOWN["ladder_v0_v"])
     known = dict(KNOWN, leak_a=floor)
-    fitted = model_fit.fit(synthetic(known), 16, 0.03)
+    fitted = model_fit.fit(synthetic(known), 16, 0.03, 3.0)
     assert fitted["leak_a"] == pytest.approx(floor, rel=0.05)
     assert fitted["ring_c_f"] == pytest.approx(known["ring_c_f"], rel=0.01)
 
@@ -71,6 +72,8 @@ def test_model_frequency_law_known_answer():
     assert model_fit.frequency(KNOWN, 0) == pytest.approx(1 / period, rel=1e-9)
     # code 20 has 19 plain segments and one 3% longer
     assert model_fit.tap_voltage(KNOWN, 20) == pytest.approx(0.35 + 0.017 * (20 + 0.03 * (1 + 2 + 3 + 4)))
+    # code 31 adds the top segment, 45% longer than a plain one by the grading and three times that
+    assert model_fit.tap_voltage(KNOWN, 31) - model_fit.tap_voltage(KNOWN, 30) == pytest.approx(0.017 * 1.45 * 3)
 
 
 @pytest.mark.parametrize("garble", ["short", "nan", "negative", "zero_supply"])
@@ -89,7 +92,7 @@ def test_garbled_sweep_fails(garble):
     else:
         sweep = sweep._replace(vdd=0.0)
     with pytest.raises(FitError):
-        model_fit.fit(sweep, 16, 0.03)
+        model_fit.fit(sweep, 16, 0.03, 3.0)
 
 
 def test_parameter_file_round_trip(tmp_path):
@@ -125,14 +128,15 @@ def ladder_netlist(lengths):
 
 
 def test_ladder_grading_from_netlist():
-    lengths = {k: round(171.0 * (1 + 0.03 * max(0, k - 16)), 1) for k in range(31, 0, -1)}
-    grade_from, per_segment = model_bench.ladder_grading(ladder_netlist(lengths))
+    lengths = {k: round(171.0 * (1 + 0.03 * max(0, k - 16)) * (2 if k == 31 else 1), 1) for k in range(31, 0, -1)}
+    grade_from, per_segment, top = model_bench.ladder_grading(ladder_netlist(lengths))
     assert grade_from == 16
     assert per_segment == pytest.approx(0.03, rel=0.01)
+    assert top == pytest.approx(2.0, rel=1e-3)
 
     # the project's own ladder
-    grade_from, per_segment = model_bench.ladder_grading((ROOT / "circuits/bias_ladder.spice").read_text())
-    assert (grade_from, round(per_segment, 3)) == (16, 0.03)
+    grade_from, per_segment, top = model_bench.ladder_grading((ROOT / "circuits/bias_ladder.spice").read_text())
+    assert (grade_from, round(per_segment, 3), round(top, 2)) == (16, 0.03, 3.0)
 
 
 @pytest.mark.parametrize("edit", ["missing_segment", "not_linear", "no_ladder"])

@@ -53,7 +53,7 @@ Supply power counts both supplies with the 100 nA bench current drawn from vdd, 
 
 With mismatch at typical (8 samples), adjacent codes differ by 1.087 to 1.692, code 0 runs at 541 to 1372 Hz and code 31 at 14.9 to 18.6 MHz, and the sigma of ln f at code 15 is 0.39. The diode is modelled with its spread from sample to sample about three times too wide (design note on the diode's mismatch), so the real spread should be smaller. The duty cycle of a sample can sit between 30% and 64% at the low codes.
 
-At the crossings of the supply, temperature and passive corners (make crossings, extracted ring, doc/crossings.md) every block works and every limit holds but one: with slow transistors and low resistors at 1.62 V and 70 C the top code runs at 8.88 MHz (11.5 MHz at 0 C), under the 10 MHz that the slow corner must reach, so a search for 10 MHz can end with miss there (design note on the top code with low resistors). After a 20 us supply ramp with en tied high the fast corner's top code takes 8 periods to settle, at the limit of the start-up row.
+At the crossings of the supply, temperature and passive corners (make crossings, extracted ring, doc/crossings.md) every block works and every limit holds. The crossings table was run before the ladder's top segment was lengthened, when slow transistors with low resistors at 1.62 V and 70 C held the top code at 8.88 MHz; with the longer top segment that crossing gives 11.15 MHz (13.98 MHz at 0 C), and only code 31 moves (design note on the top code with low resistors). After a 20 us supply ramp with en tied high the fast corner's top code takes 8 periods to settle, at the limit of the start-up row.
 
 Start-up from en is the release delay plus a period or two. Single-code runs of the schematic gave a release 12 us after en at typical and 20 us at slow at code 15, and 5 us at fast. At code 0, where timer b waits for vbiasp, the first rising edge came 0.65 ms after en at typical, and the first three periods ran 8.7%, 2.2% and 0.4% slow before the clock settled to within 0.01% (single-code run of the sweep bench to the sixteenth edge, extracted ring). At the fast corner's top code the clock creeps up by about 2% over the first 5 us after the release while the ladder recovers (design note on the settled clock and time step). The sweep figures here are taken over the fifth to seventh periods.
 
@@ -107,10 +107,10 @@ model/devtick_model.sv is a real-number SystemVerilog model of the ring for syst
 | Part | Area | Source |
 |---|---|---|
 | Ring core, drawn | 1066 um2 (86.5 by 12.3 um) | signoff run of signoff/cero_ring.toml, CELL.area_um2 |
-| Bias ladder | about 2100 um2 of resistor body (31 strips of 0.35 um by 171 to 248 um) and 63 um2 of diode gates (1000 units) | estimated from the devices |
+| Bias ladder | about 2240 um2 of resistor body (31 strips of 0.35 um, 171 to 248 um long and the top one 744 um) and 63 um2 of diode gates (1000 units) | estimated from the devices |
 | Tap mux and replica | about 30 um2 of gate area (200 devices) | estimated from the devices |
 | Trim logic | 7139 um2 of standard cells (644 cells, 117 of them flip-flops), on a die of 18402 um2 at 35% utilisation | stock OpenROAD flow on sky130hd (make flow, signoff bench flow), routed with no violation |
-| Total | about 14200 um2 (0.014 mm2) | the drawn core, about 6000 um2 for the rest of the analog part with typical spacing, and the logic's cells |
+| Total | about 14400 um2 (0.014 mm2) | the drawn core, about 6200 um2 for the rest of the analog part with typical spacing, and the logic's cells |
 
 ![The drawn ring core: seven CERO cells in one row with the output buffers, drawn by layout/cero_ring.py and pictured by layout/plot_layout.py](plots/cero_ring_layout.png)
 
