@@ -40,7 +40,7 @@ adut [clk_ref rst_n en_d start
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-* The search visits codes 7 to 15 only. There chgtol 1e-15 gives the frequency of the project's
+* The search visits codes 7 to 23 only. There chgtol 1e-15 gives the frequency of the project's
 * 1e-16 to within 0.1% (code 13, typical) with 40% fewer time points; the low codes need 1e-16.
 option chgtol=1e-15
 tran 5n 220u 0 5n

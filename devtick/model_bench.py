@@ -18,12 +18,12 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # Ring run: the sweep deck, stopped at the fourth rising edge and measured over the third period,
 # with a step limit of a 600th of the period at the low codes and reltol 1e-3 from 100 kHz up, on
-# two workers side by side, each with every second code (design note on the model and its fit)
+# four workers side by side, each with every fourth code (design note on the model and its fit)
 RING_CONTROLS = (".param stop_edges=4 step_scale=0.6 record_codes=0 code_first={first} code_stride={stride} "
                  "top_reltol=1e-3")
 RING_PERIODS = 1
 RING_STOP_EDGES = 4
-RING_WORKERS = 2
+RING_WORKERS = 4
 
 # Model trims: a 32 kHz reference with window 32, targets 32 and 100 (design review R12)
 TRIM_REFERENCE_HZ = 32e3

@@ -44,7 +44,7 @@ The rows of the model, the logic and the flow were added after that run. Their f
 | Stretch: worst energy per cycle at typical | at most 1 pJ | 1.25 pJ | | | missed |
 | Stretch: sigma of ln f at code 15, 8 samples | at most 0.15 | 0.39 | | | missed |
 
-The trim rows at slow and fast are the project's own (trim_1m_corners); the locked trim_1m holds typical. The sweep measures each code over the three periods before its eighth rising edge, because the first three after the release run up to 8.7% slow while vbiasp settles; doubling the run moves every recorded code by less than 0.5% but fast code 31, at 0.52%, and halving the step limit moves no figure by more than 0.04% (make records; design note on the settled clock and time step). The crossings on the extracted ring (doc/crossings.md, `make crossings`, run once outside CI on the circuit of commit fbe4aa5) held every limit but the top code at ss, 1.62 V, 70 C with res and cap low, 8.88 MHz against 10 MHz. The ladder's top segment, which only code 31 reads, is now three times as long, and the top bench at that crossing gives 11.15 MHz at 70 C and 13.98 MHz at 0 C (design note on the top code with low resistors). The fast top code's settling stands in signoff/pending.
+The trim rows at slow and fast are the project's own (trim_1m_corners, which holds typical too and sits in signoff/trim_corners.limits.toml, included ahead of the locked rows so that sign-off starts its three long trim runs first); the locked trim_1m holds typical. The sweep measures each code over the three periods before its eighth rising edge, because the first three after the release run up to 8.7% slow while vbiasp settles; doubling the run moves every recorded code by less than 0.5% but fast code 31, at 0.52%, and halving the step limit moves no figure by more than 0.04% (make records; design note on the settled clock and time step). The crossings on the extracted ring (doc/crossings.md, `make crossings`, run once outside CI on the circuit of commit fbe4aa5) held every limit but the top code at ss, 1.62 V, 70 C with res and cap low, 8.88 MHz against 10 MHz. The ladder's top segment, which only code 31 reads, is now three times as long, and the top bench at that crossing gives 11.15 MHz at 70 C and 13.98 MHz at 0 C (design note on the top code with low resistors). The fast top code's settling stands in signoff/pending.
 
 The CI run took 6603 s on 8 cores, with the crossings sharing the machine for its first 35 minutes; a sweep took 60 minutes of one core in the first wave, with the crossings beside it, and 43 minutes in the second, with only CI's own runs on the machine. A rerun of `.ci/run` on a clean clone of commit e30f9a6, with nothing else on the machine, gave the same figures and took 5661 s. That is above the 30-minute aim: eleven sweeps (three corners and eight samples) fill the 8 cores twice.
 

@@ -28,4 +28,4 @@ Every corner holds the 20% limit, but slow at 0 C misses the plan's aim of 10%. 
 
 ## The ring run
 
-The model bench runs the sweep deck with four changes, to fit within CI's time: it stops at the fourth rising edge and measures the third period, it limits the step to a 600th of the period below 100 kHz, it runs reltol 1e-3 from 100 kHz up, and two ngspice workers run side by side with every second code each. At typical its transistor frequencies lie within 0.34% of the sign-off sweep at every code (sweep of commit fbe4aa5, extracted ring), the largest at code 0, where the third period still runs slow while vbiasp settles (design note on the settled clock and time step). reltol 1e-3 moved codes 27 and 31 by 0.04% and halved their time points, while below 100 kHz it scattered periods by up to a third, which is why it stops there. One model run takes about 8 minutes on two cores with nothing else running.
+The model bench runs the sweep deck with four changes, to fit within CI's time: it stops at the fourth rising edge and measures the third period, it limits the step to a 600th of the period below 100 kHz, it runs reltol 1e-3 from 100 kHz up, and four ngspice workers run side by side with every fourth code each. At typical its transistor frequencies lie within 0.34% of the sign-off sweep at every code (sweep of commit fbe4aa5, extracted ring), the largest at code 0, where the third period still runs slow while vbiasp settles (design note on the settled clock and time step). reltol 1e-3 moved codes 27 and 31 by 0.04% and halved their time points, while below 100 kHz it scattered periods by up to a third, which is why it stops there. One model run takes about 4 minutes on four cores with nothing else running.
