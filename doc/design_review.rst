@@ -18,19 +18,19 @@ The plan was reviewed before any design work by reviewers who saw only the speci
      - serious
      - Step raised to 17 mV (31 segments of 0.35 by 171 um res_high_po, 160 kOhm); later the top 15 segments graded 3% longer each, a diode of 1000 units and the pfet feeds opened at the fast corner's low codes (L1 below).
      - sweep span_ratio at fast
-     - span 10114 typical, 17932 slow, 3483 fast (sign-off run, extracted ring): met
+     - span 11964 typical, 19397 slow, 4469 fast (sign-off run of commit b63b5ab, extracted ring, with the top segment three times as long): met
    * - R2
      - The ramp ends near the feed's own gate voltage, so the bottom code runs fast and the span compresses; leakage lifts the floor at fast and 70 C.
      - serious
      - Period law kept in the plan; latch and input devices at L 0.5; I0 of 0.2 nA from a 500-unit diode.
      - sweep f_bottom_khz and step_min at fast
-     - bottom code 2.02 kHz typical, 1.13 kHz slow, 4.06 kHz fast; smallest step 1.106 typical, 1.058 slow, 1.158 fast (sign-off run): met
+     - bottom code 2.02 kHz typical, 1.13 kHz slow, 4.06 kHz fast; smallest step 1.118 typical, 1.073 slow, 1.173 fast (sign-off run of commit b63b5ab): met
    * - R3
      - Slow, 0 C, res high: the top taps reach strong inversion and the top steps fall toward 1.05.
      - serious
      - Top segments may be graded; the step row is checked at slow before sizing is frozen.
      - sweep step_min at slow
-     - smallest step at slow 1.058 (codes 30 to 31) with the 3% grading (sign-off run): met; 5% grading gave 1.038 (design note on the fast corner)
+     - smallest step at slow 1.073 (codes 29 to 30) with the 3% grading and the top segment three times as long, which lifts the last step from 1.058 to 1.145 (sign-off run of commit b63b5ab): met; 5% grading gave 1.038 (design note on the fast corner)
    * - R4
      - sel followed the level of start, so a pulsed start searched with code_in on the mux and a held start left the last probe on it.
      - serious
@@ -172,7 +172,7 @@ The first whole circuit was then read and run by reviewers who had no part in it
      - minor
      - The step limit above 100 kHz is 10 ns; the sweeps, the longest runs, start first. Sweeps now stop at their eighth rising edge, so that they measure a settled clock (L2).
      - the CI run's time
-     - not met: the whole of CI took 6603 s on 8 cores (sign-off run, with make crossings on the same machine for its first 35 minutes) and 5661 s alone on the machine (rerun on commit e30f9a6), because eleven sweeps of about 43 minutes each fill the 8 cores twice
+     - not met: with the sweep's tolerances set after every reset (M1 below) a first wave of sweeps takes about 30 minutes in place of 55, but the model, logic and flow benches brought the CI of commit a9b4a0f to 7123 s (a second CI shared the machine for its last 37 minutes), because the project's trims at slow and fast were queued last; the trim row is now included first, so those trims start with the first sweeps (README)
    * - L10
      - At 32 kHz the 100 nA bias current is 90% of the supply energy per cycle.
      - minor
@@ -239,7 +239,12 @@ Closing the fast corner and the review findings changed the architecture in the 
      - top 15 ladder segments 3% longer each than the one below
      - fast corner: top code too low for the span
      - top steps at the slow corner, where the latch's regeneration time holds the top codes
-     - smallest step at slow 1.058 at codes 30 to 31 (sign-off run)
+     - smallest step at slow 1.058 at codes 30 to 31 (sign-off run of commit fbe4aa5)
+   * - A6
+     - top ladder segment, which only code 31 reads, three times as long
+     - the top code with slow transistors and low resistors at 70 C (8.88 MHz against 10 MHz in the crossings)
+     - the last step at the fast corner, and the settling of the ladder's top node after en at code 31
+     - top code 11.15 MHz at that crossing (top bench, trial run); last step 1.489 at fast, start-up rows met at every corner (sign-off run of commit b63b5ab)
    * - A3
      - diode of 1000 units (I0 0.1 nA) in place of 500
      - fast corner: bottom code

@@ -15,14 +15,12 @@ devtick is a trimmed always-on clock macro for a wearable sensor SoC, on SKY130.
 
 ## Results
 
-The figures below come from the full run of `signoff run signoff/devtick.toml` that `.ci/run` made on a clean clone of commit fbe4aa5 (later commits change only documents, the crossings table's layout and the pending list). Every bench simulates the drawn ring as Magic extracts it from its layout (1066 um2, 263 fF of wiring), with the ladder, mux and replica on their schematics, so the rows that the specification sets on the extracted layout are judged there; signoff's table words every row "on the schematic" because three blocks are not drawn. The cero_ring row comes from `signoff run signoff/cero_ring.toml` in the same CI run, which passed DRC, LVS and its planted layout fault. Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high) and fast (ff, 1.98 V, 70 C, res and cap low). signoff/pending lists every row that is not met or not built.
-
-The rows of the model, the logic and the flow were added after that run. Their figures come from `signoff sim signoff/devtick.toml model --corner typ|slow|fast`, `signoff sim ... logic` and `make flow` on commit bf544ac, on the same extracted ring. The model's error at slow is at 0 C (11.1% at 27 C), and the trim rows are trimmed at 27 C at each corner's process and supply. The sweep deck now sets its tolerances after every reset, which moves no figure of the table by more than 0.06% (design note on reset and the deck's options).
+The figures below come from the full run of `signoff run signoff/devtick.toml` that `.ci/run` made on a clean clone of commit a9b4a0f, which ended SIGNOFF PASS for devtick and for cero_ring. Every bench simulates the drawn ring as Magic extracts it from its layout (1066 um2, 263 fF of wiring), with the ladder, mux and replica on their schematics, so the rows that the specification sets on the extracted layout are judged there; signoff's table words every row "on the schematic" because three blocks are not drawn. The cero_ring row comes from `signoff run signoff/cero_ring.toml` in the same CI run, which passed DRC, LVS and its planted layout fault. Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high) and fast (ff, 1.98 V, 70 C, res and cap low). The model's error at slow is at 0 C, and the model trims are trimmed at 27 C at each corner's process and supply. signoff/pending lists every row that is not met or not built.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
 | Bottom code frequency | at most 20 kHz | 2.02 kHz | 1.13 kHz | 4.06 kHz | met |
-| Top-to-bottom frequency ratio | at least 3000 | 10114 | 17932 | 3483 | met |
+| Top-to-bottom frequency ratio | at least 3000 | 10114 | 17931 | 3484 | met |
 | Smallest ratio of adjacent codes | at least 1.05 | 1.106 | 1.058 | 1.158 | met |
 | Largest ratio of adjacent codes | at most 2.0 | 1.489 | 1.736 | 1.352 | met |
 | Adjacent-code ratios, 8 mismatch samples at typical | 1.05 to 2.0 | 1.087 to 1.692 | | | met |
@@ -44,9 +42,25 @@ The rows of the model, the logic and the flow were added after that run. Their f
 | Stretch: worst energy per cycle at typical | at most 1 pJ | 1.25 pJ | | | missed |
 | Stretch: sigma of ln f at code 15, 8 samples | at most 0.15 | 0.39 | | | missed |
 
+After that run the ladder's top segment, which only code 31 reads, was drawn three times as long (commit b63b5ab, design note on the top code with low resistors). The sign-off run of b63b5ab on a clean clone had not ended when this was written. The rows that the change moves, as far as that run had gone:
+
+| Row | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|
+| Top-to-bottom frequency ratio | at least 3000 | 11964 | 19397 | 4469 |
+| Smallest ratio of adjacent codes | at least 1.05 | 1.118 | 1.073 | 1.173 |
+| Largest ratio of adjacent codes | at most 2.0 | 1.489 | 1.735 | 1.489 |
+| Adjacent-code ratios, mismatch samples 1 to 5 at typical | 1.05 to 2.0 | 1.081 to 1.693 | | |
+| Top code frequency, slow corner at 0 C and 70 C | at least 10 MHz | | 21.9 and 20.1 MHz | |
+| Periods from enable to a settled clock (start-up at typical and fast) | at most 8 | 2 | | 0 |
+| Final period of every start against the reset case | at most 10% | 0.31% | | 1.99% |
+| Largest model frequency error, all 32 codes | at most 20% | 11.3% | 15.5% | |
+| Model trimmed at 27 C, 32 kHz and 100 kHz targets (typical run) | 0.96 to 2.1 | 0.981 (code 7) and 1.020 (code 10) | | |
+
+The model's error at typical rises from 8.0% to 11.3% because the fit now has to follow the large last step as well; the typical model trim at 32 kHz now ends on code 7, whose count reads the target in a 32-cycle window although code 7 runs at 31.5 kHz, which is the 31/32 that the search allows.
+
 The trim rows at slow and fast are the project's own (trim_1m_corners, which holds typical too and sits in signoff/trim_corners.limits.toml, included ahead of the locked rows so that sign-off starts its three long trim runs first); the locked trim_1m holds typical. The sweep measures each code over the three periods before its eighth rising edge, because the first three after the release run up to 8.7% slow while vbiasp settles; doubling the run moves every recorded code by less than 0.5% but fast code 31, at 0.52%, and halving the step limit moves no figure by more than 0.04% (make records; design note on the settled clock and time step). The crossings on the extracted ring (doc/crossings.md, `make crossings`, run once outside CI on the circuit of commit fbe4aa5) held every limit but the top code at ss, 1.62 V, 70 C with res and cap low, 8.88 MHz against 10 MHz. The ladder's top segment, which only code 31 reads, is now three times as long, and the top bench at that crossing gives 11.15 MHz at 70 C and 13.98 MHz at 0 C (design note on the top code with low resistors). The fast top code's settling stands in signoff/pending.
 
-The CI run took 6603 s on 8 cores, with the crossings sharing the machine for its first 35 minutes; a sweep took 60 minutes of one core in the first wave, with the crossings beside it, and 43 minutes in the second, with only CI's own runs on the machine. A rerun of `.ci/run` on a clean clone of commit e30f9a6, with nothing else on the machine, gave the same figures and took 5661 s. That is above the 30-minute aim: eleven sweeps (three corners and eight samples) fill the 8 cores twice.
+The CI run of commit a9b4a0f took 7123 s on 8 cores: 5878 s for the devtick sign-off's rows and 1152 s for its three planted faults, with a second clean-clone CI sharing the machine for its last 37 minutes. That is close to CI's 7200 s limit. Sign-off queues runs in the order of the rows, and the project's trim rows at slow and fast came last, so those two trims started 68 minutes in and ran on an otherwise idle machine. The project's trim row now holds all three corners and is included ahead of the locked rows, so the three trims start with the first sweeps (a probe of `signoff run --only spec` shows the first wave as the three trims and five sweeps). No whole CI run of that arrangement was made; by the timeline of the a9b4a0f run its rows should end near minute 70. In that run the flow bench took 245 s on two threads, the logic bench under a second, and each of the model bench's six runs 5 to 9 minutes on four cores.
 
 ## Quick start
 

@@ -2,7 +2,7 @@
 
 devtick is an always-on clock for SKY130 whose supply power follows its frequency. A ring of seven CERO delay cells runs from sub-threshold feed currents. Each cell holds its outputs in a back-to-back latch and lets a feed device ramp one output until the latch snaps, so little short-circuit current flows and the ring's energy per cycle stays nearly flat over four decades of frequency. A 5-bit code picks the feed current from a 32-tap ladder, and the trim logic finds the code for a target frequency against a reference clock.
 
-Unless a line says otherwise, every figure here comes from the full sign-off run described in the README (`signoff run signoff/devtick.toml` inside `.ci/run` on a clean clone), with the drawn ring extracted from its layout and the ladder, mux and replica on their schematics. Typical is tt, 1.8 V, 27 C; slow is ss, 1.62 V, 0 C, res and cap high; fast is ff, 1.98 V, 70 C, res and cap low.
+Unless a line says otherwise, every figure here comes from the full sign-off run of commit b63b5ab described in the README (`signoff run signoff/devtick.toml` inside `.ci/run` on a clean clone), with the drawn ring extracted from its layout and the ladder, mux and replica on their schematics. Typical is tt, 1.8 V, 27 C; slow is ss, 1.62 V, 0 C, res and cap high; fast is ff, 1.98 V, 70 C, res and cap low.
 
 ## Pins
 
@@ -33,21 +33,21 @@ Where a minimum pfet leaks more with its gate at vdd than the nfet feed carries,
 | Figure | Typical | Slow | Fast | Unit |
 |---|---|---|---|---|
 | Code 0 frequency | 2.02 | 1.13 | 4.06 | kHz |
-| Code 31 frequency | 20.4 | 20.3 | 14.1 | MHz |
-| Adjacent-code ratios | 1.106 to 1.489 | 1.058 to 1.736 | 1.158 to 1.352 | |
+| Code 31 frequency | 24.2 | 21.9 | 18.1 | MHz |
+| Adjacent-code ratios | 1.118 to 1.489 | 1.073 to 1.735 | 1.173 to 1.489 | |
 | Code nearest 32 kHz, 100 kHz, 1 MHz, 10 MHz | 7, 10, 16, 25 | 6, 8, 14, 24 | 7, 11, 19, 29 | |
-| Ring energy per cycle, all codes | 1.07 to 1.25 | 0.84 to 1.01 | 1.38 to 1.73 | pJ |
+| Ring energy per cycle, all codes | 1.07 to 1.25 | 0.84 to 1.01 | 1.37 to 1.73 | pJ |
 | Supply power near 32 kHz | 0.221 | 0.192 | 0.284 | uW |
 | Supply power near 100 kHz | 0.305 | 0.240 | 0.388 | uW |
 | Supply power near 1 MHz | 1.27 | 1.10 | 1.69 | uW |
 | Supply power near 10 MHz | 11.7 | 10.1 | 18.9 | uW |
-| Macro energy per cycle near 32 kHz, 100 kHz, 1 MHz, 10 MHz | 7.01, 2.94, 1.35, 1.26 | 6.40, 2.85, 1.03, 0.96 | 9.16, 4.03, 1.72, 1.81 | pJ |
+| Macro energy per cycle near 32 kHz, 100 kHz, 1 MHz, 10 MHz | 7.01, 2.94, 1.35, 1.26 | 6.40, 2.85, 1.03, 0.96 | 9.15, 4.03, 1.72, 1.82 | pJ |
 | Ring share of the macro's energy, same codes | 16, 39, 83, 85 | 14, 31, 82, 88 | 16, 36, 83, 77 | % |
-| Bias current's share of the supply power, same codes | 81, 59, 14, 1.5 | 84, 68, 15, 1.6 | 70, 51, 12, 1.0 | % |
+| Bias current's share of the supply power, same codes | 81, 59, 14, 1.5 | 85, 67, 15, 1.6 | 70, 51, 12, 1.0 | % |
 | Release of the ring after en, code 15 (single-code runs of the schematic); the clock follows within a period | 12 | 20 | 5 | us |
-| Duty cycle, all codes | 49.3 to 49.9 | 48.4 to 49.9 | 49.3 to 49.9 | % |
+| Duty cycle, all codes | 49.2 to 49.9 | 48.1 to 49.9 | 49.3 to 49.9 | % |
 | Periods from the first edge to a settled clock, codes 0 and 31 | 2 | 1 | 0 | |
-| Top code at 0 C and 70 C | | 20.3 and 17.7 | | MHz |
+| Top code at 0 C and 70 C | | 21.9 and 20.1 | | MHz |
 
 Supply power counts both supplies with the 100 nA bench current drawn from vdd, so at the low codes the bias current sets most of it: at the code nearest 32 kHz it is 180 nW of the 221 nW at typical. Over the whole range the ring's energy per cycle varies by 17% at typical, 20% at slow and 26% at fast (largest over smallest), most of it at the lowest codes, where leakage adds to it.
 
@@ -57,7 +57,7 @@ At the crossings of the supply, temperature and passive corners (make crossings,
 
 Start-up from en is the release delay plus a period or two. Single-code runs of the schematic gave a release 12 us after en at typical and 20 us at slow at code 15, and 5 us at fast. At code 0, where timer b waits for vbiasp, the first rising edge came 0.65 ms after en at typical, and the first three periods ran 8.7%, 2.2% and 0.4% slow before the clock settled to within 0.01% (single-code run of the sweep bench to the sixteenth edge, extracted ring). At the fast corner's top code the clock creeps up by about 2% over the first 5 us after the release while the ladder recovers (design note on the settled clock and time step). The sweep figures here are taken over the fifth to seventh periods.
 
-![Frequency, ring energy per cycle and the macro's energy per cycle against code at the three corners, from the sweep tables of the sign-off run of commit fbe4aa5 (extracted ring), drawn by python3 -m devtick.plot_sweep](plots/sweep.png)
+![Frequency, ring energy per cycle and the macro's energy per cycle against code at the three corners, from the sweep tables of the sign-off run of commit b63b5ab (extracted ring), drawn by python3 -m devtick.plot_sweep](plots/sweep.png)
 
 ## Trim procedure
 
@@ -75,11 +75,11 @@ Start-up from en is the release delay plus a period or two. Single-code runs of 
 | 1 MHz | 1 MHz | 32 | 184 us | 2 us | 1.287, 1.225, 1.104 (codes 17, 15, 18) |
 | 10 MHz | 1 MHz | 320 | 184 us | 2 us | 1.150, 1.007, 1.036 (codes 26, 24, 27) |
 
-The trim time counts the five probes of 36 reference cycles and the four cycles that start and done take. When every probe fails, a sixth window on code 31 adds 36 cycles (6.9 ms at a 32 kHz reference, 220 us at 1 MHz), and miss then says that even code 31 runs below the target: the trimmed code is 31 and the clock is slow. The 32 kHz and 100 kHz figures are trims of the model by devtick_trim in Icarus (model bench, rows trim_32k and trim_100k), and the 1 MHz and 10 MHz figures are the lowest model code that reaches the target, which is what the search returns. All come from the model bench's fits at each corner's process and supply at 27 C (`signoff sim signoff/devtick.toml model`, commit bf544ac, extracted ring).
+The trim time counts the five probes of 36 reference cycles and the four cycles that start and done take. When every probe fails, a sixth window on code 31 adds 36 cycles (6.9 ms at a 32 kHz reference, 220 us at 1 MHz), and miss then says that even code 31 runs below the target: the trimmed code is 31 and the clock is slow. The 32 kHz and 100 kHz figures are trims of the model by devtick_trim in Icarus (model bench, rows trim_32k and trim_100k), and the 1 MHz and 10 MHz figures are the lowest model code that reaches the target, which is what the search returns. All come from the model bench's fits at each corner's process and supply at 27 C (`signoff sim signoff/devtick.toml model`, commit bf544ac, extracted ring), before the ladder's top segment was lengthened. With it, the typical model trims 32 kHz to 0.981 times the target on code 7, which runs at 31.5 kHz and still counts 32 in a window, and 100 kHz to 1.020 on code 10 (sign-off run of commit b63b5ab).
 
 ### Accuracy after trim
 
-A code trimmed at 27 C keeps its code when supply and temperature move, so the clock follows the ring's own sensitivity. On the model, trimmed at 27 C and run at the ends of each range (make model-drift, model bench fits of commit bf544ac, extracted ring):
+A code trimmed at 27 C keeps its code when supply and temperature move, so the clock follows the ring's own sensitivity. On the model, trimmed at 27 C and run at the ends of each range (make model-drift, model bench fits of commit bf544ac, extracted ring; the codes below 31 are the same circuit today):
 
 | Corner | Run at | 32 kHz (code) | 100 kHz | 1 MHz | 10 MHz |
 |---|---|---|---|---|---|
@@ -98,7 +98,7 @@ On transistors, the trim bench (trim logic in d_cosim, 1 MHz reference, target 3
 
 ## Model
 
-model/devtick_model.sv is a real-number SystemVerilog model of the ring for system simulation. It drives osc at the frequency of the selected code while en is high and holds it low otherwise, and gives the ring's energy per cycle and the macro's supply power at that code. Its parameters are fitted at each corner to transistor runs of the bias chain and the whole macro (model bench, design note on the model and its fit), and model/devtick_typ.params holds the typical corner's. Its frequency agrees with the transistors to within 8.0% at typical, 15.4% at slow (0 C) and 6.8% at fast over all 32 codes, against the specification's 20% (model bench, commit bf544ac, extracted ring).
+model/devtick_model.sv is a real-number SystemVerilog model of the ring for system simulation. It drives osc at the frequency of the selected code while en is high and holds it low otherwise, and gives the ring's energy per cycle and the macro's supply power at that code. Its parameters are fitted at each corner to transistor runs of the bias chain and the whole macro (model bench, design note on the model and its fit), and model/devtick_typ.params holds the typical corner's. Its frequency agrees with the transistors to within 8.0% at typical, 15.4% at slow (0 C) and 6.8% at fast over all 32 codes, against the specification's 20% (model bench, commit bf544ac, extracted ring). With the ladder's longer top segment the fit also follows the large last step, and the sign-off run of commit b63b5ab gives 11.3% at typical and 15.5% at slow.
 
 ![The model against the transistors at the three corners, and its error code by code, from the model bench runs of commit bf544ac (extracted ring), drawn by python3 -m devtick.plot_model](plots/model.png)
 
