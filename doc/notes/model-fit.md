@@ -24,7 +24,7 @@ Largest frequency error over the 32 codes (signoff sim of the model bench at eac
 | slow | 15.4% (0 C) | 11.1% | 41.9 fF |
 | fast | 6.8% (70 C) | 9.1% | 31.1 fF |
 
-Every corner holds the 20% limit, but slow at 0 C misses the plan's aim of 10%. The cause is the feed current, not the ring. At 0 C the kit's nfet goes from a slope of 33.7 per volt in ln I at code 0 to 5 per volt at code 31 more gradually than an EKV curve with one n can follow, and the EKV fit to the bias chain's own currents is already 15.5% off at its worst code. A trial fit of the EKV curve to the ring's frequencies instead (on the sign-off sweep of commit fbe4aa5) gave 2.5%, but with Vx at its bound and a leakage floor of 96 pA, which no device carries, so we keep the fit that follows each block.
+With the ladder's top segment drawn three times as long (design note on the top code with low resistors), the sign-off run of commit b63b5ab gives 11.3% at typical and 15.5% at slow, where the fit now also follows the last step's jump. Every corner holds the 20% limit, but slow at 0 C misses the plan's aim of 10%. The cause is the feed current, not the ring. At 0 C the kit's nfet goes from a slope of 33.7 per volt in ln I at code 0 to 5 per volt at code 31 more gradually than an EKV curve with one n can follow, and the EKV fit to the bias chain's own currents is already 15.5% off at its worst code. A trial fit of the EKV curve to the ring's frequencies instead (on the sign-off sweep of commit fbe4aa5) gave 2.5%, but with Vx at its bound and a leakage floor of 96 pA, which no device carries, so we keep the fit that follows each block.
 
 ## The ring run
 
