@@ -240,11 +240,6 @@ Closing the fast corner and the review findings changed the architecture in the 
      - fast corner: top code too low for the span
      - top steps at the slow corner, where the latch's regeneration time holds the top codes
      - smallest step at slow 1.058 at codes 30 to 31 (sign-off run of commit fbe4aa5)
-   * - A6
-     - top ladder segment, which only code 31 reads, three times as long
-     - the top code with slow transistors and low resistors at 70 C (8.88 MHz against 10 MHz in the crossings)
-     - the last step at the fast corner, and the settling of the ladder's top node after en at code 31
-     - top code 11.15 MHz at that crossing (top bench, trial run); last step 1.489 at fast, start-up rows met at every corner (sign-off run of commit b63b5ab)
    * - A3
      - diode of 1000 units (I0 0.1 nA) in place of 500
      - fast corner: bottom code
@@ -260,6 +255,11 @@ Closing the fast corner and the review findings changed the architecture in the 
      - start-up time at the fast corner's low codes; settled clock at the top codes
      - at the fast corner a code step from below 8 to 8 or above before timer b has run resets the ring until it has; the trim bench must start its search after the release (it starts at 20 us)
      - trim bench at typical, slow and fast: 1.301, 1.070 and 1.314 times the 1 MHz target (codes 17, 14 and 20; sign-off run)
+   * - A6
+     - top ladder segment, which only code 31 reads, three times as long
+     - the top code with slow transistors and low resistors at 70 C (8.88 MHz against 10 MHz in the crossings)
+     - the last step at the fast corner, and the settling of the ladder's top node after en at code 31
+     - top code 11.15 MHz at that crossing (top bench, trial run); last step 1.489 at fast, start-up rows met at every corner (sign-off run of commit b63b5ab)
 
 Found while building the model, the logic bench and the flow
 ------------------------------------------------------------
