@@ -259,7 +259,7 @@ Closing the fast corner and the review findings changed the architecture in the 
      - top ladder segment, which only code 31 reads, three times as long
      - the top code with slow transistors and low resistors at 70 C (8.88 MHz against 10 MHz in the crossings)
      - the last step at the fast corner, and the settling of the ladder's top node after en at code 31
-     - top code 11.15 MHz at that crossing (top bench, trial run); last step 1.489 at fast, start-up met at typical and fast, model error 11.3%, 15.5% and 10.7% (sign-off run of commit b63b5ab, which had not ended when this was written)
+     - top code 11.15 MHz at that crossing (top bench, trial run); last step 1.489 at fast, start-up met at every corner, model error 11.3%, 15.5% and 10.7% (sign-off run of commit b63b5ab, which had not ended when this was written)
 
 Found while building the model, the logic bench and the flow
 ------------------------------------------------------------
