@@ -49,12 +49,12 @@ After that run the ladder's top segment, which only code 31 reads, was drawn thr
 | Top-to-bottom frequency ratio | at least 3000 | 11964 | 19397 | 4469 |
 | Smallest ratio of adjacent codes | at least 1.05 | 1.118 | 1.073 | 1.173 |
 | Largest ratio of adjacent codes | at most 2.0 | 1.489 | 1.735 | 1.489 |
-| Adjacent-code ratios, mismatch samples 1 to 5 at typical | 1.05 to 2.0 | 1.081 to 1.693 | | |
+| Adjacent-code ratios, 8 mismatch samples at typical | 1.05 to 2.0 | 1.081 to 1.693 | | |
 | Top code frequency, slow corner at 0 C and 70 C | at least 10 MHz | | 21.9 and 20.1 MHz | |
 | Periods from enable to a settled clock, worst start | at most 8 | 2 | 1 | 0 |
 | Final period of every start against the reset case | at most 10% | 0.31% | 0.01% | 1.99% |
 | Largest model frequency error, all 32 codes | at most 20% | 11.3% | 15.5% | 10.7% |
-| Model trimmed at 27 C, 32 kHz and 100 kHz targets | 0.96 to 2.1 | 0.981 (code 7) and 1.020 (code 10) | 1.274 and 1.034 | |
+| Model trimmed at 27 C, 32 kHz and 100 kHz targets | 0.96 to 2.1 | 0.981 (code 7) and 1.020 (code 10) | 1.274 and 1.034 | 1.314 and 1.151 |
 
 The model's error at typical rises from 8.0% to 11.3% because the fit now has to follow the large last step as well; the typical model trim at 32 kHz now ends on code 7, whose count reads the target in a 32-cycle window although code 7 runs at 31.5 kHz, which is the 31/32 that the search allows.
 

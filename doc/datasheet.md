@@ -51,7 +51,7 @@ Where a minimum pfet leaks more with its gate at vdd than the nfet feed carries,
 
 Supply power counts both supplies with the 100 nA bench current drawn from vdd, so at the low codes the bias current sets most of it: at the code nearest 32 kHz it is 180 nW of the 221 nW at typical. Over the whole range the ring's energy per cycle varies by 17% at typical, 20% at slow and 26% at fast (largest over smallest), most of it at the lowest codes, where leakage adds to it.
 
-With mismatch at typical (8 samples, sign-off run of commit a9b4a0f), adjacent codes differ by 1.087 to 1.692, code 0 runs at 541 to 1372 Hz, and the sigma of ln f at code 15 is 0.39. With the longer top segment code 31 runs at 19.1 to 22.7 MHz in samples 1 to 5 (sign-off run of commit b63b5ab). The diode is modelled with its spread from sample to sample about three times too wide (design note on the diode's mismatch), so the real spread should be smaller. The duty cycle of a sample can sit between 30% and 64% at the low codes.
+With mismatch at typical (8 samples, sign-off run of commit a9b4a0f), adjacent codes differ by 1.087 to 1.692, code 0 runs at 541 to 1372 Hz, and the sigma of ln f at code 15 is 0.39. With the longer top segment the 8 samples step by 1.081 to 1.693 and code 31 runs at 19.1 to 22.7 MHz in samples 1 to 5 (sign-off run of commit b63b5ab). The diode is modelled with its spread from sample to sample about three times too wide (design note on the diode's mismatch), so the real spread should be smaller. The duty cycle of a sample can sit between 30% and 64% at the low codes.
 
 At the crossings of the supply, temperature and passive corners (make crossings, extracted ring, doc/crossings.md) every block works and every limit holds. The crossings table was run before the ladder's top segment was lengthened, when slow transistors with low resistors at 1.62 V and 70 C held the top code at 8.88 MHz; with the longer top segment that crossing gives 11.15 MHz (13.98 MHz at 0 C), and only code 31 moves (design note on the top code with low resistors). After a 20 us supply ramp with en tied high the fast corner's top code takes 8 periods to settle, at the limit of the start-up row.
 
