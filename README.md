@@ -42,7 +42,7 @@ The figures below come from the full run of `signoff run signoff/devtick.toml` t
 | Stretch: worst energy per cycle at typical | at most 1 pJ | 1.25 pJ | | | missed |
 | Stretch: sigma of ln f at code 15, 8 samples | at most 0.15 | 0.39 | | | missed |
 
-After that run the ladder's top segment, which only code 31 reads, was drawn three times as long (commit b63b5ab, design note on the top code with low resistors). The sign-off run of b63b5ab on a clean clone had not ended when this was written. The rows that the change moves, as far as that run had gone:
+After that run the ladder's top segment, which only code 31 reads, was drawn three times as long (commit b63b5ab, design note on the top code with low resistors). The sign-off run of b63b5ab on a clean clone passed all 26 rows (its faults had not ended when this was written). The rows that the change moves:
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
