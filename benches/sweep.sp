@@ -56,7 +56,7 @@ while index < length(codes)
   alterparam code = $&k
 
   * chgtol 1e-16 below code 7 and 1e-15 from code 7 up, reltol 1e-4 below 100 kHz and top_reltol
-  * from there up (design note on the simulator's tolerances). reset puts back the options of the
+  * from there up (design notes on the simulator's tolerances and on reset). reset puts back the options of the
   * deck and its header, so both are set again after every reset.
   let charge_tolerance = 1e-15
   if k < 7
@@ -67,6 +67,11 @@ while index < length(codes)
     let relative_tolerance = 1e-4
   end
 
+  * The low codes need a step of at most about a 1000th of the period, or single periods come out
+  * up to 20% short (design note on the settled clock and time step). A mismatch sample can run
+  * twenty times slower than the guess, so below 100 kHz a coarse run to the second edge measures
+  * the period first. From 100 kHz up the limit is 10 ns, which gives the frequency of 2 ns to five
+  * digits at codes 13 and 31.
   let tmax = 10e-9
   if guess < 1e5
     reset
