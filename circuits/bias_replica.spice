@@ -1,5 +1,5 @@
 * bias_replica: enable gating, pfet replica for vbiasp, pfet feed cut and delayed ring release
-.subckt bias_replica vbn_mux vdiode sel3 sel4 en vdd vss vbiasn vbiasp pfeed_off en_r en_rb
+.subckt bias_replica vbn_mux vdiode vcas sel3 sel4 en vdd vss vbiasn vbiasp pfeed_off en_r en_rb
 
 * enable buffers
 xip0  enb     en        vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -60,24 +60,36 @@ xrp8  vbiasp  vbiasp    rp7   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.121
 * vbiasp pulled to vdd while disabled
 xpu   vbiasp  eni       vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* release timer a: 8 diode-matched units, mirrored by long pfets, charge 24 fF in about 10 us from
-* enable or power-up, so that the ladder has settled after vbiasn draws its charge (design note on
-* the settled clock); 8 separate units keep a mismatch sample's delay near the others
+* release timer a: 16 diode-matched units, mirrored by long pfets, charge 9 fF in about 15 us from
+* enable or power-up (12 us fast, 18 us slow), so that the ladder has settled after vbiasn draws its
+* charge (design note on the settled clock); 16 separate units keep a mismatch sample's delay near
+* the others. A cascode at tap 16 holds the units' drains near 0.2 V, as the diode's are held at
+* its gate: with their drains near vdd, drain-induced barrier lowering ran the same units several
+* times over the diode's current, and most at the fast corner, where the timer then ended first.
 xas   ams     eni       vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xai1  am      vdiode    ams   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xai2  am      vdiode    ams   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xai3  am      vdiode    ams   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xai4  am      vdiode    ams   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xai5  am      vdiode    ams   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xai6  am      vdiode    ams   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xai7  am      vdiode    ams   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xai8  am      vdiode    ams   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xai1  ac      vdiode    ams   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xai2  ac      vdiode    ams   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xai3  ac      vdiode    ams   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xai4  ac      vdiode    ams   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xai5  ac      vdiode    ams   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xai6  ac      vdiode    ams   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xai7  ac      vdiode    ams   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xai8  ac      vdiode    ams   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xai9  ac      vdiode    ams   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xai10 ac      vdiode    ams   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xai11 ac      vdiode    ams   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xai12 ac      vdiode    ams   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xai13 ac      vdiode    ams   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xai14 ac      vdiode    ams   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xai15 ac      vdiode    ams   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xai16 ac      vdiode    ams   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xacs  am      vcas      ac    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ cascode: 16 units' current at a gate about 0.26 V above the diode's
 xam1  am      am        vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long: low leakage at the fast corner
 * mirror gate held to vdd, so that a supply ramp does not turn the mirror on and end the delay early
 xamc  am      vdd       sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xam2  ta      am        vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xar   ta      enb       vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xac   ta      vss       sky130_fd_pr__cap_mim_m3_1 w=4 l=3
+xar   ta      enb       vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long, as the mirror, for low leakage on the timer's slow node
+xac   ta      vss       sky130_fd_pr__cap_mim_m3_1 w=1.5 l=3
 xa1p  tai     ta        vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long: slow input, little crowbar
 xa1n  tai     ta        vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xa2p  tad     tai       vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

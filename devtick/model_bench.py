@@ -149,8 +149,7 @@ def trim(params_path, directory, target):
         capture_output=True, text=True)
     if build.returncode != 0:
         raise BenchError(f"iverilog failed on the model trim bench:\n{build.stdout}{build.stderr}")
-    run = subprocess.run(["vvp", "-n", str(image)], cwd=directory, capture_output=True, text=True,
-                         timeout=600)
+    run = subprocess.run(["vvp", "-n", str(image)], cwd=directory, capture_output=True, text=True)
     (directory / f"trim_{target}.log").write_text(run.stdout + run.stderr)
     figures = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M))
     if run.returncode != 0 or not {"ratio", "trim_code", "miss"} <= figures.keys():

@@ -78,7 +78,7 @@ The plan was reviewed before any design work by reviewers who saw only the speci
      - minor
      - No large decoupling on vbiasn; release timer a holds the ring about 4 us after enable so that vbiasn has settled.
      - startup bench at code 31; make records (doubled run at codes 13, 21 and 31)
-     - release timer a now holds the ring about 10 us at typical; the doubled runs move no frequency by more than the figure in the design note on the settled clock
+     - release timer a now holds the ring 15.0 us at typical, 18.2 us at slow and 11.7 us at fast (release design run, code 31, schematic), with a cascode on its units so that it no longer ends first at the fast corner; the doubled runs move no frequency by more than the figure in the design note on the settled clock
    * - R12
      - A 32 kHz target read as 32.768 kHz can end at 2.11 times 32.000 kHz.
      - minor
@@ -128,9 +128,9 @@ The first whole circuit was then read and run by reviewers who had no part in it
    * - L2
      - The sweep read the upper codes before the bias had settled (code 21 at typical 9.31 MHz against 9.61 MHz settled).
      - serious
-     - Release timer a holds the ring about 10 us (typical) while the ladder recovers; the drawn ring keeps switching buses away from the bias spines; the sweep measures the three periods before the eighth rising edge, since the first three after the release run up to 8.7% slow while vbiasp settles (design note on the settled clock and time step).
+     - Release timer a holds the ring about 15 us (typical; 11.7 us at fast) while the ladder recovers; the drawn ring keeps switching buses away from the bias spines; the sweep measures the three periods before the eighth rising edge, since the first three after the release run up to 8.7% slow while vbiasp settles (design note on the settled clock and time step).
      - make records: codes 0, 4, 13, 21 and 31 at typical and fast, with the run doubled to the sixteenth edge
-     - met at nine of the ten: doubling the run moves typical codes by at most 0.152% and fast codes 0 to 21 by at most 0.290%; fast code 31 moves 0.520% against 0.5%, because the ladder's top node is still recovering with a time constant of about 1.8 us (make records, extracted ring); listed in signoff/pending with the analysis and the fixes still open
+     - met: doubling the run moves no figure by more than 0.122% (typical code 21) and fast code 31 by 0.104% (make records, extracted ring). Before release timer a got its cascode (A7), fast code 31 moved 0.520%, because the timer ended 6.5 us after en at fast while the ladder's top node recovered with a time constant of about 1.8 us
    * - L3
      - The low-code periods depended on the step limit (code 4 scattered from 23.3 to 33.0 us at a 150th of the period).
      - serious
@@ -251,7 +251,7 @@ Closing the fast corner and the review findings changed the architecture in the 
      - vbiasp settling from code 8 up, which timer b waits for
      - start-up rows met at every corner (sign-off run); vbiasp still makes the first three periods after the release up to 8.7% slow at typical code 0, and the sweep measures after them (L2 above)
    * - A5
-     - release waits for timer b only while the pfet feeds are on; timer a of 8 units into 24 fF (about 10 us at typical)
+     - release waits for timer b only while the pfet feeds are on; timer a of 16 cascoded units into 9 fF (15.0 us at typical, 11.7 us at fast, 18.2 us at slow)
      - start-up time at the fast corner's low codes; settled clock at the top codes
      - at the fast corner a code step from below 8 to 8 or above before timer b has run resets the ring until it has; the trim bench must start its search after the release (it starts at 20 us)
      - trim bench at typical, slow and fast: 1.301, 1.070 and 1.314 times the 1 MHz target (codes 17, 14 and 20; sign-off run)
@@ -260,6 +260,11 @@ Closing the fast corner and the review findings changed the architecture in the 
      - the top code with slow transistors and low resistors at 70 C (8.88 MHz against 10 MHz in the crossings)
      - the last step at the fast corner, and the settling of the ladder's top node after en at code 31
      - top code 11.15 MHz at that crossing (top bench, trial run); last step 1.489 at fast, start-up met at every corner, model error 11.3%, 15.5% and 10.7% (sign-off run of commit b63b5ab, which had not ended when this was written)
+   * - A7
+     - release timer a: a cascode with its gate on tap 16 holds its 16 units' drains near the diode's, into 9 fF; its reset device long
+     - the timer's spread over the corners (12.6 us at typical, 20.4 us at slow and 6.5 us at fast, with drain-induced barrier lowering in its units), which released the fast corner's top code with the ladder's top node 4.6 mV short
+     - start-up from a supply ramp with en tied high, since the cascode's gate ramps with the ladder; the trim bench's start at 20 us against the slow release; the settled clock at the top codes
+     - release 15.0, 18.2 and 11.7 us at typical, slow and fast, top node 0.27, 0.09 and 0.51 mV short (release design run, schematic); start-up at slow and fast met, 1 and 0 periods, final period within 0.02% and 1.14% of the reset case (startup bench, extracted ring); trim at slow 1.070 on code 14 (trim bench); doubled runs within 0.122% (make records); whole sign-off run in the README
 
 Found while building the model, the logic bench and the flow
 ------------------------------------------------------------

@@ -12,6 +12,8 @@ module devtick_model_trim_tb;
     localparam int SETTLE = 4;
     localparam int SEARCH_LIMIT = 7 * (WINDOW + SETTLE) + 16;
     localparam int MEASURED_PERIODS = 64;
+    // 64 periods of a 1 kHz clock take 2048 cycles of a 32 kHz reference
+    localparam int MEASURE_LIMIT = 8192;
 
     logic clk_ref = 1'b0;
     logic rst_n = 1'b1;
@@ -33,6 +35,7 @@ module devtick_model_trim_tb;
     initial begin : run
         real target_hz, first_ns, period_ns;
         int cycles;
+        bit measured;
 
         @(negedge clk_ref);
         rst_n = 1'b0;
@@ -50,11 +53,20 @@ module devtick_model_trim_tb;
         if (done !== 1'b1)
             $fatal(1, "no done within %0d reference cycles", SEARCH_LIMIT);
 
-        // trimmed clock, from its own edges
-        @(posedge osc);
-        first_ns = $realtime;
-        repeat (MEASURED_PERIODS) @(posedge osc);
-        period_ns = ($realtime - first_ns) / MEASURED_PERIODS;
+        // trimmed clock, from its own edges, within MEASURE_LIMIT reference cycles
+        measured = 1'b0;
+        fork
+            begin
+                @(posedge osc);
+                first_ns = $realtime;
+                repeat (MEASURED_PERIODS) @(posedge osc);
+                period_ns = ($realtime - first_ns) / MEASURED_PERIODS;
+                measured = 1'b1;
+            end
+            repeat (MEASURE_LIMIT) @(negedge clk_ref);
+        join_any
+        if (!measured)
+            $fatal(1, "fewer than %0d clock periods within %0d reference cycles", MEASURED_PERIODS, MEASURE_LIMIT);
 
         target_hz = TARGET * REF_HZ / WINDOW;
         $display("search_cycles = %0d", cycles);

@@ -77,6 +77,7 @@ On a fresh machine of this kind (ngspice 45, Icarus Verilog, OpenROAD, Yosys and
 | The stock OpenROAD flow of the trim logic on sky130hd (OpenROAD, Yosys and the flow under FLOW_HOME on the machine; about 2 minutes on two cores) | `make flow` |
 | The model bench at one corner: transistor runs, fit, and trims of the model | `signoff sim signoff/devtick.toml model --corner typ` |
 | The model trimmed at 27 C and run over the supply and temperature range | `make model-drift` |
+| The feed currents that the bias chain sets; the ring's release after en; the supply currents with en low (design runs with no row, at every corner) | `signoff sim signoff/devtick.toml bias`, `... release`, `... disabled` |
 | The model against the transistors, from a run folder of the model bench at all three corners | `python3 -m devtick.plot_model FOLDER/spec doc/plots/model.png` |
 
 `make sweep` takes about 45 minutes on one core. It prints a line for each code as soon as the next code's record appears, and ends with the whole table. `make sweep CORNER=slow` runs another corner, and `CORNER=typ,slow,fast` runs all three into one plot. `make test` runs every pytest, which includes the Icarus bench of the trim logic (`make logic`) and a d_cosim deck of the logic in ngspice.

@@ -24,7 +24,7 @@ Unless a line says otherwise, every figure here comes from the full sign-off run
 
 ## Operation
 
-With en low, vbiasn is pulled to vss, vbiasp to vdd, and every cell holds out low and outb high. When en rises, vbiasn is connected to the selected tap, and a release timer built from diode-matched units holds the ring in reset for about 10 us (typical) while the ladder recovers from the charge that vbiasn draws. A second timer waits for vbiasp, which the replica sets at an eighth of one feed's current; at the low codes it takes up to a few hundred microseconds. The ring then starts from its reset state with one edge travelling round, and clk follows. The same timers hold the ring through a supply ramp with en tied high.
+With en low, vbiasn is pulled to vss, vbiasp to vdd, and every cell holds out low and outb high. When en rises, vbiasn is connected to the selected tap, and a release timer built from diode-matched units holds the ring in reset for about 15 us (typical; 18 us slow, 12 us fast) while the ladder recovers from the charge that vbiasn draws. A second timer waits for vbiasp, which the replica sets at an eighth of one feed's current; at the low codes it takes up to a few hundred microseconds. The ring then starts from its reset state with one edge travelling round, and clk follows. The same timers hold the ring through a supply ramp with en tied high. With en low the 100 nA bias current still flows through the ladder; beside it the macro draws 0.9 nA at typical and 59 nA at the fast corner (disabled design run).
 
 Where a minimum pfet leaks more with its gate at vdd than the nfet feed carries, which happens at the fast corner below code 8, a detector in the replica block opens the pfet feeds and the nfet feeds alone ramp the outputs. The release then does not wait for vbiasp. At typical and slow the pfet feeds stay on at every code. At the fast corner a code step from below 8 to 8 or above in the first tens of microseconds after en holds the ring in reset until the second timer has run.
 
@@ -44,7 +44,8 @@ Where a minimum pfet leaks more with its gate at vdd than the nfet feed carries,
 | Macro energy per cycle near 32 kHz, 100 kHz, 1 MHz, 10 MHz | 7.01, 2.94, 1.35, 1.26 | 6.40, 2.85, 1.03, 0.96 | 9.15, 4.03, 1.72, 1.82 | pJ |
 | Ring share of the macro's energy, same codes | 16, 39, 83, 85 | 14, 31, 82, 88 | 16, 36, 83, 77 | % |
 | Bias current's share of the supply power, same codes | 81, 59, 14, 1.5 | 85, 67, 15, 1.6 | 70, 51, 12, 1.0 | % |
-| Release of the ring after en, code 15 (single-code runs of the schematic); the clock follows within a period | 12 | 20 | 5 | us |
+| Release of the ring after en, code 31 (release design run); the clock follows within a period | 15.0 | 18.2 | 11.7 | us |
+| Supply current with en low, bias current apart: vdd, then the ring's supply, codes 0 and 31 (disabled design run) | 0.89 and 0.09 | 0.20 and 0.06 | 58.4 and 1.2 to 3.1 | nA |
 | Duty cycle, all codes | 49.2 to 49.9 | 48.1 to 49.9 | 49.3 to 49.9 | % |
 | Periods from the first edge to a settled clock, codes 0 and 31 | 2 | 1 | 0 | |
 | Top code at 0 C and 70 C | | 21.9 and 20.1 | | MHz |
@@ -55,13 +56,13 @@ With mismatch at typical (8 samples, sign-off run of commit a9b4a0f), adjacent c
 
 At the crossings of the supply, temperature and passive corners (make crossings, extracted ring, doc/crossings.md) every block works and every limit holds. The crossings table was run before the ladder's top segment was lengthened, when slow transistors with low resistors at 1.62 V and 70 C held the top code at 8.88 MHz; with the longer top segment that crossing gives 11.15 MHz (13.98 MHz at 0 C), and only code 31 moves (design note on the top code with low resistors). After a 20 us supply ramp with en tied high the fast corner's top code takes 8 periods to settle, at the limit of the start-up row.
 
-Start-up from en is the release delay plus a period or two. Single-code runs of the schematic gave a release 12 us after en at typical and 20 us at slow at code 15, and 5 us at fast. At code 0, where timer b waits for vbiasp, the first rising edge came 0.65 ms after en at typical, and the first three periods ran 8.7%, 2.2% and 0.4% slow before the clock settled to within 0.01% (single-code run of the sweep bench to the sixteenth edge, extracted ring). At the fast corner's top code the clock creeps up by about 2% over the first 5 us after the release while the ladder recovers (design note on the settled clock and time step). The sweep figures here are taken over the fifth to seventh periods.
+Start-up from en is the release delay plus a period or two. The release design run (code 31, ladder, mux and replica on their schematics, extracted ring) gave a release 15.0 us after en at typical, 18.2 us at slow and 11.7 us at fast. At code 0, where timer b waits for vbiasp, the first rising edge came 0.65 ms after en at typical, and the first three periods ran 8.7%, 2.2% and 0.4% slow before the clock settled to within 0.01% (single-code run of the sweep bench to the sixteenth edge, extracted ring). From the fifth period on, the clock has settled: running on to the sixteenth edge moves no frequency by more than 0.122% (make records at codes 0, 4, 13, 21 and 31, typical and fast, extracted ring; design note on the settled clock and time step). The sweep figures here are taken over the fifth to seventh periods.
 
 ![Frequency, ring energy per cycle and the macro's energy per cycle against code at the three corners, from the sweep tables of the sign-off run of commit b63b5ab (extracted ring), drawn by python3 -m devtick.plot_sweep](plots/sweep.png)
 
 ## Trim procedure
 
-1. Raise en with the reference running, and wait at least 30 us (the release at the slow corner takes about 20 us).
+1. Raise en with the reference running, and wait at least 30 us (the release at the slow corner takes about 18 us).
 2. Hold rst_n low for at least two reference cycles, then release it.
 3. Set target to the wanted frequency times 32 reference periods. For a 1 MHz reference and a 1 MHz clock that is 32; for a 32.768 kHz crystal and a 32.768 kHz clock it is also 32.
 4. Raise start. The search probes five codes, each after SETTLE minus 2 reference cycles of settling (2 cycles with the default SETTLE of 4) and a 32-cycle window, and raises done after 184 reference cycles.

@@ -18,21 +18,25 @@ Fix: the sweep now stops at the eighth rising edge, so its three periods are the
 
 | Corner | Code | Frequency | Doubled run | Half step | Energy per cycle | Half step |
 |---|---|---|---|---|---|---|
-| typ | 0 | 2019.8 Hz | +0.001% | -0.038% | 1.2515 pJ | -0.002% |
-| typ | 4 | 9606.2 Hz | -0.001% | -0.019% | 1.1749 pJ | -0.001% |
-| typ | 13 | 328.58 kHz | +0.000% | -0.002% | 1.1312 pJ | -0.001% |
-| typ | 21 | 4.0683 MHz | +0.152% | +0.000% | 1.0881 pJ | -0.000% |
-| typ | 31 | 20.428 MHz | +0.062% | -0.000% | 1.0854 pJ | +0.000% |
-| fast | 0 | 4060.4 Hz | +0.002% | -0.025% | 1.7317 pJ | +0.002% |
-| fast | 4 | 12918 Hz | -0.000% | -0.011% | 1.5004 pJ | +0.001% |
-| fast | 13 | 174.35 kHz | +0.006% | -0.011% | 1.4544 pJ | -0.003% |
-| fast | 21 | 1.7376 MHz | +0.290% | -0.000% | 1.4306 pJ | -0.000% |
-| fast | 31 | 14.142 MHz | +0.520% | +0.000% | 1.3766 pJ | +0.000% |
+| typ | 0 | 2019.7 Hz | -0.003% | -0.034% | 1.2515 pJ | -0.002% |
+| typ | 4 | 9606.2 Hz | -0.005% | -0.016% | 1.1749 pJ | -0.001% |
+| typ | 13 | 328.76 kHz | -0.001% | -0.014% | 1.1313 pJ | -0.004% |
+| typ | 21 | 4.0712 MHz | +0.122% | +0.000% | 1.0882 pJ | +0.000% |
+| typ | 31 | 24.192 MHz | +0.040% | +0.000% | 1.0930 pJ | +0.000% |
+| fast | 0 | 4060.2 Hz | -0.001% | -0.022% | 1.7317 pJ | +0.001% |
+| fast | 4 | 12918 Hz | +0.000% | -0.013% | 1.5004 pJ | +0.002% |
+| fast | 13 | 174.43 kHz | +0.002% | -0.017% | 1.4544 pJ | -0.006% |
+| fast | 21 | 1.7427 MHz | +0.071% | +0.003% | 1.4307 pJ | +0.002% |
+| fast | 31 | 18.481 MHz | +0.104% | +0.000% | 1.3686 pJ | +0.000% |
 
-Halving every step limit moves no frequency by more than 0.038% and no energy by more than 0.003%, so the time step is converged at these codes (limit 1%). Doubling the run moves every figure by less than 0.5% except fast code 31, at 0.520%.
+Halving every step limit moves no frequency by more than 0.034% and no energy by more than 0.006%, so the time step is converged at these codes (limit 1%). Doubling the run moves no figure by more than 0.122% (typical code 21), against 0.5%. Before the release timer's cascode (attempt 3 below) the same record gave 0.520% at fast code 31, when the ladder's top segment was still of the common length.
 
-## Fast code 31: still settling
+## Fast code 31: the ladder after en
 
-The same bench run to the 64th edge at fast, code 31 (records run with a 64-edge stop, extracted ring), shows the clock creeping from 14.08 MHz in its first period to 14.16 MHz at the eighth, 14.23 MHz at the sixteenth and 14.40 MHz at the 64th, 4.4 us after the first edge, with a time constant of about 1.8 us. That is the ladder's top node, with the 0.2 pF of the ibias pin, recovering from the charge that vbiasn took out of it at en. Release timer a ends about 5 us after en at the fast corner, against 10 us at typical and 20 us at slow, because the diode current that it copies rises faster over the fast corner than the ladder's resistance falls.
+The same bench run to the 64th edge at fast, code 31 (records run with a 64-edge stop, extracted ring, before the ladder's top segment was lengthened), showed the clock creeping from 14.08 MHz in its first period to 14.16 MHz at the eighth, 14.23 MHz at the sixteenth and 14.40 MHz at the 64th, 4.4 us after the first edge, with a time constant of about 1.8 us. That is the ladder's top node, with the 0.2 pF of the ibias pin, recovering from the charge that vbiasn took out of it at en. Release timer a ended about 5 us after en at the fast corner, against 10 us at typical and 20 us at slow.
 
-Attempt: stop at the 64th edge above 6 MHz. The doubled run to the 128th edge was stopped before it ended; read off the 64-edge run's curve, it would move the figure by about 0.3%. But each such code took 5.5 minutes of one core against about a minute, which would add some 45 minutes to every sweep, so the sweep keeps its eight edges and the miss stands in signoff/pending. The settled top code at fast is about 2% above the sweep's figure, so the span row is judged on the low side there. Fixes still open: a release timer that tracks the ladder's resistance rather than the diode current, or a vbiasn that is precharged near its tap while disabled, so that en draws less charge from the ladder.
+Three attempts:
+
+1. Stop at the 64th edge above 6 MHz. The doubled run to the 128th edge was stopped before it ended; read off the 64-edge run's curve, it would move the figure by about 0.3%. But each such code took 5.5 minutes of one core against about a minute, which would add some 45 minutes to every sweep. Not taken.
+2. Keep vbiasn on its tap while en is low, so that en draws no charge from the ladder: the mux drove vbiasn directly, and a switch cut the replica's nfet string while disabled. Doubling the run then moved fast code 31 by 0.094% and fast code 21 by 0.065% (sweep bench to the eighth and sixteenth edge, extracted ring). But stage 1, which sees the ring's twist in the reset state, then pulls outb down through its nfet feed against the reset pfet: with en low the ring drew 10.3 uA at fast, 14.6 uA at typical and 15.5 uA at slow at code 31, against 3 nA or less with vbiasn at vss (disabled design run). Not taken: the architecture cuts vbiasn while disabled for this reason.
+3. Release timer a with a cascode on its units, so that it no longer ends first at the fast corner (design note on the release timer's spread). It now ends 11.7 us after en at fast, 15.0 us at typical and 18.2 us at slow (release design run, code 31, schematic), and doubling the run moves fast code 31 by 0.10% and fast code 21 by 0.07% (same sweep runs). Taken; the record above is of this circuit.
