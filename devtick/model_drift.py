@@ -1,6 +1,7 @@
 """Accuracy after trim across supply and temperature, on the model: python3 -m devtick.model_drift."""
 
 import argparse
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -29,12 +30,20 @@ CASES = (
 )
 
 
+class SimulationError(RuntimeError):
+    pass
+
+
 def simulate(cores):
     commands = []
     for name, settings in RUNS.items():
+        # a fresh folder, so that nothing of an earlier run can be read as this one's
+        shutil.rmtree(OUT / name, ignore_errors=True)
         command = ["signoff", "sim", CONFIG, "model", *settings, "--out", str(OUT / name), "-j", str(cores)]
         with open(OUT / f"{name}.log", "w") as log:
-            subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
+            status = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT).returncode
+        if status != 0:
+            raise SimulationError(f"{' '.join(command)} exited with {status}; see {OUT / name}.log")
         commands.append(" ".join(command))
     return commands
 
@@ -64,7 +73,12 @@ def main(argv=None):
 
     OUT.mkdir(parents=True, exist_ok=True)
     if not args.read_only:
-        for command in simulate(args.j):
+        try:
+            commands = simulate(args.j)
+        except SimulationError as error:
+            print(f"devtick.model_drift: {error}", file=sys.stderr)
+            return 1
+        for command in commands:
             print(command, flush=True)
 
     print("| Corner | Run at | Target | Code | Trimmed over target | Move |")

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who saw only the specification and the plan. They worked concrete cases by hand and reported the faults below (R1 to R12). A second reading of the plan against the specification added S1 to S3. Each line gives the failing case, its severity, the fix, the run or test that covers it, and the result so far. Figures name their run, and those of the sign-off run are on the extracted ring.
+The plan was reviewed before any design work by reviewers who saw only the specification and the plan. They worked concrete cases by hand and reported the faults below (R1 to R12). A second reading of the plan against the specification added S1 to S3. Each line gives the failing case, its severity, the fix, the run or test that covers it, and the result so far. Figures name their run, and those of the sign-off run are on the extracted ring. Unless a line names another commit, the sign-off run is the one of commit 3d47c22 in the README.
 
 .. list-table::
    :header-rows: 1
@@ -18,19 +18,19 @@ The plan was reviewed before any design work by reviewers who saw only the speci
      - serious
      - Step raised to 17 mV (31 segments of 0.35 by 171 um res_high_po, 160 kOhm); later the top 15 segments graded 3% longer each, a diode of 1000 units and the pfet feeds opened at the fast corner's low codes (L1 below).
      - sweep span_ratio at fast
-     - span 11964 typical, 19397 slow, 4469 fast (sign-off run of commit b63b5ab, extracted ring, with the top segment three times as long): met
+     - span 11978 typical, 19394 slow, 4552 fast (sign-off run, extracted ring, with the top segment three times as long): met
    * - R2
      - The ramp ends near the feed's own gate voltage, so the bottom code runs fast and the span compresses; leakage lifts the floor at fast and 70 C.
      - serious
      - Period law kept in the plan; latch and input devices at L 0.5; I0 of 0.2 nA from a 500-unit diode.
      - sweep f_bottom_khz and step_min at fast
-     - bottom code 2.02 kHz typical, 1.13 kHz slow, 4.06 kHz fast; smallest step 1.118 typical, 1.073 slow, 1.173 fast (sign-off run of commit b63b5ab): met
+     - bottom code 2.02 kHz typical, 1.13 kHz slow, 4.06 kHz fast; smallest step 1.118 typical, 1.073 slow, 1.173 fast (sign-off run): met
    * - R3
      - Slow, 0 C, res high: the top taps reach strong inversion and the top steps fall toward 1.05.
      - serious
      - Top segments may be graded; the step row is checked at slow before sizing is frozen.
      - sweep step_min at slow
-     - smallest step at slow 1.073 (codes 29 to 30) with the 3% grading and the top segment three times as long, which lifts the last step from 1.058 to 1.145 (sign-off run of commit b63b5ab): met; 5% grading gave 1.038 (design note on the fast corner)
+     - smallest step at slow 1.073 (codes 29 to 30) with the 3% grading and the top segment three times as long, which lifts the last step from 1.058 to 1.145 (sign-off run): met; 5% grading gave 1.038 (design note on the fast corner)
    * - R4
      - sel followed the level of start, so a pulsed start searched with code_in on the mux and a held start left the last probe on it.
      - serious
@@ -48,19 +48,19 @@ The plan was reviewed before any design work by reviewers who saw only the speci
      - serious
      - The model follows the period law with an EKV feed current and a leakage floor.
      - model freq_error_pct
-     - 8.0% typical, 15.4% slow at 0 C (11.1% at 27 C), 6.8% fast over all 32 codes, with the EKV curve fitted to the bias chain's own feed current (model bench, commit bf544ac, extracted ring): met; the aim of 10% is missed at slow and 0 C, where one n cannot follow the kit's nfet from weak to moderate inversion (design note on the model and its fit)
+     - 11.3% typical, 15.5% slow at 0 C (11.0% at 27 C), 10.5% fast over all 32 codes, with the EKV curve fitted to the bias chain's own feed current (model bench, sign-off run, extracted ring): met; the aim of 10% is missed at slow and 0 C, where one n cannot follow the kit's nfet from weak to moderate inversion (design note on the model and its fit)
    * - R7
      - About 580 devices and 11 periods a code gave 21 to 43 minutes of sweeps.
      - serious
      - Diode and replica as multiplied kit instances (m for the current, mult for the mismatch); each code starts from reset and stops at its eighth rising edge, and the three periods before it are measured.
      - CI wall time and the sweep's run time
-     - the sweep now takes about 43 minutes on one core with eight runs sharing the machine (sign-off run), because the diode's 100 instances, the extracted ring, the step limit of the low codes and the eight edges of each code cost more time points and more per point; the time of the whole of CI is in the README
+     - the sweep now takes 30 to 44 minutes on one core with eight runs sharing the machine (sign-off run), because the diode's 100 instances, the extracted ring, the step limit of the low codes and the eight edges of each code cost more time points and more per point; the time of the whole of CI is in the README
    * - R8
      - The kit's mismatch gives a minimum feed about 55 mV of threshold sigma, so sigma of ln f is near 0.5, not 0.15.
      - serious
      - Budget corrected; the 0.15 stretch row is expected unmet; replica of 16 averaged units (4 by 4, not 8 by 8, so that vbiasn settles within the release delay).
      - clock ln_f sigma; sweep step rows with 8 samples
-     - sigma of ln f 0.39 at code 15 over 8 samples (stretch row, unmet; the diode's spread is modelled three times too wide); adjacent-code ratios 1.087 to 1.692 over the 8 samples (sign-off run): met
+     - sigma of ln f 0.25 at code 15 over 8 samples (stretch row, unmet; the diode's spread is modelled three times too wide; the eight samples before release timer a gained its units gave 0.39); adjacent-code ratios 1.146 to 1.629 over the 8 samples (sign-off run): met
    * - R9
      - A wide diode or replica shifts with corners 3 times less than a minimum feed, so I0 would not track the feeds.
      - serious
@@ -84,13 +84,13 @@ The plan was reviewed before any design work by reviewers who saw only the speci
      - minor
      - Model trims use a 32 kHz reference with targets 32 and 100.
      - model trim_32k_ratio and trim_100k_ratio
-     - trimmed at 27 C with a 32 kHz reference: 1.460, 1.276, 1.325 for target 32 and 1.024, 1.036, 1.165 for target 100 at typical, slow and fast (model bench, commit bf544ac): met
+     - trimmed at 27 C with a 32 kHz reference: 1.457, 1.274, 1.319 for target 32 and 1.021, 1.035, 1.158 for target 100 at typical, slow and fast (model bench, sign-off run): met
    * - S1
      - With en tied high at power-up the ring is never reset, and a seed of three edges (stage outputs 0 0 1 1 0 0 0) runs at three times the code's frequency.
      - serious
      - The ring's reset is released only when both release timers have run. Both timers start from their reset state at power-up, so the supply ramp holds the ring in reset.
      - startup bench case powerup (supply ramp with en tied high, seeded with the three-edge pattern); row startup_mode
-     - every start-up case ends within 0.71% of the reset case's final period over the three corners (row startup_mode, limit 10%, sign-off run)
+     - every start-up case ends within 1.14% of the reset case's final period over the three corners (row startup_mode, limit 10%, sign-off run)
    * - S2
      - A start soon after en is ignored while done still shows the previous search.
      - serious
@@ -172,25 +172,25 @@ The first whole circuit was then read and run by reviewers who had no part in it
      - minor
      - The step limit above 100 kHz is 10 ns; the sweeps, the longest runs, start first. Sweeps now stop at their eighth rising edge, so that they measure a settled clock (L2).
      - the CI run's time
-     - not met: with the sweep's tolerances set after every reset (M1 below) a first wave of sweeps takes about 30 minutes in place of 55, but the model, logic and flow benches brought the CI of commit a9b4a0f to 7123 s (a second CI shared the machine for its last 37 minutes), because the project's trims at slow and fast were queued last; the trim row is now included first, so those trims start with the first sweeps (README)
+     - not met: the CI of commit 3d47c22 took 5157 s on 8 cores with nothing else running. Its eleven sweeps alone take about 390 minutes of one core, 49 minutes of the whole machine, and the three attempts so far (tolerances set after every reset, the trims queued first, a shorter run for the model bench) are in the design note on CI time; listed in signoff/pending
    * - L10
      - At 32 kHz the 100 nA bias current is 90% of the supply energy per cycle.
      - minor
      - Recorded, not changed, since the bias current is a pin of the specification; the datasheet gives the macro's energy per cycle against code.
      - datasheet
-     - the datasheet gives the macro's energy per cycle: 7.01 pJ at the code nearest 32 kHz at typical, where the ring is 16% of it, and 1.26 pJ near 10 MHz, where it is 85% (sign-off run)
+     - the datasheet gives the macro's energy per cycle: 6.96 pJ at the code nearest 32 kHz at typical, where the ring is 17% of it, and 1.26 pJ near 10 MHz, where it is 85% (sign-off run)
    * - L11
      - The minimum-length reset pfet leaked into outb at fast and code 0 (clk high for 37.6% of the period).
      - serious
      - Reset pfet at L 0.5; rows duty_min and duty_max (40% to 60%) at every corner.
      - sweep duty_min_pct and duty_max_pct
-     - duty 49.3% to 49.9% typical, 48.4% to 49.9% slow, 49.3% to 49.9% fast over all codes (rows duty_min and duty_max, sign-off run): met
+     - duty 49.2% to 49.9% typical, 48.1% to 49.9% slow, 49.3% to 49.9% fast over all codes (rows duty_min and duty_max, sign-off run): met
    * - L12
      - The diode, replica and timer units were one kit instance each, whose units share one mismatch draw, so every sample sat about three codes fast.
      - serious
      - Diode of 100 instances of 10 copies (the right mean, a spread three times too wide, at a quarter of the simulation time of 1000 instances); replica and both timers of separate units (design note on the diode's mismatch).
      - sweep step rows with 8 samples; diode voltage with mismatch, seeds 1 to 5
-     - adjacent-code ratios 1.087 to 1.692 over the 8 samples; a sample's code 0 runs at 541 to 1372 Hz against 2.02 kHz without mismatch (sign-off run)
+     - adjacent-code ratios 1.146 to 1.629 over the 8 samples; a sample's code 0 runs at 475 to 1684 Hz against 2.02 kHz without mismatch (sign-off run)
    * - L13
      - A clock that stopped was reported as healthy.
      - serious
@@ -202,7 +202,7 @@ The first whole circuit was then read and run by reviewers who had no part in it
      - serious
      - Both replica arrays are 8 units in series, an eighth of a feed's current (design note on the replica current).
      - sweep p_uw against code; datasheet
-     - supply power at the code nearest 1 MHz 1.27 uW typical, and the macro's energy per cycle near 10 MHz 1.26 pJ against 1.07 pJ in the ring (sign-off run)
+     - supply power at the code nearest 1 MHz 1.26 uW typical, and the macro's energy per cycle near 10 MHz 1.26 pJ against 1.07 pJ in the ring (sign-off run)
    * - L15
      - With en tied high the supply ramps were not tried beyond 2 us at typical.
      - minor
@@ -234,7 +234,7 @@ Closing the fast corner and the review findings changed the architecture in the 
      - pfet feed switch (W 0.42, L 0.5) in series with each pfet feed, opened below code 8 where a leakage detector (four pfet feed units with gates at vdd against four diode units) finds the pfet out-leaking
      - fast corner: pfet leakage set the low codes
      - the step from code 7 to 8 at the fast corner, where the pfet half returns; duty at the low codes; start-up at code 0 with only the nfet half. A first version that opened the switches by code alone broke the step from code 7 to 8 with mismatch (up to 2.64), because a weak nfet feed is then not rescued by the pfet half (design note on the mismatch steps)
-     - fast corner, codes 7 to 8: step 1.283 at the fast corner; duty 49.3% to 49.9%; start_cycles 0 at fast; the 8 samples 1.087 to 1.692 (sign-off run)
+     - fast corner, codes 7 to 8: step 1.283 at the fast corner; duty 49.3% to 49.9%; start_cycles 0 at fast; the 8 samples 1.146 to 1.629 (sign-off run)
    * - A2
      - top 15 ladder segments 3% longer each than the one below
      - fast corner: top code too low for the span
@@ -244,7 +244,7 @@ Closing the fast corner and the review findings changed the architecture in the 
      - diode of 1000 units (I0 0.1 nA) in place of 500
      - fast corner: bottom code
      - low codes with mismatch, where the weakest feed of a sample carries a few pA against leakage; simulation time
-     - the samples hold their steps (1.087 to 1.692, sign-off run); a sweep takes about 43 minutes of one core
+     - the samples hold their steps (1.146 to 1.629, sign-off run); a sweep takes 30 to 44 minutes of one core
    * - A4
      - replica of 8 units in series on each side
      - replica energy at the top codes
@@ -259,7 +259,7 @@ Closing the fast corner and the review findings changed the architecture in the 
      - top ladder segment, which only code 31 reads, three times as long
      - the top code with slow transistors and low resistors at 70 C (8.88 MHz against 10 MHz in the crossings)
      - the last step at the fast corner, and the settling of the ladder's top node after en at code 31
-     - top code 11.15 MHz at that crossing (top bench, trial run); last step 1.489 at fast, start-up met at every corner, model error 11.3%, 15.5% and 10.7% (sign-off run of commit b63b5ab, which had not ended when this was written)
+     - top code 11.15 MHz at that crossing (top bench, trial run); last step 1.490 at fast, start-up met at every corner, model error 11.3%, 15.5% and 10.5% (sign-off run)
    * - A7
      - release timer a: a cascode with its gate on tap 16 holds its 16 units' drains near the diode's, into 9 fF; its reset device long
      - the timer's spread over the corners (12.6 us at typical, 20.4 us at slow and 6.5 us at fast, with drain-induced barrier lowering in its units), which released the fast corner's top code with the ladder's top node 4.6 mV short

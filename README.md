@@ -1,6 +1,6 @@
 # devtick
 
-devtick is a trimmed always-on clock macro for a wearable sensor SoC, on SKY130. Its core is a constant energy-per-cycle ring oscillator (CERO): seven current-fed differential delay cells, each with a back-to-back latch that cuts the short-circuit current, so the ring's energy per cycle stays nearly flat over four decades of frequency. On the extracted ring it spans 2.0 kHz to 20 MHz at typical with 1.07 to 1.25 pJ a cycle in the ring. A 5-bit code picks one of 32 taps on a res_high_po ladder that carries the 100 nA bench current, the tap sets the gate of every nfet feed, and a pfet replica sets the pfet feeds. SystemVerilog trim logic counts ring cycles against a reference clock and searches for the lowest code that reaches a target count.
+devtick is a trimmed always-on clock macro for a wearable sensor SoC, on SKY130. Its core is a constant energy-per-cycle ring oscillator (CERO): seven current-fed differential delay cells, each with a back-to-back latch that cuts the short-circuit current, so the ring's energy per cycle stays nearly flat over four decades of frequency. On the extracted ring it spans 2.0 kHz to 24 MHz at typical with 1.07 to 1.25 pJ a cycle in the ring. A 5-bit code picks one of 32 taps on a res_high_po ladder that carries the 100 nA bench current, the tap sets the gate of every nfet feed, and a pfet replica sets the pfet feeds. SystemVerilog trim logic counts ring cycles against a reference clock and searches for the lowest code that reaches a target count.
 
 ```
  ibias 100 nA ──> bias_ladder ──tap[31:0]──> tap_mux ──vbn_mux──> bias_replica ──vbiasn, vbiasp──> cero_ring ──> clk
@@ -15,52 +15,38 @@ devtick is a trimmed always-on clock macro for a wearable sensor SoC, on SKY130.
 
 ## Results
 
-The figures below come from the full run of `signoff run signoff/devtick.toml` that `.ci/run` made on a clean clone of commit a9b4a0f, which ended SIGNOFF PASS for devtick and for cero_ring. Every bench simulates the drawn ring as Magic extracts it from its layout (1066 um2, 263 fF of wiring), with the ladder, mux and replica on their schematics, so the rows that the specification sets on the extracted layout are judged there; signoff's table words every row "on the schematic" because three blocks are not drawn. The cero_ring row comes from `signoff run signoff/cero_ring.toml` in the same CI run, which passed DRC, LVS and its planted layout fault. Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high) and fast (ff, 1.98 V, 70 C, res and cap low). The model's error at slow is at 0 C, and the model trims are trimmed at 27 C at each corner's process and supply. signoff/pending lists every row that is not met or not built.
+The figures below come from the full run of `signoff run signoff/devtick.toml` that `.ci/run` made on a clean clone of commit 3d47c22, which ended SIGNOFF PASS for devtick (26 of 26 rows, 3 of 3 planted faults) and for cero_ring, with 217 tests passed. Every bench simulates the drawn ring as Magic extracts it from its layout (1066 um2, 263 fF of wiring), with the ladder, mux and replica on their schematics, so the rows that the specification sets on the extracted layout are judged there; signoff's table words every row "on the schematic" because three blocks are not drawn. The cero_ring row comes from `signoff run signoff/cero_ring.toml` in the same CI run, which passed DRC, LVS and its planted layout fault. Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high) and fast (ff, 1.98 V, 70 C, res and cap low). The model's error at slow is at 0 C, and the model trims are trimmed at 27 C at each corner's process and supply. signoff/pending lists every row that is not met or not built.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
 | Bottom code frequency | at most 20 kHz | 2.02 kHz | 1.13 kHz | 4.06 kHz | met |
-| Top-to-bottom frequency ratio | at least 3000 | 10114 | 17931 | 3484 | met |
-| Smallest ratio of adjacent codes | at least 1.05 | 1.106 | 1.058 | 1.158 | met |
-| Largest ratio of adjacent codes | at most 2.0 | 1.489 | 1.736 | 1.352 | met |
-| Adjacent-code ratios, 8 mismatch samples at typical | 1.05 to 2.0 | 1.087 to 1.692 | | | met |
+| Top-to-bottom frequency ratio | at least 3000 | 11978 | 19394 | 4552 | met |
+| Smallest ratio of adjacent codes | at least 1.05 | 1.118 | 1.073 | 1.173 | met |
+| Largest ratio of adjacent codes | at most 2.0 | 1.489 | 1.736 | 1.490 | met |
+| Adjacent-code ratios, 8 mismatch samples at typical | 1.05 to 2.0 | 1.146 to 1.629 | | | met |
 | Ring energy per cycle, code nearest 100 kHz | at most 2.0 pJ | 1.14 pJ | 0.88 pJ | 1.46 pJ | met |
 | Energy at the bottom code and the 10 MHz code over the 100 kHz figure | 0.4 to 2.5 | 1.10 and 0.94 | | | met |
-| Supply power with the bias current, code nearest 1 MHz | at most 3 uW | 1.27 uW | | | met |
-| Top code frequency, slow corner at 0 C and 70 C | at least 10 MHz | | 20.3 and 17.7 MHz | | met |
+| Supply power with the bias current, code nearest 1 MHz | at most 3 uW | 1.26 uW | | | met |
+| Top code frequency, slow corner at 0 C and 70 C | at least 10 MHz | | 21.9 and 20.1 MHz | | met |
 | Output clock swing from enable, code 15 | at least 95% | 100.3% | 100.4% | 100.3% | met |
 | Periods from enable to a settled clock, worst start (codes 0 and 31) | at most 8 | 2 | 1 | 0 | met |
 | Trimmed frequency over a 1 MHz target, transistors with the trim logic in d_cosim | 0.96 to 2.1 | 1.301 (code 17) | 1.070 (code 14) | 1.314 (code 20) | met |
-| Final period of every start against the reset case (project's own row) | at most 10% | 0.18% | 0.01% | 0.71% | met |
-| Duty cycle over all codes (project's own rows) | 40% to 60% | 49.3% to 49.9% | 48.4% to 49.9% | 49.3% to 49.9% | met |
+| Final period of every start against the reset case (project's own row) | at most 10% | 0.27% | 0.02% | 1.14% | met |
+| Duty cycle over all codes (project's own rows) | 40% to 60% | 49.2% to 49.9% | 48.1% to 49.9% | 49.3% to 49.9% | met |
 | Ring energy per cycle at code 16, drawn ring alone (configuration cero_ring) | at most 2.0 pJ | 1.12 pJ | 0.84 pJ | 1.44 pJ | met |
-| Largest model frequency error against the transistors, all 32 codes | at most 20% | 8.0% | 15.4% | 6.8% | met |
-| Trimmed frequency over a 32 kHz target, model trimmed at 27 C (32 kHz reference, window 32) | 0.96 to 2.1 | 1.460 (code 8) | 1.276 (code 7) | 1.325 (code 8) | met |
-| Trimmed frequency over a 100 kHz target, model trimmed at 27 C | 0.96 to 2.1 | 1.024 (code 10) | 1.036 (code 9) | 1.165 (code 11) | met |
+| Largest model frequency error against the transistors, all 32 codes | at most 20% | 11.3% | 15.5% | 10.5% | met |
+| Trimmed frequency over a 32 kHz target, model trimmed at 27 C (32 kHz reference, window 32) | 0.96 to 2.1 | 1.457 (code 8) | 1.274 (code 7) | 1.319 (code 8) | met |
+| Trimmed frequency over a 100 kHz target, model trimmed at 27 C | 0.96 to 2.1 | 1.021 (code 10) | 1.035 (code 9) | 1.158 (code 11) | met |
 | Failures of the trim logic's bench around the model, and unknown outputs after reset | 0 and 0 | 0 and 0 | | | met |
 | Trim logic in the stock OpenROAD flow: routing violations, worst setup and hold slack at the slow and fast Liberty corners with a 5% derate | 0, at least 0 ns, at least 0 ns | 0, 11.0 ns, 0.14 ns | | | met |
 | Stretch: worst energy per cycle at typical | at most 1 pJ | 1.25 pJ | | | missed |
-| Stretch: sigma of ln f at code 15, 8 samples | at most 0.15 | 0.39 | | | missed |
+| Stretch: sigma of ln f at code 15, 8 samples | at most 0.15 | 0.25 | | | missed |
 
-After that run the ladder's top segment, which only code 31 reads, was drawn three times as long (commit b63b5ab, design note on the top code with low resistors). The sign-off run of b63b5ab on a clean clone passed all 26 rows (its faults had not ended when this was written). The rows that the change moves:
+The trim rows at slow and fast are the project's own (trim_1m_corners, which holds typical too and sits in signoff/trim_corners.limits.toml, included ahead of the locked rows so that sign-off starts its three long trim runs first); the locked trim_1m holds typical. The sweep measures each code over the three periods before its eighth rising edge, because the first three after the release run up to 8.7% slow while vbiasp settles. Doubling the run moves no recorded code by more than 0.122% and halving the step limit moves no figure by more than 0.034% (make records on commit 3d47c22; design note on the settled clock and time step). Release timer a got a cascode in that commit, so that it no longer ends first at the fast corner (design note on the release timer's spread). The eight mismatch samples changed in that commit too: at code 15 they moved by 0.3% to 42% from sample to sample, far more than the timer can move a settled clock, so we read them as new draws of the kit's mismatch. The sigma of ln f at code 15 is 0.25 over these eight against 0.39 over the eight before, and eight samples give that figure to about a quarter.
 
-| Row | Limit | Typical | Slow | Fast |
-|---|---|---|---|---|
-| Top-to-bottom frequency ratio | at least 3000 | 11964 | 19397 | 4469 |
-| Smallest ratio of adjacent codes | at least 1.05 | 1.118 | 1.073 | 1.173 |
-| Largest ratio of adjacent codes | at most 2.0 | 1.489 | 1.735 | 1.489 |
-| Adjacent-code ratios, 8 mismatch samples at typical | 1.05 to 2.0 | 1.081 to 1.693 | | |
-| Top code frequency, slow corner at 0 C and 70 C | at least 10 MHz | | 21.9 and 20.1 MHz | |
-| Periods from enable to a settled clock, worst start | at most 8 | 2 | 1 | 0 |
-| Final period of every start against the reset case | at most 10% | 0.31% | 0.01% | 1.99% |
-| Largest model frequency error, all 32 codes | at most 20% | 11.3% | 15.5% | 10.7% |
-| Model trimmed at 27 C, 32 kHz and 100 kHz targets | 0.96 to 2.1 | 0.981 (code 7) and 1.020 (code 10) | 1.274 and 1.034 | 1.314 and 1.151 |
+The crossings on the extracted ring (doc/crossings.md, `make crossings`, run once outside CI on the circuit of commit fbe4aa5) held every limit but the top code at ss, 1.62 V, 70 C with res and cap low, 8.88 MHz against 10 MHz. The ladder's top segment, which only code 31 reads, is now three times as long, and the top bench at that crossing gives 11.15 MHz at 70 C and 13.98 MHz at 0 C (design note on the top code with low resistors). The crossings were not run again on the present circuit.
 
-The model's error at typical rises from 8.0% to 11.3% because the fit now has to follow the large last step as well; the typical model trim at 32 kHz now ends on code 7, whose count reads the target in a 32-cycle window although code 7 runs at 31.5 kHz, which is the 31/32 that the search allows.
-
-The trim rows at slow and fast are the project's own (trim_1m_corners, which holds typical too and sits in signoff/trim_corners.limits.toml, included ahead of the locked rows so that sign-off starts its three long trim runs first); the locked trim_1m holds typical. The sweep measures each code over the three periods before its eighth rising edge, because the first three after the release run up to 8.7% slow while vbiasp settles; doubling the run moves every recorded code by less than 0.5% but fast code 31, at 0.52%, and halving the step limit moves no figure by more than 0.04% (make records; design note on the settled clock and time step). The crossings on the extracted ring (doc/crossings.md, `make crossings`, run once outside CI on the circuit of commit fbe4aa5) held every limit but the top code at ss, 1.62 V, 70 C with res and cap low, 8.88 MHz against 10 MHz. The ladder's top segment, which only code 31 reads, is now three times as long, and the top bench at that crossing gives 11.15 MHz at 70 C and 13.98 MHz at 0 C (design note on the top code with low resistors). The fast top code's settling stands in signoff/pending.
-
-The CI run of commit a9b4a0f took 7123 s on 8 cores: 5878 s for the devtick sign-off's rows and 1152 s for its three planted faults, with a second clean-clone CI sharing the machine for its last 37 minutes. That is close to CI's 7200 s limit. Sign-off queues runs in the order of the rows, and the project's trim rows at slow and fast came last, so those two trims started 68 minutes in and ran on an otherwise idle machine. The project's trim row now holds all three corners and is included ahead of the locked rows, so the three trims start with the first sweeps (a probe of `signoff run --only spec` shows the first wave as the three trims and five sweeps). No whole CI run of that arrangement was made; by the timeline of the a9b4a0f run its rows should end near minute 70. In that run the flow bench took 245 s on two threads, the logic bench under a second, and each of the model bench's six runs 5 to 9 minutes on four cores.
+The CI run of commit 3d47c22 took 5157 s on 8 cores with nothing else running: 4636 s for the devtick sign-off's rows, 431 s for its three planted faults, and the rest for the build, cero_ring and the tests. The specification aims at 30 minutes, and this misses it (signoff/pending, design note on CI time): the eleven sweeps alone take about 390 minutes of one core. In that run the flow bench took 3.6 minutes on two threads, the logic bench under a second, and the model bench's six runs 4.8 to 12.4 minutes each on four cores.
 
 ## Quick start
 
@@ -71,7 +57,7 @@ On a fresh machine of this kind (ngspice 45, Icarus Verilog, OpenROAD, Yosys and
 | The 32-code sweep at typical, printing frequency, ring energy per cycle, supply power and duty cycle for each code, then drawing build/sweep.png | `python3 -m pip install -e ".[plot]" && make sweep` |
 | The tests | `python3 -m pip install -e ".[test]" && make test` |
 | The drawn ring core, into build/layout/cero_ring.gds, and its picture in doc/plots | `make layout`, `make layout-plot` |
-| The settling and time-step records of the sweep bench (about 35 minutes on two cores) | `make records` |
+| The settling and time-step records of the sweep bench (about 25 minutes on two cores) | `make records` |
 | The crossings of the specification's ranges on the extracted ring, into doc/crossings.md (about an hour on six cores) | `make crossings` |
 | The trim logic's bench around the model, in Icarus | `make logic` |
 | The stock OpenROAD flow of the trim logic on sky130hd (OpenROAD, Yosys and the flow under FLOW_HOME on the machine; about 2 minutes on two cores) | `make flow` |

@@ -2,7 +2,7 @@
 
 devtick is an always-on clock for SKY130 whose supply power follows its frequency. A ring of seven CERO delay cells runs from sub-threshold feed currents. Each cell holds its outputs in a back-to-back latch and lets a feed device ramp one output until the latch snaps, so little short-circuit current flows and the ring's energy per cycle stays nearly flat over four decades of frequency. A 5-bit code picks the feed current from a 32-tap ladder, and the trim logic finds the code for a target frequency against a reference clock.
 
-Unless a line says otherwise, every figure here comes from the full sign-off run of commit b63b5ab described in the README (`signoff run signoff/devtick.toml` inside `.ci/run` on a clean clone), with the drawn ring extracted from its layout and the ladder, mux and replica on their schematics. Typical is tt, 1.8 V, 27 C; slow is ss, 1.62 V, 0 C, res and cap high; fast is ff, 1.98 V, 70 C, res and cap low.
+Unless a line says otherwise, every figure here comes from the full sign-off run of commit 3d47c22 described in the README (`signoff run signoff/devtick.toml` inside `.ci/run` on a clean clone), with the drawn ring extracted from its layout and the ladder, mux and replica on their schematics. Typical is tt, 1.8 V, 27 C; slow is ss, 1.62 V, 0 C, res and cap high; fast is ff, 1.98 V, 70 C, res and cap low.
 
 ## Pins
 
@@ -33,32 +33,32 @@ Where a minimum pfet leaks more with its gate at vdd than the nfet feed carries,
 | Figure | Typical | Slow | Fast | Unit |
 |---|---|---|---|---|
 | Code 0 frequency | 2.02 | 1.13 | 4.06 | kHz |
-| Code 31 frequency | 24.2 | 21.9 | 18.1 | MHz |
-| Adjacent-code ratios | 1.118 to 1.489 | 1.073 to 1.735 | 1.173 to 1.489 | |
+| Code 31 frequency | 24.2 | 21.9 | 18.5 | MHz |
+| Adjacent-code ratios | 1.118 to 1.489 | 1.073 to 1.736 | 1.173 to 1.490 | |
 | Code nearest 32 kHz, 100 kHz, 1 MHz, 10 MHz | 7, 10, 16, 25 | 6, 8, 14, 24 | 7, 11, 19, 29 | |
 | Ring energy per cycle, all codes | 1.07 to 1.25 | 0.84 to 1.01 | 1.37 to 1.73 | pJ |
-| Supply power near 32 kHz | 0.221 | 0.192 | 0.284 | uW |
-| Supply power near 100 kHz | 0.305 | 0.240 | 0.388 | uW |
-| Supply power near 1 MHz | 1.27 | 1.10 | 1.69 | uW |
-| Supply power near 10 MHz | 11.7 | 10.1 | 18.9 | uW |
-| Macro energy per cycle near 32 kHz, 100 kHz, 1 MHz, 10 MHz | 7.01, 2.94, 1.35, 1.26 | 6.40, 2.85, 1.03, 0.96 | 9.15, 4.03, 1.72, 1.82 | pJ |
-| Ring share of the macro's energy, same codes | 16, 39, 83, 85 | 14, 31, 82, 88 | 16, 36, 83, 77 | % |
-| Bias current's share of the supply power, same codes | 81, 59, 14, 1.5 | 85, 67, 15, 1.6 | 70, 51, 12, 1.0 | % |
+| Supply power near 32 kHz | 0.220 | 0.191 | 0.279 | uW |
+| Supply power near 100 kHz | 0.303 | 0.240 | 0.383 | uW |
+| Supply power near 1 MHz | 1.26 | 1.09 | 1.71 | uW |
+| Supply power near 10 MHz | 11.8 | 10.0 | 19.7 | uW |
+| Macro energy per cycle near 32 kHz, 100 kHz, 1 MHz, 10 MHz | 6.96, 2.92, 1.34, 1.26 | 6.38, 2.84, 1.02, 0.96 | 9.00, 3.98, 1.74, 1.87 | pJ |
+| Ring share of the macro's energy, same codes | 17, 39, 83, 85 | 14, 31, 82, 88 | 16, 37, 83, 74 | % |
+| Bias current's share of the supply power, same codes | 82, 59, 14, 1.5 | 85, 68, 15, 1.6 | 71, 52, 12, 1.0 | % |
 | Release of the ring after en, code 31 (release design run); the clock follows within a period | 15.0 | 18.2 | 11.7 | us |
 | Supply current with en low, bias current apart: vdd, then the ring's supply, codes 0 and 31 (disabled design run) | 0.89 and 0.09 | 0.20 and 0.06 | 58.4 and 1.2 to 3.1 | nA |
 | Duty cycle, all codes | 49.2 to 49.9 | 48.1 to 49.9 | 49.3 to 49.9 | % |
 | Periods from the first edge to a settled clock, codes 0 and 31 | 2 | 1 | 0 | |
 | Top code at 0 C and 70 C | | 21.9 and 20.1 | | MHz |
 
-Supply power counts both supplies with the 100 nA bench current drawn from vdd, so at the low codes the bias current sets most of it: at the code nearest 32 kHz it is 180 nW of the 221 nW at typical. Over the whole range the ring's energy per cycle varies by 17% at typical, 20% at slow and 26% at fast (largest over smallest), most of it at the lowest codes, where leakage adds to it.
+Supply power counts both supplies with the 100 nA bench current drawn from vdd, so at the low codes the bias current sets most of it: at the code nearest 32 kHz it is 180 nW of the 220 nW at typical. Over the whole range the ring's energy per cycle varies by 17% at typical, 20% at slow and 27% at fast (largest over smallest), most of it at the lowest codes, where leakage adds to it.
 
-With mismatch at typical (8 samples, sign-off run of commit a9b4a0f), adjacent codes differ by 1.087 to 1.692, code 0 runs at 541 to 1372 Hz, and the sigma of ln f at code 15 is 0.39. With the longer top segment the 8 samples step by 1.081 to 1.693 and code 31 runs at 19.1 to 22.7 MHz in samples 1 to 5 (sign-off run of commit b63b5ab). The diode is modelled with its spread from sample to sample about three times too wide (design note on the diode's mismatch), so the real spread should be smaller. The duty cycle of a sample can sit between 30% and 64% at the low codes.
+With mismatch at typical (8 samples), adjacent codes differ by 1.146 to 1.629, code 0 runs at 475 to 1684 Hz, code 31 at 18.9 to 21.6 MHz, and the sigma of ln f at code 15 is 0.25. Eight samples give that sigma to about a quarter: the eight samples of the earlier sign-off runs gave 0.39, and at code 15 the samples moved by 0.3% to 42% when release timer a gained its units, which we read as new draws of the kit's mismatch. The diode is modelled with its spread from sample to sample about three times too wide (design note on the diode's mismatch), so the real spread should be smaller. The duty cycle of a sample can sit between 36% and 67% at the low codes.
 
-At the crossings of the supply, temperature and passive corners (make crossings, extracted ring, doc/crossings.md) every block works and every limit holds. The crossings table was run before the ladder's top segment was lengthened, when slow transistors with low resistors at 1.62 V and 70 C held the top code at 8.88 MHz; with the longer top segment that crossing gives 11.15 MHz (13.98 MHz at 0 C), and only code 31 moves (design note on the top code with low resistors). After a 20 us supply ramp with en tied high the fast corner's top code takes 8 periods to settle, at the limit of the start-up row.
+At the crossings of the supply, temperature and passive corners (make crossings, extracted ring, doc/crossings.md) every block works and every limit holds. The crossings table was run before the ladder's top segment was lengthened, when slow transistors with low resistors at 1.62 V and 70 C held the top code at 8.88 MHz; with the longer top segment that crossing gives 11.15 MHz (13.98 MHz at 0 C), and only code 31 moves (design note on the top code with low resistors). After a 20 us supply ramp with en tied high the fast corner's top code took 8 periods to settle, at the limit of the start-up row; that was with the release timer before its cascode, which now holds the ring longer at the fast corner, and the ramps were not run again.
 
 Start-up from en is the release delay plus a period or two. The release design run (code 31, ladder, mux and replica on their schematics, extracted ring) gave a release 15.0 us after en at typical, 18.2 us at slow and 11.7 us at fast. At code 0, where timer b waits for vbiasp, the first rising edge came 0.65 ms after en at typical, and the first three periods ran 8.7%, 2.2% and 0.4% slow before the clock settled to within 0.01% (single-code run of the sweep bench to the sixteenth edge, extracted ring). From the fifth period on, the clock has settled: running on to the sixteenth edge moves no frequency by more than 0.122% (make records at codes 0, 4, 13, 21 and 31, typical and fast, extracted ring; design note on the settled clock and time step). The sweep figures here are taken over the fifth to seventh periods.
 
-![Frequency, ring energy per cycle and the macro's energy per cycle against code at the three corners, from the sweep tables of the sign-off run of commit b63b5ab (extracted ring), drawn by python3 -m devtick.plot_sweep](plots/sweep.png)
+![Frequency, ring energy per cycle and the macro's energy per cycle against code at the three corners, from the sweep tables of the sign-off run of commit 3d47c22 (extracted ring), drawn by python3 -m devtick.plot_sweep](plots/sweep.png)
 
 ## Trim procedure
 
@@ -71,25 +71,25 @@ Start-up from en is the release delay plus a period or two. The release design r
 
 | Target | Reference | target | Trim time | Settling per probe | Trimmed over target, model at 27 C: typical, slow, fast |
 |---|---|---|---|---|---|
-| 32 kHz | 32 kHz | 32 | 5.8 ms | 62 us | 1.460, 1.276, 1.325 (codes 8, 7, 8) |
-| 100 kHz | 32 kHz | 100 | 5.8 ms | 62 us | 1.024, 1.036, 1.165 (codes 10, 9, 11) |
-| 1 MHz | 1 MHz | 32 | 184 us | 2 us | 1.287, 1.225, 1.104 (codes 17, 15, 18) |
-| 10 MHz | 1 MHz | 320 | 184 us | 2 us | 1.150, 1.007, 1.036 (codes 26, 24, 27) |
+| 32 kHz | 32 kHz | 32 | 5.8 ms | 62 us | 1.457, 1.274, 1.319 (codes 8, 7, 8) |
+| 100 kHz | 32 kHz | 100 | 5.8 ms | 62 us | 1.021, 1.035, 1.158 (codes 10, 9, 11) |
+| 1 MHz | 1 MHz | 32 | 184 us | 2 us | 1.283, 1.222, 1.097 (codes 17, 15, 18) |
+| 10 MHz | 1 MHz | 320 | 184 us | 2 us | 1.160, 1.009, 1.058 (codes 26, 24, 27) |
 
-The trim time counts the five probes of 36 reference cycles and the four cycles that start and done take. When every probe fails, a sixth window on code 31 adds 36 cycles (6.9 ms at a 32 kHz reference, 220 us at 1 MHz), and miss then says that even code 31 runs below the target: the trimmed code is 31 and the clock is slow. The 32 kHz and 100 kHz figures are trims of the model by devtick_trim in Icarus (model bench, rows trim_32k and trim_100k), and the 1 MHz and 10 MHz figures are the lowest model code that reaches the target, which is what the search returns. All come from the model bench's fits at each corner's process and supply at 27 C (`signoff sim signoff/devtick.toml model`, commit bf544ac, extracted ring), before the ladder's top segment was lengthened. With it, the typical model trims 32 kHz to 0.981 times the target on code 7, which runs at 31.5 kHz and still counts 32 in a window, and 100 kHz to 1.020 on code 10 (sign-off run of commit b63b5ab).
+The trim time counts the five probes of 36 reference cycles and the four cycles that start and done take. When every probe fails, a sixth window on code 31 adds 36 cycles (6.9 ms at a 32 kHz reference, 220 us at 1 MHz), and miss then says that even code 31 runs below the target: the trimmed code is 31 and the clock is slow. The 32 kHz and 100 kHz figures are trims of the model by devtick_trim in Icarus (model bench, rows trim_32k and trim_100k), and the 1 MHz and 10 MHz figures are the lowest model code that reaches the target, which is what the search returns. All come from the model bench's fits at each corner's process and supply at 27 C in the sign-off run (model runs at typical, slow and fast at 27 C, extracted ring).
 
 ### Accuracy after trim
 
-A code trimmed at 27 C keeps its code when supply and temperature move, so the clock follows the ring's own sensitivity. On the model, trimmed at 27 C and run at the ends of each range (make model-drift, model bench fits of commit bf544ac, extracted ring; the codes below 31 are the same circuit today):
+A code trimmed at 27 C keeps its code when supply and temperature move, so the clock follows the ring's own sensitivity. On the model, trimmed at 27 C and run at the ends of each range (make model-drift on commit 3d47c22, model bench fits, extracted ring):
 
 | Corner | Run at | 32 kHz (code) | 100 kHz | 1 MHz | 10 MHz |
 |---|---|---|---|---|---|
-| typical | 1.62 V | -8.1% (8) | -7.7% (10) | -6.2% (17) | -7.6% (26) |
-| typical | 1.98 V | +9.2% (8) | +8.6% (10) | +6.6% (17) | +5.6% (26) |
-| slow, 1.62 V | 0 C | +10.7% (7) | +16.5% (9) | +24.1% (15) | +10.6% (24) |
-| fast, 1.98 V | 70 C | -4.0% (8) | -15.5% (11) | -32.0% (18) | -27.2% (27) |
+| typical | 1.62 V | -8.1% (8) | -7.7% (10) | -6.2% (17) | -7.7% (26) |
+| typical | 1.98 V | +9.4% (8) | +8.8% (10) | +6.8% (17) | +5.8% (26) |
+| slow, 1.62 V | 0 C | +10.7% (7) | +16.6% (9) | +24.2% (15) | +10.5% (24) |
+| fast, 1.98 V | 70 C | -3.6% (8) | -15.0% (11) | -31.5% (18) | -26.7% (27) |
 
-The transistor runs behind the same fits give moves within 5 points of these everywhere (for example +21.3% in place of +16.5% at the slow corner's 100 kHz code, and -35.7% in place of -32.0% at the fast corner's 1 MHz code). Each move multiplies the trimmed ratio of the table above, so a clock trimmed at 27 C to 1.10 times 1 MHz at the fast corner runs at about 0.75 times the target at 70 C, below the trim window. Where the clock must stay within the window over temperature, trim at the temperature of use, or trim again as it moves: the fast corner's 1 MHz code moves by about 0.75% a degree.
+The transistor runs behind the same fits give moves within 6.2 points of these everywhere (for example +21.3% in place of +16.6% at the slow corner's 100 kHz code, and -37.7% in place of -31.5% at the fast corner's 1 MHz code). Each move multiplies the trimmed ratio of the table above, so a clock trimmed at 27 C to 1.10 times 1 MHz at the fast corner runs at about 0.75 times the target at 70 C on the model (0.68 on the transistors), below the trim window. Where the clock must stay within the window over temperature, trim at the temperature of use, or trim again as it moves: the fast corner's 1 MHz code moves by about 0.73% a degree.
 
 ### Settling
 
@@ -99,9 +99,9 @@ On transistors, the trim bench (trim logic in d_cosim, 1 MHz reference, target 3
 
 ## Model
 
-model/devtick_model.sv is a real-number SystemVerilog model of the ring for system simulation. It drives osc at the frequency of the selected code while en is high and holds it low otherwise, and gives the ring's energy per cycle and the macro's supply power at that code. Its parameters are fitted at each corner to transistor runs of the bias chain and the whole macro (model bench, design note on the model and its fit), and model/devtick_typ.params holds the typical corner's. Its frequency agrees with the transistors to within 8.0% at typical, 15.4% at slow (0 C) and 6.8% at fast over all 32 codes, against the specification's 20% (model bench, commit bf544ac, extracted ring). With the ladder's longer top segment the fit also follows the large last step, and the sign-off run of commit b63b5ab gives 11.3% at typical and 15.5% at slow.
+model/devtick_model.sv is a real-number SystemVerilog model of the ring for system simulation. It drives osc at the frequency of the selected code while en is high and holds it low otherwise, and gives the ring's energy per cycle and the macro's supply power at that code. Its parameters are fitted at each corner to transistor runs of the bias chain and the whole macro (model bench, design note on the model and its fit), and model/devtick_typ.params holds the typical corner's. Its frequency agrees with the transistors to within 11.3% at typical, 15.5% at slow (0 C) and 10.5% at fast over all 32 codes, against the specification's 20% (model bench in the sign-off run, extracted ring). At slow and 0 C one EKV slope cannot follow the kit's nfet over the whole ladder, and the fit to the chain's own feed current is already about 15% off there (design note on the model and its fit).
 
-![The model against the transistors at the three corners, and its error code by code, from the model bench runs of commit bf544ac (extracted ring), drawn by python3 -m devtick.plot_model](plots/model.png)
+![The model against the transistors at the three corners, and its error code by code, from the model bench runs of the sign-off run of commit 3d47c22 (extracted ring), drawn by python3 -m devtick.plot_model](plots/model.png)
 
 ## Area
 
@@ -109,7 +109,7 @@ model/devtick_model.sv is a real-number SystemVerilog model of the ring for syst
 |---|---|---|
 | Ring core, drawn | 1066 um2 (86.5 by 12.3 um) | signoff run of signoff/cero_ring.toml, CELL.area_um2 |
 | Bias ladder | about 2240 um2 of resistor body (31 strips of 0.35 um, 171 to 248 um long and the top one 744 um) and 63 um2 of diode gates (1000 units) | estimated from the devices |
-| Tap mux and replica | about 30 um2 of gate area (200 devices) | estimated from the devices |
+| Tap mux and replica | about 20 um2 of gate area (227 devices) and 25 um2 of MIM capacitor (3 capacitors) | estimated from the devices |
 | Trim logic | 7139 um2 of standard cells (644 cells, 117 of them flip-flops), on a die of 18402 um2 at 35% utilisation | stock OpenROAD flow on sky130hd (make flow, signoff bench flow), routed with no violation |
 | Total | about 14400 um2 (0.014 mm2) | the drawn core, about 6200 um2 for the rest of the analog part with typical spacing, and the logic's cells |
 
@@ -117,4 +117,4 @@ model/devtick_model.sv is a real-number SystemVerilog model of the ring for syst
 
 The ladder sets the size of the analog part, and the trim logic is about half of the whole. Placed alone by the flow, the logic takes a die of 18402 um2.
 
-The trim logic closes timing at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5% derate, with osc constrained to 50 MHz and clk_ref to 1 MHz: worst setup slack 11.0 ns and worst hold slack 0.14 ns (make flow on commit bf544ac, the same script that the sign-off bench flow runs). The ring's Gray count crosses into the reference domain under a 20 ns bound, so the skew between its bits stays below one ring period.
+The trim logic closes timing at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5% derate, with osc constrained to 50 MHz and clk_ref to 1 MHz: worst setup slack 11.0 ns and worst hold slack 0.14 ns (flow bench of the sign-off run; make flow runs the same script). The ring's Gray count crosses into the reference domain under a 20 ns bound, so the skew between its bits stays below one ring period.
