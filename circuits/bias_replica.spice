@@ -63,8 +63,8 @@ xpu   vbiasp  eni       vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.121
 * release timer a: 16 diode-matched units, mirrored by long pfets, charge 9 fF in about 15 us from
 * enable or power-up (12 us fast, 18 us slow), so that the ladder has settled after vbiasn draws its
 * charge (design note on the settled clock); 16 separate units keep a mismatch sample's delay near
-* the others. A cascode at tap 16 holds the units' drains near 0.2 V, as the diode's are held at
-* its gate: with their drains near vdd, drain-induced barrier lowering ran the same units several
+* the others. A cascode at tap 16 holds the units' drains at 0.16 to 0.19 V, near the diode's 0.22
+* to 0.48 V: with their drains near vdd, drain-induced barrier lowering ran the same units several
 * times over the diode's current, and most at the fast corner, where the timer then ended first.
 xas   ams     eni       vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xai1  ac      vdiode    ams   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -261,7 +261,7 @@ Closing the fast corner and the review findings changed the architecture in the 
      - the last step at the fast corner, and the settling of the ladder's top node after en at code 31
      - top code 11.15 MHz at that crossing (top bench, trial run); last step 1.490 at fast, start-up met at every corner, model error 11.3%, 15.5% and 10.5% (sign-off run)
    * - A7
-     - release timer a: a cascode with its gate on tap 16 holds its 16 units' drains near the diode's, into 9 fF; its reset device long
+     - release timer a: a cascode with its gate on tap 16 holds its 16 units' drains at 0.16 to 0.19 V, near the diode's 0.22 to 0.48 V, into 9 fF; its reset device long
      - the timer's spread over the corners (12.6 us at typical, 20.4 us at slow and 6.5 us at fast, with drain-induced barrier lowering in its units), which released the fast corner's top code with the ladder's top node 4.6 mV short
      - start-up from a supply ramp with en tied high, since the cascode's gate ramps with the ladder; the trim bench's start at 20 us against the slow release; the settled clock at the top codes
      - release 15.0, 18.2 and 11.7 us at typical, slow and fast, top node 0.27, 0.09 and 0.51 mV short (release design run, schematic); start-up at slow and fast met, 1 and 0 periods, final period within 0.02% and 1.14% of the reset case (startup bench, extracted ring); trim at slow 1.070 on code 14 (trim bench); doubled runs within 0.122% (make records); whole sign-off run in the README
