@@ -208,7 +208,7 @@ The first whole circuit was then read and run by reviewers who had no part in it
      - minor
      - Ramps of 20 us and 1 ms at slow and fast, codes 0 and 31, in the crossings (benches/ramp.sp).
      - make crossings
-     - met: every ramp case starts within 1 period at slow and within 8 at fast (code 31 after the 20 us ramp, at the limit), and ends within 0.03% and 3.5% of the reset case (make crossings, extracted ring); the 1 ms ramp at code 31 is not run, since it keeps the ring running through some 20,000 periods of simulation
+     - met on the circuit of commit fbe4aa5: every ramp case started within 1 period at slow and within 8 at fast (code 31 after the 20 us ramp, at the limit), and ended within 0.03% and 3.5% of the reset case (make crossings, extracted ring). Not met since release timer a got its cascode (A7): at fast, code 31, the 20 us ramp releases the ring at 1.08 V and the clock takes about 170 periods to come within 2% of the reset case, though it ends within 0.45% of it (ramp bench run on to 32 us); listed in signoff/pending. The 1 ms ramp at code 31 is not run, since it keeps the ring running through some 20,000 periods of simulation
    * - L16
      - The pfet leakage note and the pending list disagreed.
      - minor
@@ -264,7 +264,7 @@ Closing the fast corner and the review findings changed the architecture in the 
      - release timer a: a cascode with its gate on tap 16 holds its 16 units' drains at 0.16 to 0.19 V, near the diode's 0.22 to 0.48 V, into 9 fF; its reset device long
      - the timer's spread over the corners (12.6 us at typical, 20.4 us at slow and 6.5 us at fast, with drain-induced barrier lowering in its units), which released the fast corner's top code with the ladder's top node 4.6 mV short
      - start-up from a supply ramp with en tied high, since the cascode's gate ramps with the ladder; the trim bench's start at 20 us against the slow release; the settled clock at the top codes
-     - release 15.0, 18.2 and 11.7 us at typical, slow and fast, top node 0.27, 0.09 and 0.51 mV short (release design run, schematic); start-up at slow and fast met, 1 and 0 periods, final period within 0.02% and 1.14% of the reset case (startup bench, extracted ring); trim at slow 1.070 on code 14 (trim bench); doubled runs within 0.122% (make records); whole sign-off run in the README
+     - release 15.0, 18.2 and 11.7 us at typical, slow and fast, top node 0.27, 0.09 and 0.51 mV short (release design run, schematic); start-up at slow and fast met, 1 and 0 periods, final period within 0.02% and 1.14% of the reset case (startup bench, extracted ring); trim at slow 1.070 on code 14 (trim bench); doubled runs within 0.122% (make records); whole sign-off run in the README. It broke the 20 us supply ramp at fast, code 31, which the timer no longer holds through (L15)
 
 Found while building the model, the logic bench and the flow
 ------------------------------------------------------------
