@@ -1,6 +1,7 @@
 """Settling and time-step records of the sweep bench at codes 0, 4, 13, 21 and 31: python3 -m devtick.records."""
 
 import argparse
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -23,6 +24,8 @@ RUNS = (
 
 
 def simulate(name, settings, cores):
+    # a fresh folder, so that nothing of an earlier run can be read as this one's
+    shutil.rmtree(OUT / name, ignore_errors=True)
     command = ["signoff", "sim", CONFIG, "sweep", "--corner", ",".join(SUPPLIES), "--samples", "0",
                "--out", str(OUT / name), "-j", str(cores), "--at", "record_codes=1"]
     for setting in settings:

@@ -24,7 +24,7 @@ Unless a line says otherwise, every figure here comes from the full sign-off run
 
 ## Operation
 
-With en low, vbiasn is pulled to vss, vbiasp to vdd, and every cell holds out low and outb high. When en rises, vbiasn is connected to the selected tap, and a release timer built from diode-matched units holds the ring in reset for about 15 us (typical; 18 us slow, 12 us fast) while the ladder recovers from the charge that vbiasn draws. A second timer waits for vbiasp, which the replica sets at an eighth of one feed's current; at the low codes it takes up to a few hundred microseconds. The ring then starts from its reset state with one edge travelling round, and clk follows. The same timers hold the ring through a supply ramp with en tied high. With en low the 100 nA bias current still flows through the ladder; beside it the macro draws 0.9 nA at typical and 59 nA at the fast corner (disabled design run).
+With en low, vbiasn is pulled to vss, vbiasp to vdd, and every cell holds out low and outb high. When en rises, vbiasn is connected to the selected tap, and a release timer built from diode-matched units holds the ring in reset for about 15 us (typical; 18 us slow, 12 us fast) while the ladder recovers from the charge that vbiasn draws. A second timer waits for vbiasp, which the replica sets at an eighth of one feed's current; at the low codes it takes up to a few hundred microseconds. The ring then starts from its reset state with one edge travelling round, and clk follows. The same timers hold the ring through a supply ramp with en tied high. With en low the 100 nA bias current still flows through the ladder; beside it the macro draws 0.9 nA at typical and 59 nA at the fast corner (disabled design run, extracted ring).
 
 Where a minimum pfet leaks more with its gate at vdd than the nfet feed carries, which happens at the fast corner below code 8, a detector in the replica block opens the pfet feeds and the nfet feeds alone ramp the outputs. The release then does not wait for vbiasp. At typical and slow the pfet feeds stay on at every code. At the fast corner a code step from below 8 to 8 or above in the first tens of microseconds after en holds the ring in reset until the second timer has run.
 
@@ -44,8 +44,8 @@ Where a minimum pfet leaks more with its gate at vdd than the nfet feed carries,
 | Macro energy per cycle near 32 kHz, 100 kHz, 1 MHz, 10 MHz | 6.96, 2.92, 1.34, 1.26 | 6.38, 2.84, 1.02, 0.96 | 9.00, 3.98, 1.74, 1.87 | pJ |
 | Ring share of the macro's energy, same codes | 17, 39, 83, 85 | 14, 31, 82, 88 | 16, 37, 83, 74 | % |
 | Bias current's share of the supply power, same codes | 82, 59, 14, 1.5 | 85, 68, 15, 1.6 | 71, 52, 12, 1.0 | % |
-| Release of the ring after en, code 31 (release design run); the clock follows within a period | 15.0 | 18.2 | 11.7 | us |
-| Supply current with en low, bias current apart: vdd, then the ring's supply, codes 0 and 31 (disabled design run) | 0.89 and 0.09 | 0.20 and 0.06 | 58.4 and 1.2 to 3.1 | nA |
+| Release of the ring after en, code 31 (release design run, extracted ring with the other blocks on their schematics); the clock follows within a period | 15.0 | 18.2 | 11.7 | us |
+| Supply current with en low, bias current apart: vdd, then the ring's supply, codes 0 and 31 (disabled design run, extracted ring with the other blocks on their schematics) | 0.89 and 0.09 | 0.20 and 0.06 | 58.4 and 1.2 to 3.1 | nA |
 | Duty cycle, all codes | 49.2 to 49.9 | 48.1 to 49.9 | 49.3 to 49.9 | % |
 | Periods from the first edge to a settled clock, codes 0 and 31 | 2 | 1 | 0 | |
 | Top code at 0 C and 70 C | | 21.9 and 20.1 | | MHz |
