@@ -2,12 +2,14 @@
 .include $ROOT/circuits/devtick_analog.spice
 .include $ROOT/benches/fixture.inc
 
-* mode 0 reset, 1 every output low, 2 every output high, 3 supply ramp with en tied high
+* mode 0 reset, 1 every output low, 2 every output high, 3 supply ramp of 2 us with en tied high,
+* 4 supply ramp of 20 us with en tied high
 .param code=0 mode=0
+.param ramp={mode == 4 ? 20u : 2u}
 
-vdd   vdd      0 pwl(0 {mode == 3 ? 0 : vdd} 2u {vdd})
-vring vdd_ring 0 pwl(0 {mode == 3 ? 0 : vdd} 2u {vdd})
-ven   ens      0 pwl(0 0 1u {mode == 3 ? vdd/2 : 0} 1.001u {mode == 3 ? 0.5005*vdd : vdd} 2u {vdd})
+vdd   vdd      0 pwl(0 {mode >= 3 ? 0 : vdd} {ramp} {vdd})
+vring vdd_ring 0 pwl(0 {mode >= 3 ? 0 : vdd} {ramp} {vdd})
+ven   ens      0 pwl(0 0 1u {mode >= 3 ? vdd*1u/ramp : 0} 1.001u {mode >= 3 ? vdd*1.001u/ramp : vdd} {ramp} {vdd})
 
 vsel0 sel0s 0 {vdd*(floor(code/1)%2)}
 vsel1 sel1s 0 {vdd*(floor(code/2)%2)}
@@ -15,14 +17,14 @@ vsel2 sel2s 0 {vdd*(floor(code/4)%2)}
 vsel3 sel3s 0 {vdd*(floor(code/8)%2)}
 vsel4 sel4s 0 {vdd*(floor(code/16)%2)}
 
-* latch states at the start; in mode 3 a seed of three edges (stage outputs 0 0 1 1 0 0 0)
-.ic v(xdut.xring.o1)={mode == 2 ? vdd : mode == 3 ? 0.0 : 0} v(xdut.xring.o1b)={mode == 1 ? 0 : mode == 3 ? 0.3 : vdd}
-.ic v(xdut.xring.o2)={mode == 2 ? vdd : mode == 3 ? 0.0 : 0} v(xdut.xring.o2b)={mode == 1 ? 0 : mode == 3 ? 0.3 : vdd}
-.ic v(xdut.xring.o3)={mode == 2 ? vdd : mode == 3 ? 0.3 : 0} v(xdut.xring.o3b)={mode == 1 ? 0 : mode == 3 ? 0.0 : vdd}
-.ic v(xdut.xring.o4)={mode == 2 ? vdd : mode == 3 ? 0.3 : 0} v(xdut.xring.o4b)={mode == 1 ? 0 : mode == 3 ? 0.0 : vdd}
-.ic v(xdut.xring.o5)={mode == 2 ? vdd : mode == 3 ? 0.0 : 0} v(xdut.xring.o5b)={mode == 1 ? 0 : mode == 3 ? 0.3 : vdd}
-.ic v(xdut.xring.o6)={mode == 2 ? vdd : mode == 3 ? 0.0 : 0} v(xdut.xring.o6b)={mode == 1 ? 0 : mode == 3 ? 0.3 : vdd}
-.ic v(xdut.xring.o7)={mode == 2 ? vdd : mode == 3 ? 0.0 : 0} v(xdut.xring.o7b)={mode == 1 ? 0 : mode == 3 ? 0.3 : vdd}
+* latch states at the start; in modes 3 and 4 a seed of three edges (stage outputs 0 0 1 1 0 0 0)
+.ic v(xdut.xring.o1)={mode == 2 ? vdd : mode >= 3 ? 0.0 : 0} v(xdut.xring.o1b)={mode == 1 ? 0 : mode >= 3 ? 0.3 : vdd}
+.ic v(xdut.xring.o2)={mode == 2 ? vdd : mode >= 3 ? 0.0 : 0} v(xdut.xring.o2b)={mode == 1 ? 0 : mode >= 3 ? 0.3 : vdd}
+.ic v(xdut.xring.o3)={mode == 2 ? vdd : mode >= 3 ? 0.3 : 0} v(xdut.xring.o3b)={mode == 1 ? 0 : mode >= 3 ? 0.0 : vdd}
+.ic v(xdut.xring.o4)={mode == 2 ? vdd : mode >= 3 ? 0.3 : 0} v(xdut.xring.o4b)={mode == 1 ? 0 : mode >= 3 ? 0.0 : vdd}
+.ic v(xdut.xring.o5)={mode == 2 ? vdd : mode >= 3 ? 0.0 : 0} v(xdut.xring.o5b)={mode == 1 ? 0 : mode >= 3 ? 0.3 : vdd}
+.ic v(xdut.xring.o6)={mode == 2 ? vdd : mode >= 3 ? 0.0 : 0} v(xdut.xring.o6b)={mode == 1 ? 0 : mode >= 3 ? 0.3 : vdd}
+.ic v(xdut.xring.o7)={mode == 2 ? vdd : mode >= 3 ? 0.0 : 0} v(xdut.xring.o7b)={mode == 1 ? 0 : mode >= 3 ? 0.3 : vdd}
 
 .save v(clk) v(seen16)
 
@@ -31,7 +33,14 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 foreach code 0 31
-  foreach mode 0 1 2 3
+  foreach mode 0 1 2 3 4
+    * the 20 us ramp matters at the top code, where the ring would run hundreds of periods inside
+    * it; at code 0 it is shorter than a tenth of a period and adds nothing to the 2 us ramp
+    if $code = 0
+      if $mode = 4
+        continue
+      end
+    end
     alterparam code = $code
     alterparam mode = $mode
     reset
@@ -59,6 +68,9 @@ foreach code 0 31
     end
     if $mode = 3
       set case = powerup
+    end
+    if $mode = 4
+      set case = ramp20us
     end
     delete all
     stop when v(seen16) > 0.5

@@ -60,7 +60,7 @@ xrp8  vbiasp  vbiasp    rp7   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.121
 * vbiasp pulled to vdd while disabled
 xpu   vbiasp  eni       vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* release timer a: 16 diode-matched units, mirrored by long pfets, charge 9 fF in about 15 us from
+* release timer a: 16 diode-matched units, mirrored by long pfets, charge 7.8 fF in about 15 us from
 * enable or power-up (12 us fast, 18 us slow), so that the ladder has settled after vbiasn draws its
 * charge (design note on the settled clock); 16 separate units keep a mismatch sample's delay near
 * the others. A cascode at tap 16 holds the units' drains at 0.16 to 0.19 V, near the diode's 0.22
@@ -89,11 +89,24 @@ xam1  am      am        vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 a
 xamc  am      vdd       sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xam2  ta      am        vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xar   ta      enb       vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long, as the mirror, for low leakage on the timer's slow node
-xac   ta      vss       sky130_fd_pr__cap_mim_m3_1 w=1.5 l=3
+xac   ta      vss       sky130_fd_pr__cap_mim_m3_1 w=1.5 l=2.6   $ 7.8 fF, with the hold's drains on ta beside it
 xa1p  tai     ta        vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long: slow input, little crowbar
 xa1n  tai     ta        vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xa2p  tad     tai       vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xa2n  tad     tai       vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* supply-rise hold: while vdd rises, the MIM capacitor's current runs through the diode on rise, and
+* four times that current holds timer a in reset, so that with en tied high through a supply ramp
+* the timer starts only once the supply is up. The hold is armed only while the ring is in reset, so a
+* supply move in operation never resets the ring. rise rests at vss and costs no current.
+xhc   vdd     rise      sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2   $ 20 fF: holds ramps faster than 2 V in 100 us against the timer's 1.6 nA
+xhd   rise    rise      vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhh1  ta      rise      hg    vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long, as the diode, for low leakage on the timer's slow node
+xhh2  ta      rise      hg    vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhh3  ta      rise      hg    vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhh4  ta      rise      hg    vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhg   hg      en_rb     vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cwr   rise    vss       1f
 
 * release timer b: 4 pfet feed units at vbiasp charge 32 fF, so it waits for vbiasp from code 8 up
 xbs   tbs     enb       vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
