@@ -206,9 +206,9 @@ The first whole circuit was then read and run by reviewers who had no part in it
    * - L15
      - With en tied high the supply ramps were not tried beyond 2 us at typical.
      - minor
-     - Ramps of 20 us and 1 ms at slow and fast, codes 0 and 31, in the crossings (benches/ramp.sp).
-     - make crossings
-     - met on the circuit of commit fbe4aa5: every ramp case started within 1 period at slow and within 8 at fast (code 31 after the 20 us ramp, at the limit), and ended within 0.03% and 3.5% of the reset case (make crossings, extracted ring). Not met since release timer a got its cascode (A7): at fast, code 31, the 20 us ramp releases the ring at 1.08 V and the clock takes about 170 periods to come within 2% of the reset case, though it ends within 0.45% of it (ramp bench run on to 32 us); listed in signoff/pending. The 1 ms ramp at code 31 is not run, since it keeps the ring running through some 20,000 periods of simulation
+     - Ramps of 20 us and 1 ms at slow and fast, codes 0 and 31, in the crossings (benches/ramp.sp); the 20 us ramp at code 31 also in the startup bench.
+     - make crossings; startup bench case ramp20us
+     - met: after the 20 us ramp with en tied high, code 31 gives its first edge 36.2 us into the ramp at fast and 44.0 us at slow, settled from its first period; every ramp case starts within 2 periods and ends within 0.13% of the reset case (ramp bench at slow and fast, extracted ring, commit 21839a2). The cascode of A7 had broken the fast case (170 periods to settle), and the supply-rise hold of A8 mends it. The startup bench runs the 20 us ramp at code 31 at every corner. The 1 ms ramp at code 31 is not run, since it keeps the ring running through some 20,000 periods of simulation
    * - L16
      - The pfet leakage note and the pending list disagreed.
      - minor
@@ -265,6 +265,11 @@ Closing the fast corner and the review findings changed the architecture in the 
      - the timer's spread over the corners (12.6 us at typical, 20.4 us at slow and 6.5 us at fast, with drain-induced barrier lowering in its units), which released the fast corner's top code with the ladder's top node 4.6 mV short
      - start-up from a supply ramp with en tied high, since the cascode's gate ramps with the ladder; the trim bench's start at 20 us against the slow release; the settled clock at the top codes
      - release 15.0, 18.2 and 11.7 us at typical, slow and fast, top node 0.27, 0.09 and 0.51 mV short (release design run, schematic); start-up at slow and fast met, 1 and 0 periods, final period within 0.02% and 1.14% of the reset case (startup bench, extracted ring); trim at slow 1.070 on code 14 (trim bench); doubled runs within 0.122% (make records); whole sign-off run in the README. It broke the 20 us supply ramp at fast, code 31, which the timer no longer holds through (L15)
+   * - A8
+     - supply-rise hold: a 20 fF MIM capacitor from vdd into a diode, mirrored four times onto release timer a's node, armed through en_rb only while the ring is in reset; timer capacitor 7.8 fF
+     - the 20 us supply ramp with en tied high at fast, code 31, where the cascoded timer released the ring at 1.08 V and the clock took about 170 periods to settle (L15)
+     - a ramp slower than the hold's threshold, which still releases mid-ramp; a supply step while the ring runs, which the arming device keeps from resetting it; the release after en with the supply up, which the hold's drains on ta lengthened by about 5% before the capacitor was trimmed
+     - first edge 36.2, 40.1 and 44.0 us into the 20 us ramp at fast, typical and slow, 0 periods to settle (ramp and startup benches, extracted ring); release after en 15.1, 18.2 and 11.6 us at typical, slow and fast (release design run); startup_mode 0.049% and 0.134% at typical and fast (startup bench, commit 21839a2)
 
 Found while building the model, the logic bench and the flow
 ------------------------------------------------------------

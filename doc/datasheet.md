@@ -24,7 +24,7 @@ Unless a line says otherwise, every figure here comes from the full sign-off run
 
 ## Operation
 
-With en low, vbiasn is pulled to vss, vbiasp to vdd, and every cell holds out low and outb high. When en rises, vbiasn is connected to the selected tap, and a release timer built from diode-matched units holds the ring in reset for about 15 us (typical; 18 us slow, 12 us fast) while the ladder recovers from the charge that vbiasn draws. A second timer waits for vbiasp, which the replica sets at an eighth of one feed's current; at the low codes it takes up to a few hundred microseconds. The ring then starts from its reset state with one edge travelling round, and clk follows. The same timers hold the ring through a supply ramp with en tied high. With en low the 100 nA bias current still flows through the ladder; beside it the macro draws 0.9 nA at typical and 59 nA at the fast corner (disabled design run, extracted ring).
+With en low, vbiasn is pulled to vss, vbiasp to vdd, and every cell holds out low and outb high. When en rises, vbiasn is connected to the selected tap, and a release timer built from diode-matched units holds the ring in reset for about 15 us (typical; 18 us slow, 12 us fast) while the ladder recovers from the charge that vbiasn draws. A second timer waits for vbiasp, which the replica sets at an eighth of one feed's current; at the low codes it takes up to a few hundred microseconds. The ring then starts from its reset state with one edge travelling round, and clk follows. With en tied high through a supply ramp, a supply-rise hold keeps the first timer in reset while vdd rises faster than about 2 V in 100 us, so the timer starts once the supply is up. The hold is armed only while the ring is in reset, so a supply step while the clock runs does not reset it. With en low the 100 nA bias current still flows through the ladder; beside it the macro draws 0.9 nA at typical and 59 nA at the fast corner (disabled design run, extracted ring).
 
 Where a minimum pfet leaks more with its gate at vdd than the nfet feed carries, which happens at the fast corner below code 8, a detector in the replica block opens the pfet feeds and the nfet feeds alone ramp the outputs. The release then does not wait for vbiasp. At typical and slow the pfet feeds stay on at every code. At the fast corner a code step from below 8 to 8 or above in the first tens of microseconds after en holds the ring in reset until the second timer has run.
 
@@ -44,7 +44,8 @@ Where a minimum pfet leaks more with its gate at vdd than the nfet feed carries,
 | Macro energy per cycle near 32 kHz, 100 kHz, 1 MHz, 10 MHz | 6.96, 2.92, 1.34, 1.26 | 6.38, 2.84, 1.02, 0.96 | 9.00, 3.98, 1.74, 1.87 | pJ |
 | Ring share of the macro's energy, same codes | 17, 39, 83, 85 | 14, 31, 82, 88 | 16, 37, 83, 74 | % |
 | Bias current's share of the supply power, same codes | 82, 59, 14, 1.5 | 85, 68, 15, 1.6 | 71, 52, 12, 1.0 | % |
-| Release of the ring after en, code 31 (release design run, extracted ring with the other blocks on their schematics); the clock follows within a period | 15.0 | 18.2 | 11.7 | us |
+| Release of the ring after en, code 31 (release design run of commit 21839a2, extracted ring with the other blocks on their schematics); the clock follows within a period | 15.1 | 18.2 | 11.6 | us |
+| First clock edge after the start of a 20 us supply ramp with en tied high, code 31 (ramp bench at slow and fast, startup bench at typical, commit 21839a2, extracted ring) | 40.1 | 44.0 | 36.2 | us |
 | Supply current with en low, bias current apart: vdd, then the ring's supply, codes 0 and 31 (disabled design run, extracted ring with the other blocks on their schematics) | 0.89 and 0.09 | 0.20 and 0.06 | 58.4 and 1.2 to 3.1 | nA |
 | Duty cycle, all codes | 49.2 to 49.9 | 48.1 to 49.9 | 49.3 to 49.9 | % |
 | Periods from the first edge to a settled clock, codes 0 and 31 | 2 | 1 | 0 | |
@@ -54,15 +55,15 @@ Supply power counts both supplies with the 100 nA bench current drawn from vdd, 
 
 With mismatch at typical (8 samples), adjacent codes differ by 1.146 to 1.629, code 0 runs at 475 to 1684 Hz, code 31 at 18.9 to 21.6 MHz, and the sigma of ln f at code 15 is 0.25. Eight samples give that sigma to about a quarter: the eight samples of the earlier sign-off runs gave 0.39, and at code 15 the samples moved by 0.3% to 42% when release timer a gained its units, which we read as new draws of the kit's mismatch. The diode is modelled with its spread from sample to sample about three times too wide (design note on the diode's mismatch), so the real spread should be smaller. The duty cycle of a sample can sit between 36% and 67% at the low codes.
 
-At the crossings of the supply, temperature and passive corners (make crossings, extracted ring, doc/crossings.md) every block works and every limit holds. The crossings table was run before the ladder's top segment was lengthened, when slow transistors with low resistors at 1.62 V and 70 C held the top code at 8.88 MHz; with the longer top segment that crossing gives 11.15 MHz (13.98 MHz at 0 C), and only code 31 moves (design note on the top code with low resistors). After a 20 us supply ramp with en tied high, the fast corner's top code is released 10.9 us into the ramp with the supply at 1.08 V, and the clock follows the supply up for about 170 periods before it is within 2% of its final period (ramp bench at the fast corner, run on to 32 us). It ends in the right mode, within 0.45% of the reset case. Where the clock must not run during a slow supply ramp, hold en low until the supply is up (design note on the release timer's spread; listed in signoff/pending).
+At the crossings of the supply, temperature and passive corners (make crossings, extracted ring, doc/crossings.md) every block works and every limit holds. The crossings table was run before the ladder's top segment was lengthened, when slow transistors with low resistors at 1.62 V and 70 C held the top code at 8.88 MHz; with the longer top segment that crossing gives 11.15 MHz (13.98 MHz at 0 C), and only code 31 moves (design note on the top code with low resistors). After a 20 us supply ramp with en tied high, the top code starts 16 to 24 us after the supply is up and is settled from its first period, and every ramp case at codes 0 and 31 starts within 2 periods and ends within 0.13% of the reset case (ramp bench at slow and fast, commit 21839a2, extracted ring; design note on the release timer's spread). A ramp slower than about 2 V in 100 us is not held, so the ring can start before the supply is up and its clock then follows the supply. Where the clock must not run during such a ramp, hold en low until the supply is up.
 
-Start-up from en is the release delay plus a period or two. The release design run (code 31, ladder, mux and replica on their schematics, extracted ring) gave a release 15.0 us after en at typical, 18.2 us at slow and 11.7 us at fast. At code 0, where timer b waits for vbiasp, the first rising edge came 0.65 ms after en at typical, and the first three periods ran 8.7%, 2.2% and 0.4% slow before the clock settled to within 0.01% (single-code run of the sweep bench to the sixteenth edge, extracted ring). From the fifth period on, the clock has settled: running on to the sixteenth edge moves no frequency by more than 0.122% (make records at codes 0, 4, 13, 21 and 31, typical and fast, extracted ring; design note on the settled clock and time step). The sweep figures here are taken over the fifth to seventh periods.
+Start-up from en is the release delay plus a period or two. The release design run (code 31, ladder, mux and replica on their schematics, extracted ring) gave a release 15.1 us after en at typical, 18.2 us at slow and 11.6 us at fast (commit 21839a2). At code 0, where timer b waits for vbiasp, the first rising edge came 0.65 ms after en at typical, and the first three periods ran 8.7%, 2.2% and 0.4% slow before the clock settled to within 0.01% (single-code run of the sweep bench to the sixteenth edge, extracted ring). From the fifth period on, the clock has settled: running on to the sixteenth edge moves no frequency by more than 0.122% (make records at codes 0, 4, 13, 21 and 31, typical and fast, extracted ring; design note on the settled clock and time step). The sweep figures here are taken over the fifth to seventh periods.
 
 ![Frequency, ring energy per cycle and the macro's energy per cycle against code at the three corners, from the sweep tables of the sign-off run of commit 3d47c22 (extracted ring), drawn by python3 -m devtick.plot_sweep](plots/sweep.png)
 
 ## Trim procedure
 
-1. Raise en with the reference running, and wait at least 30 us (the release at the slow corner takes about 18 us).
+1. Raise en with the reference running, and wait at least 100 us. The release at the slow corner takes about 18 us, and up to 32 us in mismatch samples at code 31 (4 fixed-seed samples, commit 21839a2); the settling section below gives the reason for the rest.
 2. Hold rst_n low for at least two reference cycles, then release it.
 3. Set target to the wanted frequency times 32 reference periods. For a 1 MHz reference and a 1 MHz clock that is 32; for a 32.768 kHz crystal and a 32.768 kHz clock it is also 32.
 4. Raise start. The search probes five codes, each after SETTLE minus 2 reference cycles of settling (2 cycles with the default SETTLE of 4) and a 32-cycle window, and raises done after 184 reference cycles.
@@ -109,7 +110,7 @@ model/devtick_model.sv is a real-number SystemVerilog model of the ring for syst
 |---|---|---|
 | Ring core, drawn | 1066 um2 (86.5 by 12.3 um) | signoff run of signoff/cero_ring.toml, CELL.area_um2 |
 | Bias ladder | about 2240 um2 of resistor body (31 strips of 0.35 um, 171 to 248 um long and the top one 744 um) and 63 um2 of diode gates (1000 units) | estimated from the devices |
-| Tap mux and replica | about 20 um2 of gate area (227 devices) and 25 um2 of MIM capacitor (3 capacitors) | estimated from the devices |
+| Tap mux and replica | about 22 um2 of gate area (233 devices) and 34 um2 of MIM capacitor (4 capacitors) | estimated from the devices |
 | Trim logic | 7139 um2 of standard cells (644 cells, 117 of them flip-flops), on a die of 18402 um2 at 35% utilisation | stock OpenROAD flow on sky130hd (make flow, signoff bench flow), routed with no violation |
 | Total | about 14400 um2 (0.014 mm2) | the drawn core, about 6200 um2 for the rest of the analog part with typical spacing, and the logic's cells |
 

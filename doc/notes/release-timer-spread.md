@@ -10,4 +10,6 @@ A timer that charges from the diode's current in this way sets its delay with th
 
 With its drains near vdd, the old timer ran slowly while the supply was low, so it held the ring through most of a supply ramp. The cascoded timer runs at nearly its full rate from the start of the ramp. In the ramp bench's 20 us supply ramp with en tied high, at the fast corner and code 31, it now releases the ring 10.9 us into the ramp, with the supply at 1.08 V. The clock then follows the supply up: its period is 69% longer than the reset case's at 12 us and 16% longer at 15 us, overshoots to 8% shorter at 20 us, and comes back within 0.45% of the reset case by 31.5 us (ramp bench at the fast corner, code 31, run on to 32 us in place of its sixteenth edge, extracted ring). So the clock ends in the right mode, but about 170 periods pass before it is within 2% of its final period, against 8 on the old timer (make crossings, commit fbe4aa5). The ramp bench stops at its sixteenth edge, which now comes while the supply is still rising, so its measure fails there. At the fast corner, code 0 after the 20 us and 1 ms ramps still starts within 2 periods and ends within 0.01% of the reset case. Every slow-corner case starts within 1 period and ends within 0.26% (ramp bench at slow and fast, to the sixteenth edge).
 
-Not fixed yet: the release needs a supply sense of its own, for example a detector that holds en_rb until the supply is near its final value, in place of the accident of the old timer's drain bias. Listed in signoff/pending.
+Fix: a supply-rise hold in bias_replica. A 20 fF MIM capacitor from vdd to a node rise passes C dV/dt into a diode-connected nfet (W 0.42 um, L 1 um), and four copies of that diode mirror four times the current onto the timer's node, ta. While the supply rises faster than about 2 V in 100 us, the hold sinks more than the 1.6 nA that the timer's mirror delivers, so the timer stays in reset. Once the supply stops rising, rise falls back through its diode within about 2 us and the timer runs its full 11.6 to 18.2 us. A 20 us ramp carries 1.6 to 2.0 nA through the capacitor, and the hold then sinks four to five times the timer's current. A 1 ms ramp carries 40 pA, so the hold takes about a tenth of the timer's current and the release comes mid-ramp, as it did before. rise rests at vss, so the hold draws no current. It is armed through a series nfet on en_rb, which is high only while the ring is held in reset, so a supply step in operation cannot reset a running ring. The hold's drains on ta lengthened the release by about 5% (11.7 to 12.3 us at fast, ramp bench's reset case), so the timer's capacitor went from 9 fF to 7.8 fF to keep the release where it was. The release design run gives 15.1 us at typical, 18.2 us at slow and 11.6 us at fast, with the ladder's top node 0.26, 0.09 and 0.52 mV short.
+
+After the 20 us ramp with en tied high, code 31 now gives its first edge 36.2 us after the start of the ramp at fast, 40.1 us at typical and 44.0 us at slow, 16 to 24 us after the supply is up. No period is more than 0.25% from the final one, so the clock is settled from its first period (ramp bench at slow and fast, startup bench at typical, extracted ring, commit 21839a2). The ramp cases at code 0 still start within 2 periods and end within 0.13% of the reset case. With mismatch (4 fixed-seed samples each at slow and fast, code 31, a copy of the ramp case), the first edge after the 20 us ramp comes at 35.8 to 48.4 us at fast and 52.2 to 64.7 us at slow, always after the supply is up, with the clock settled from its first period and within 0.081% of each sample's own reset case. The same samples release the ring 13.5 to 19.9 us (fast) and 27.4 to 33.2 us (slow) after the start of the run in the reset case, against 12.7 and 19.2 us with no mismatch, so the timer's own mismatch moves the release more than the hold does. The startup bench now runs the 20 us ramp at code 31 at every corner, so the rows startup and startup_mode hold this case in CI.
