@@ -17,10 +17,11 @@ from devtick.model_fit import CODES, FitError
 ROOT = Path(__file__).resolve().parents[1]
 
 # Ring run: the sweep deck, stopped at the fourth rising edge and measured over the third period,
-# with a step limit of a 600th of the period at the low codes and reltol 1e-3 from 100 kHz up, on
-# four workers side by side, each with every fourth code (design note on the model and its fit)
+# with a step limit of a 600th of the period at the low codes, on four workers side by side, each
+# with every fourth code. Reltol stays 1e-4 at every code, because 1e-3 read fast code 10 at
+# 101.7 kHz against the sweep's 71.1 kHz (design note on the model and its fit).
 RING_CONTROLS = (".param stop_edges=4 step_scale=0.6 record_codes=0 code_first={first} code_stride={stride} "
-                 "top_reltol=1e-3")
+                 "top_reltol=1e-4")
 RING_PERIODS = 1
 RING_STOP_EDGES = 4
 RING_WORKERS = 4
