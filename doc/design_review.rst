@@ -259,7 +259,7 @@ Closing the fast corner and the review findings changed the architecture in the 
      - top ladder segment, which only code 31 reads, three times as long
      - the top code with slow transistors and low resistors at 70 C (8.88 MHz against 10 MHz in the crossings)
      - the last step at the fast corner, and the settling of the ladder's top node after en at code 31
-     - top code 11.15 MHz at that crossing (top bench, trial run); last step 1.490 at fast, start-up met at every corner, model error 11.3%, 15.5% and 10.5% (sign-off run)
+     - top code 11.15 MHz at that crossing (top bench, trial run, and make crossings on commit 21839a2); last step 1.490 at fast, start-up met at every corner, model error 11.3%, 15.5% and 10.5% (sign-off run)
    * - A7
      - release timer a: a cascode with its gate on tap 16 holds its 16 units' drains at 0.16 to 0.19 V, near the diode's 0.22 to 0.48 V, into 9 fF; its reset device long
      - the timer's spread over the corners (12.6 us at typical, 20.4 us at slow and 6.5 us at fast, with drain-induced barrier lowering in its units), which released the fast corner's top code with the ladder's top node 4.6 mV short

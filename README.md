@@ -44,7 +44,7 @@ The figures below come from the full run of `signoff run signoff/devtick.toml` t
 
 The trim rows at slow and fast are the project's own (trim_1m_corners, which holds typical too and sits in signoff/trim_corners.limits.toml, included ahead of the locked rows so that sign-off starts its three long trim runs first); the locked trim_1m holds typical. The sweep measures each code over the three periods before its eighth rising edge, because the first three after the release run up to 8.7% slow while vbiasp settles. Doubling the run moves no recorded code by more than 0.122% and halving the step limit moves no figure by more than 0.034% (make records on commit 3d47c22; design note on the settled clock and time step). Release timer a got a cascode in that commit, so that it no longer ends first at the fast corner (design note on the release timer's spread). The eight mismatch samples changed in that commit too: at code 15 they moved by 0.3% to 42% from sample to sample, far more than the timer can move a settled clock, so we read them as new draws of the kit's mismatch. The sigma of ln f at code 15 is 0.25 over these eight against 0.39 over the eight before, and eight samples give that figure to about a quarter.
 
-The crossings on the extracted ring (doc/crossings.md, `make crossings`, run once outside CI on the circuit of commit fbe4aa5) held every limit but the top code at ss, 1.62 V, 70 C with res and cap low, 8.88 MHz against 10 MHz. The ladder's top segment, which only code 31 reads, is now three times as long, and the top bench at that crossing gives 11.15 MHz at 70 C and 13.98 MHz at 0 C (design note on the top code with low resistors). The crossings were not run again on the present circuit.
+The crossings on the extracted ring (doc/crossings.md, `make crossings`, run once outside CI on the circuit of commit 21839a2) hold every limit. The top code runs at 11.15 MHz or more (least at ss, 1.62 V, 70 C with res and cap low), every start, the supply ramps included, settles within 3 periods and ends within 0.37% of its reset case, the duty cycle stays within 49.57% to 49.85% and the swing at 100.2% or more. The startup bench at ss with res and cap low ran out of its 60 minutes in the first run, while CI shared the machine, and its figures come from a second run of that crossing alone. The 20 us supply ramp, which the cascoded release timer had broken at the fast corner, is held by a supply-rise hold in the replica block (design note on the release timer's spread), and the startup bench now runs it at code 31 at every corner.
 
 The CI run of commit 3d47c22 took 5157 s on 8 cores with nothing else running: 4636 s for the devtick sign-off's rows, 431 s for its three planted faults, and the rest for the build, cero_ring and the tests. The specification aims at 30 minutes, and this misses it (signoff/pending, design note on CI time): the eleven sweeps alone take about 390 minutes of one core. In that run the flow bench took 3.6 minutes on two threads, the logic bench under a second, and the model bench's six runs 4.8 to 12.4 minutes each on four cores.
 

@@ -55,7 +55,7 @@ Supply power counts both supplies with the 100 nA bench current drawn from vdd, 
 
 With mismatch at typical (8 samples), adjacent codes differ by 1.146 to 1.629, code 0 runs at 475 to 1684 Hz, code 31 at 18.9 to 21.6 MHz, and the sigma of ln f at code 15 is 0.25. Eight samples give that sigma to about a quarter: the eight samples of the earlier sign-off runs gave 0.39, and at code 15 the samples moved by 0.3% to 42% when release timer a gained its units, which we read as new draws of the kit's mismatch. The diode is modelled with its spread from sample to sample about three times too wide (design note on the diode's mismatch), so the real spread should be smaller. The duty cycle of a sample can sit between 36% and 67% at the low codes.
 
-At the crossings of the supply, temperature and passive corners (make crossings, extracted ring, doc/crossings.md) every block works and every limit holds. The crossings table was run before the ladder's top segment was lengthened, when slow transistors with low resistors at 1.62 V and 70 C held the top code at 8.88 MHz; with the longer top segment that crossing gives 11.15 MHz (13.98 MHz at 0 C), and only code 31 moves (design note on the top code with low resistors). After a 20 us supply ramp with en tied high, the top code starts 16 to 24 us after the supply is up and is settled from its first period, and every ramp case at codes 0 and 31 starts within 2 periods and ends within 0.13% of the reset case (ramp bench at slow and fast, commit 21839a2, extracted ring; design note on the release timer's spread). A ramp slower than about 2 V in 100 us is not held, so the ring can start before the supply is up and its clock then follows the supply. Where the clock must not run during such a ramp, hold en low until the supply is up.
+At the crossings of the supply, temperature and passive corners (make crossings on the circuit of commit 21839a2, extracted ring, doc/crossings.md) every block works and every limit holds. The top code runs at 11.15 MHz or more, least with slow transistors and low resistors at 1.62 V and 70 C, and every start settles within 3 periods. After a 20 us supply ramp with en tied high, the top code starts 16 to 24 us after the supply is up and is settled from its first period, and every ramp case at codes 0 and 31 starts within 2 periods and ends within 0.13% of the reset case (ramp bench at slow and fast, commit 21839a2, extracted ring; design note on the release timer's spread). A ramp slower than about 2 V in 100 us is not held, so the ring can start before the supply is up and its clock then follows the supply. Where the clock must not run during such a ramp, hold en low until the supply is up.
 
 Start-up from en is the release delay plus a period or two. The release design run (code 31, ladder, mux and replica on their schematics, extracted ring) gave a release 15.1 us after en at typical, 18.2 us at slow and 11.6 us at fast (commit 21839a2). At code 0, where timer b waits for vbiasp, the first rising edge came 0.65 ms after en at typical, and the first three periods ran 8.7%, 2.2% and 0.4% slow before the clock settled to within 0.01% (single-code run of the sweep bench to the sixteenth edge, extracted ring). From the fifth period on, the clock has settled: running on to the sixteenth edge moves no frequency by more than 0.122% (make records at codes 0, 4, 13, 21 and 31, typical and fast, extracted ring; design note on the settled clock and time step). The sweep figures here are taken over the fifth to seventh periods.
 

@@ -23,7 +23,7 @@ The sweeps alone fill 49 minutes of all 8 cores, however the runs are queued. In
 
 1. Tolerances set after every reset (design note on reset and the deck's options). Code 27 went from 7301 to 4508 time points, and a first wave of sweeps from about 55 to about 30 minutes.
 2. Sign-off queues runs in the order of the rows, so the project's trim row, the longest single-core runs, is included ahead of the locked rows. The CI of commit a9b4a0f took 7123 s, with a second CI sharing the machine for its last 37 minutes. Once the trims were queued first, CI took 5363 s when commit 370810d landed, and 5157 s for commit 3d47c22.
-3. The model bench runs a short sweep: it stops at the fourth edge, limits the step to a 600th of the period, runs reltol 1e-3 from 100 kHz up, and uses four workers (design note on the model and its fit). One model run takes about 4 minutes on four cores alone, and 4.8 to 12.4 minutes in CI beside the other runs.
+3. The model bench runs a short sweep: it stops at the fourth edge, limits the step to a 600th of the period, and uses four workers (design note on the model and its fit). It also ran reltol 1e-3 from 100 kHz up until that misread fast code 10 by a third, and runs 1e-4 since commit bb63319. One model run takes about 4 minutes on four cores alone, and 4.8 to 12.4 minutes in CI beside the other runs.
 
 ## Not taken
 

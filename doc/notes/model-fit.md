@@ -28,4 +28,6 @@ With the ladder's top segment drawn three times as long (design note on the top 
 
 ## The ring run
 
-The model bench runs the sweep deck with four changes, to fit within CI's time: it stops at the fourth rising edge and measures the third period, it limits the step to a 600th of the period below 100 kHz, it runs reltol 1e-3 from 100 kHz up, and four ngspice workers run side by side with every fourth code each. At typical its transistor frequencies lie within 0.34% of the sign-off sweep at every code (sweep of commit fbe4aa5, extracted ring), the largest at code 0, where the third period still runs slow while vbiasp settles (design note on the settled clock and time step). reltol 1e-3 moved codes 27 and 31 by 0.04% and halved their time points, while below 100 kHz it scattered periods by up to a third, which is why it stops there. One model run takes about 4 minutes on four cores with nothing else running.
+The model bench runs the sweep deck with three changes, to fit within CI's time: it stops at the fourth rising edge and measures the third period, it limits the step to a 600th of the period below 100 kHz, and four ngspice workers run side by side with every fourth code each. It ran reltol 1e-3 from 100 kHz up until commit bb63319, described below. At typical its transistor frequencies lie within 0.34% of the sign-off sweep at every code (sweep of commit fbe4aa5, extracted ring), the largest at code 0, where the third period still runs slow while vbiasp settles (design note on the settled clock and time step). reltol 1e-3 moved codes 27 and 31 by 0.04% and halved their time points, while below 100 kHz it scattered periods by up to a third, which is why it stops there. One model run takes about 4 minutes on four cores with nothing else running.
+
+reltol 1e-3 from 100 kHz up failed once the supply-rise hold went into the replica (commit 21839a2). At the fast corner the model bench read code 10 at 101.7 kHz and code 11 at 109.9 kHz, where the sign-off sweep at reltol 1e-4 reads 71.1 and 96.2 kHz, and model_error rose to 26.7% (sign-off run of commit 1a64fb2, extracted ring). The guess that picks the tolerance puts code 10 above 100 kHz, so its period of 14 us ran at 1e-3, and a small change in the circuit was enough to move it by a third. The model bench now runs reltol 1e-4 at every code, as the sweep does.
