@@ -177,7 +177,8 @@ def main():
 
         # fit and agreement
         sweep = model_fit.Sweep(vdd, temp_c, taps, feeds, frequencies, energies, powers)
-        params = model_fit.fit(sweep, *ladder_grading(Path(env["SIGNOFF_NETLIST"]).read_text()))
+        grading = ladder_grading(Path(env["SIGNOFF_NETLIST"]).read_text())
+        params = model_fit.fit(sweep, *grading)
         params_path = directory / "devtick_model.params"
         model_fit.write_params(params_path, params, [
             "devtick model parameters, written by devtick/model_bench.py (model_fit.fit)",
@@ -185,16 +186,23 @@ def main():
             f"{vdd:g} V, {temp_c:g} C",
         ])
         errors = model_fit.frequency_errors_pct(params, sweep)
+        held_out = model_fit.leave_one_out_errors_pct(sweep, *grading)
+        feed_errors = model_fit.feed_errors_pct(params, sweep)
         model_f = model_fit.frequency(params, np.arange(CODES))
         with open(directory / "model_table.csv", "w") as handle:
-            handle.write("code,tap_v,feed_a,f_hz,f_model_hz,error_pct,epc_j,epc_model_j,p_w,p_model_w\n")
+            handle.write("code,tap_v,feed_a,feed_error_pct,f_hz,f_model_hz,error_pct,held_out_error_pct,"
+                         "epc_j,epc_model_j,p_w,p_model_w\n")
             for code in range(CODES):
-                handle.write(f"{code},{taps[code]:.6g},{feeds[code]:.6g},{frequencies[code]:.7g},"
-                             f"{model_f[code]:.7g},{errors[code]:.4g},{energies[code]:.6g},"
+                handle.write(f"{code},{taps[code]:.6g},{feeds[code]:.6g},{feed_errors[code]:.4g},"
+                             f"{frequencies[code]:.7g},{model_f[code]:.7g},{errors[code]:.4g},"
+                             f"{held_out[code]:.4g},{energies[code]:.6g},"
                              f"{model_fit.energy_per_cycle(params, code):.6g},{powers[code]:.6g},"
                              f"{model_fit.supply_power(params, code):.6g}\n")
 
-        figures = [("freq_error_pct", float(np.max(np.abs(errors)))),
+        # the row's figure is the error at each code of the model fitted to the other 31
+        figures = [("freq_error_pct", float(np.max(np.abs(held_out)))),
+                   ("freq_fit_error_pct", float(np.max(np.abs(errors)))),
+                   ("feed_error_pct", float(np.max(np.abs(feed_errors)))),
                    ("epc_error_pct", float(np.max(np.abs(
                        model_fit.energy_per_cycle(params, np.arange(CODES)) / energies - 1)) * 100)),
                    ("ring_c_ff", params["ring_c_f"] * 1e15)]

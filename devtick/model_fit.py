@@ -15,7 +15,7 @@ STAGES = 7
 PARAMETERS = [
     "vdd_v", "temp_c",
     "ladder_v0_v", "ladder_step_v", "grade_from", "grade_per_segment", "top_segment",
-    "feed_is_a", "feed_vt_v", "feed_n", "leak_a",
+    "feed_is_a", "feed_vt_v", "feed_n", "feed_n_per_v", "leak_a",
     "stages", "ring_c_f", "ring_vx_v", "ring_tfix_s",
     "epc_dynamic_j", "ring_static_w", "chain_static_w", "chain_gain",
 ]
@@ -67,14 +67,24 @@ def tap_voltage(params, code):
     return params["ladder_v0_v"] + params["ladder_step_v"] * segments
 
 
-def ekv_current(gate, feed_is, feed_vt, feed_n, temp_c):
-    inversion = np.logaddexp(0.0, (gate - feed_vt) / (2.0 * feed_n * thermal_voltage(temp_c)))
+def slope_factor(gate, feed_vt, feed_n, feed_n_per_v):
+    # n rises with the gate above threshold, which one n cannot follow at 0 C (design note on the model)
+    return feed_n + feed_n_per_v * (gate - feed_vt)
+
+
+def ekv_current(gate, feed_is, feed_vt, feed_n, temp_c, feed_n_per_v=0.0):
+    slope = slope_factor(gate, feed_vt, feed_n, feed_n_per_v)
+    inversion = np.logaddexp(0.0, (gate - feed_vt) / (2.0 * slope * thermal_voltage(temp_c)))
     return feed_is * inversion ** 2
 
 
+def feed_law(params, gate):
+    return ekv_current(gate, params["feed_is_a"], params["feed_vt_v"], params["feed_n"], params["temp_c"],
+                       params["feed_n_per_v"])
+
+
 def feed_current(params, gate):
-    return ekv_current(gate, params["feed_is_a"], params["feed_vt_v"], params["feed_n"],
-                       params["temp_c"]) + params["leak_a"]
+    return feed_law(params, gate) + params["leak_a"]
 
 
 def period(params, code):
@@ -109,19 +119,21 @@ def fit_ladder(codes, tap_v, grade_from, grade_per_segment, top_segment):
 def fit_feed(gate, feed_a, temp_c):
     # log error, so that the subthreshold codes weigh as much as the top ones
     def residual(x):
-        return np.log(ekv_current(gate, math.exp(x[0]), x[1], x[2], temp_c) / feed_a)
+        return np.log(ekv_current(gate, math.exp(x[0]), x[1], x[2], temp_c, x[3]) / feed_a)
 
-    result = least_squares(residual, [math.log(1e-6), 0.6, 1.4],
-                           bounds=([math.log(1e-12), 0.0, 1.0], [0.0, 1.5, 3.0]))
+    result = least_squares(residual, [math.log(1e-6), 0.6, 1.4, 0.0],
+                           bounds=([math.log(1e-12), 0.0, 1.0, -1.0], [0.0, 1.5, 3.0, 3.0]))
     if not result.success:
         raise FitError(f"feed current fit failed: {result.message}")
-    return math.exp(result.x[0]), result.x[1], result.x[2]
+    feed_is, feed_vt, feed_n, feed_n_per_v = math.exp(result.x[0]), *result.x[1:]
+    if np.min(slope_factor(gate, feed_vt, feed_n, feed_n_per_v)) < 1.0:
+        raise FitError("the feed current fit puts the slope factor below 1 at a code")
+    return feed_is, feed_vt, feed_n, feed_n_per_v
 
 
 def fit_ring(params, codes, frequency_hz):
     gate = tap_voltage(params, codes)
-    ekv = ekv_current(gate, params["feed_is_a"], params["feed_vt_v"], params["feed_n"],
-                      params["temp_c"])
+    ekv = feed_law(params, gate)
     floor = np.min(ekv)
 
     # C and tfix on a log scale; Vx keeps every trip voltage positive
@@ -154,22 +166,23 @@ def fit_energy(params, codes, frequency_hz, energy_j, power_w):
     return dynamic, static, chain_static, chain_gain
 
 
-def fit(sweep, grade_from, grade_per_segment, top_segment):
+def fit(sweep, grade_from, grade_per_segment, top_segment, leave_out=None):
+    """Parameters from every code, or from every code but leave_out."""
     check_sweep(sweep)
-    codes = np.arange(CODES)
+    codes = np.array([code for code in range(CODES) if code != leave_out])
     params = {"vdd_v": sweep.vdd, "temp_c": sweep.temp_c, "grade_from": grade_from,
               "grade_per_segment": grade_per_segment, "top_segment": top_segment, "stages": STAGES}
 
     params["ladder_v0_v"], params["ladder_step_v"] = fit_ladder(
-        codes, sweep.tap_v, grade_from, grade_per_segment, top_segment)
-    params["feed_is_a"], params["feed_vt_v"], params["feed_n"] = fit_feed(
-        tap_voltage(params, codes), sweep.feed_a, sweep.temp_c)
+        codes, sweep.tap_v[codes], grade_from, grade_per_segment, top_segment)
+    params["feed_is_a"], params["feed_vt_v"], params["feed_n"], params["feed_n_per_v"] = fit_feed(
+        tap_voltage(params, codes), sweep.feed_a[codes], sweep.temp_c)
     params["leak_a"] = 0.0
     (params["ring_c_f"], params["ring_vx_v"], params["ring_tfix_s"],
-     params["leak_a"]) = fit_ring(params, codes, sweep.frequency_hz)
+     params["leak_a"]) = fit_ring(params, codes, sweep.frequency_hz[codes])
     (params["epc_dynamic_j"], params["ring_static_w"], params["chain_static_w"],
-     params["chain_gain"]) = fit_energy(params, codes, sweep.frequency_hz, sweep.energy_j,
-                                        sweep.power_w)
+     params["chain_gain"]) = fit_energy(params, codes, sweep.frequency_hz[codes], sweep.energy_j[codes],
+                                        sweep.power_w[codes])
     return {name: float(params[name]) for name in PARAMETERS}
 
 
@@ -179,6 +192,20 @@ def frequency_errors_pct(params, sweep):
 
 def freq_error_pct(params, sweep):
     return float(np.max(np.abs(frequency_errors_pct(params, sweep))))
+
+
+def leave_one_out_errors_pct(sweep, grade_from, grade_per_segment, top_segment):
+    """Error at each code of the model fitted to the other 31 codes: its tap, feed and ring figures all left out."""
+    errors = np.empty(CODES)
+    for code in range(CODES):
+        params = fit(sweep, grade_from, grade_per_segment, top_segment, leave_out=code)
+        errors[code] = 100.0 * (frequency(params, code) / sweep.frequency_hz[code] - 1.0)
+    return errors
+
+
+def feed_errors_pct(params, sweep):
+    """The feed law against the bias chain's own feed currents, at every code."""
+    return 100.0 * (feed_law(params, tap_voltage(params, np.arange(CODES))) / sweep.feed_a - 1.0)
 
 
 # Parameter file

@@ -20,7 +20,7 @@ module devtick_model #(
     // Fitted parameters
     real vdd, temp_c;
     real ladder_v0, ladder_step, grade_from, grade_per_segment, top_segment;
-    real feed_is, feed_vt, feed_n, leak;
+    real feed_is, feed_vt, feed_n, feed_n_per_v, leak;
     real stages, ring_c, ring_vx, ring_tfix;
     real epc_dynamic, ring_static, chain_static, chain_gain;
 
@@ -40,9 +40,10 @@ module devtick_model #(
     endfunction
 
     function automatic real feed_current(input real gate);
-        real thermal, inversion;
+        real thermal, slope, inversion;
         thermal = BOLTZMANN * (temp_c + 273.15) / CHARGE;
-        inversion = $ln(1.0 + $exp((gate - feed_vt) / (2.0 * feed_n * thermal)));
+        slope = feed_n + feed_n_per_v * (gate - feed_vt);
+        inversion = $ln(1.0 + $exp((gate - feed_vt) / (2.0 * slope * thermal)));
         feed_current = feed_is * inversion * inversion + leak;
     endfunction
 
@@ -92,6 +93,7 @@ module devtick_model #(
             else if (name == "feed_is_a") feed_is = value;
             else if (name == "feed_vt_v") feed_vt = value;
             else if (name == "feed_n") feed_n = value;
+            else if (name == "feed_n_per_v") feed_n_per_v = value;
             else if (name == "leak_a") leak = value;
             else if (name == "stages") stages = value;
             else if (name == "ring_c_f") ring_c = value;
@@ -104,7 +106,7 @@ module devtick_model #(
             else $fatal(1, "devtick_model: unknown parameter %s in %s", name, PARAMS);
         end
         $fclose(file);
-        if (found != 19) $fatal(1, "devtick_model: %0d of 19 parameters in %s", found, PARAMS);
+        if (found != 20) $fatal(1, "devtick_model: %0d of 20 parameters in %s", found, PARAMS);
     endtask
 
     logic loaded = 1'b0;
