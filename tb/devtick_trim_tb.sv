@@ -54,6 +54,7 @@ module devtick_trim_tb #(
     // Bookkeeping
     int failures = 0;
     int reset_unknown = 0;
+    int windows_checked = 0;
     int passed = 0;
     int failed = 0;
     string case_name = "";
@@ -69,6 +70,7 @@ module devtick_trim_tb #(
     endtask
 
     task automatic report();
+        $display("windows_checked = %0d", windows_checked);
         $display("failures = %0d", failures);
         $display("reset_unknown = %0d", reset_unknown);
         $display("%0d passed, %0d failed", passed, failed);
@@ -99,6 +101,32 @@ module devtick_trim_tb #(
                 probe_count++;
             end
         end
+
+    // Count of every closed window against the model
+    // The count is taken before the closing edge, and the state read a nanosecond after it tells a
+    // closed window from one still counting; a window cut by en falling is restarted, not closed.
+    int windows = 0;
+
+    always @(posedge clk_ref)
+        if (rst_n === 1'b1 && dut.state == dut.COUNTING && dut.en_sync === 1'b1) begin : window_end
+            int taken, code;
+            real expected;
+            taken = int'(dut.window_count);
+            code = sel;
+            #1;
+            if (dut.state != dut.COUNTING) begin
+                windows++;
+                windows_checked++;
+                expected = window_count(code);
+                check(taken >= expected - 1.0 && taken <= expected + 1.0,
+                      $sformatf("window at code %0d counted %0d, the model counts %.2f", code, taken, expected));
+            end
+        end
+
+    task automatic clear_log();
+        probe_count = 0;
+        windows = 0;
+    endtask
 
     // Expected search, from the model
     function automatic longint ring_half_ps(input int code);
@@ -214,7 +242,7 @@ module devtick_trim_tb #(
         set_reference(hz);
         apply_reset();
         $display("  reference %.4g kHz, target %0d", reference_hz() / 1.0e3, target);
-        probe_count = 0;
+        clear_log();
         logging = 1'b1;
     endtask
 
@@ -262,6 +290,7 @@ module devtick_trim_tb #(
         check(sel === trim_code, $sformatf("sel %0d does not carry trim_code %0d", sel, trim_code));
         check(logged_probes() == expected_probes(),
               $sformatf("probes%s, expected%s", logged_probes(), expected_probes()));
+        check(windows == probe_count, $sformatf("%0d windows closed for %0d probes", windows, probe_count));
         for (int i = 0; i < probe_count; i++)
             check(probe_cycles[i] >= STEP,
                   $sformatf("code %0d held %0d cycles, under one step", probe_code[i], probe_cycles[i]));
@@ -374,7 +403,7 @@ module devtick_trim_tb #(
         target = 10'(midway_count(control_code < 28 ? control_code + 3 : 31));
         $display("  second search, target %0d", target);
         wait_cycles(10);
-        probe_count = 0;
+        clear_log();
         pulse_start(1);
         wait_cycles(4);
         check(done === 1'b0, "done still high after a start with en low");
@@ -386,7 +415,7 @@ module devtick_trim_tb #(
         end
         check(!done_with_en_low, "done rose while en was low");
         check(probe_count == 1 && probe_cycles[0] >= 300, "the search did not wait for en");
-        probe_count = 0;
+        clear_log();
         en = 1'b1;
         wait_done(SEARCH_LIMIT + STEP, cycles);
         check_search(cycles, SEARCH_LIMIT);
@@ -433,6 +462,30 @@ module devtick_trim_tb #(
         check(trim_code === 5'(EQUAL_CODE), "a count equal to target did not pass");
         end_case();
 
+        // The reference gives the control code a count of 600, and the targets lie 1.5% under and
+        // over it, so a window one reference cycle short or long moves the result by a code
+        begin_case("target 1.5% under a count", ring.frequency(control_code) * WINDOW / 600.0, 591);
+        check(expected_code() == control_code, $sformatf("code %0d counts %.1f, not the lowest to reach target",
+                                                         control_code, window_count(control_code)));
+        check(window_count(control_code) / target > 1.0125, "target is not 1.5% under the count");
+        en = 1'b1;
+        wait_cycles(4);
+        pulse_start(1);
+        wait_done(SEARCH_LIMIT + STEP, cycles);
+        check_search(cycles, SEARCH_LIMIT);
+        end_case();
+
+        begin_case("target 1.5% over a count", ring.frequency(control_code) * WINDOW / 600.0, 609);
+        check(expected_code() == control_code + 1, $sformatf("code %0d counts %.1f and reaches target",
+                                                             control_code, window_count(control_code)));
+        check(window_count(control_code) / target < 0.9875, "target is not 1.5% over the count");
+        en = 1'b1;
+        wait_cycles(4);
+        pulse_start(1);
+        wait_done(SEARCH_LIMIT + STEP, cycles);
+        check_search(cycles, SEARCH_LIMIT);
+        end_case();
+
         // The reference puts the top code at two thirds of target 1000
         begin_case("target above the top code", 1.5 * top_hz * WINDOW / 1000.0, 1000);
         check(!passes(31), "the top code reaches target");
@@ -457,6 +510,27 @@ module devtick_trim_tb #(
         check(probe_count == 6 && probe_code[5] == 31, "code 31 was not measured in a sixth window");
         end_case();
 
+        // A miss leaves the sixth window's state behind, and the next start must search afresh
+        begin_case("search after a miss", 1.5 * top_hz * WINDOW / 1000.0, 1000);
+        en = 1'b1;
+        wait_cycles(4);
+        pulse_start(1);
+        wait_done(SEARCH_LIMIT + 2 * STEP, cycles);
+        check_search(cycles, SEARCH_LIMIT + STEP);
+        check(miss === 1'b1 && trim_code === 5'd31, "no miss with trim_code 31");
+        set_reference(control_hz);
+        target = 10'd32;
+        $display("  second search, reference %.4g kHz, target %0d", reference_hz() / 1.0e3, target);
+        wait_cycles(10);
+        clear_log();
+        pulse_start(1);
+        wait_cycles(4);
+        check(done === 1'b0 && miss === 1'b0, "done or miss of the miss still high after start");
+        wait_done(SEARCH_LIMIT + STEP, cycles);
+        check_search(cycles, SEARCH_LIMIT);
+        check(expected_code() != 31, "the second search expects code 31, so it proves nothing");
+        end_case();
+
         // The reference gives code 0 1.6 times target 8
         begin_case("target below the bottom code", bottom_hz * WINDOW / (1.6 * 8), 8);
         check(passes(0), "the bottom code does not reach target");
@@ -477,7 +551,7 @@ module devtick_trim_tb #(
         apply_reset();
         wait_cycles(250);
         check(done === 1'b0 && dut.busy === 1'b0 && sel === code_in, "the search went on after reset");
-        probe_count = 0;
+        clear_log();
         logging = 1'b1;
         pulse_start(1);
         wait_done(SEARCH_LIMIT + STEP, cycles);

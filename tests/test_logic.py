@@ -2,16 +2,20 @@
 
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+FAULTS = ROOT / "tests" / "faults"
 
 
-def run_bench(out, params):
+def run_bench(out, params, root=ROOT):
     environment = dict(os.environ, SIGNOFF_DIR=str(out), LOGIC_PARAMS=str(params))
-    return subprocess.run(["sh", "benches/logic.sh"], cwd=ROOT, env=environment,
+    return subprocess.run(["sh", "benches/logic.sh"], cwd=root, env=environment,
                           capture_output=True, text=True, timeout=900)
 
 
@@ -50,3 +54,24 @@ def test_garbled_parameters(tmp_path):
     assert result.returncode != 0, log
     assert "unreadable line" in log, log
     assert not re.search(r"^failures = ", log, re.M), log
+
+
+@pytest.mark.parametrize("patch, says", [
+    ("trim_window_long.patch", "FAIL target 1.5% over a count: trim_code"),
+    ("trim_window_short.patch", "FAIL target 1.5% under a count: trim_code"),
+    ("trim_gray_bits_swapped.patch", "the model counts"),
+    ("trim_last_window_kept.patch", "FAIL search after a miss: trim_code 31"),
+])
+def test_planted_slip_fails(tmp_path, patch, says):
+    copy = tmp_path / "copy"
+    for folder in ("benches", "model", "rtl", "tb"):
+        shutil.copytree(ROOT / folder, copy / folder)
+    applied = subprocess.run(["git", "apply", str(FAULTS / patch)], cwd=copy, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stderr
+
+    result = run_bench(copy / "run", copy / "model" / "devtick_typ.params", root=copy)
+    log = result.stdout + result.stderr
+    failures = re.findall(r"^failures = (\d+)$", log, re.M)
+    assert len(failures) == 1, log
+    assert int(failures[0]) > 0, log
+    assert says in log, log

@@ -1,0 +1,155 @@
+/* Synchroniser check case: a small devtick_trim in the form that Yosys writes, with gray_sync[0]
+   sampling ring_gray[0] directly and gray_meta[0] left out */
+
+(* top =  1  *)
+module devtick_trim(clk_ref, rst_n, en, start, osc, done);
+  input clk_ref;
+  wire clk_ref;
+  input rst_n;
+  wire rst_n;
+  input en;
+  wire en;
+  input start;
+  wire start;
+  input osc;
+  wire osc;
+  output done;
+  wire done;
+  wire _000_;
+  wire _001_;
+  wire _002_;
+  wire _003_;
+  wire _004_;
+  wire _005_;
+  wire _006_;
+  wire [1:0] ring_binary;
+  (* hdlname = "ring_gray" *)
+  wire \ring_gray[0] ;
+  wire \gray_meta[1] ;
+  wire \gray_sync[0] ;
+  wire \gray_sync[1] ;
+  wire en_meta;
+  wire en_sync;
+  wire start_meta;
+  wire start_sync;
+  wire start_last;
+  wire window_base;
+  wire \done_reg ;
+  // ring domain, where ring_gray[1] is ring_binary[1] and shares its flop
+  sky130_fd_sc_hd__inv_1 _010_ (
+    .A(ring_binary[0]),
+    .Y(_000_)
+  );
+  sky130_fd_sc_hd__xor2_1 _011_ (
+    .A(ring_binary[0]),
+    .B(ring_binary[1]),
+    .X(_001_)
+  );
+  sky130_fd_sc_hd__xor2_1 _012_ (
+    .A(_000_),
+    .B(_001_),
+    .X(_002_)
+  );
+  (* src = "rtl/devtick_trim.sv:36.5" *)
+  sky130_fd_sc_hd__dfrtp_1 \ring_binary[0]$_DFF_PN0_  (
+    .CLK(osc),
+    .D(_000_),
+    .Q(ring_binary[0]),
+    .RESET_B(rst_n)
+  );
+  sky130_fd_sc_hd__dfrtp_1 \ring_binary[1]$_DFF_PN0_  (
+    .CLK(osc),
+    .D(_001_),
+    .Q(ring_binary[1]),
+    .RESET_B(rst_n)
+  );
+  sky130_fd_sc_hd__dfrtp_1 \ring_gray[0]$_DFF_PN0_  (
+    .CLK(osc),
+    .D(_002_),
+    .Q(\ring_gray[0] ),
+    .RESET_B(rst_n)
+  );
+  // reference domain
+  sky130_fd_sc_hd__dfrtp_1 \gray_meta[1]$_DFF_PN0_  (
+    .CLK(clk_ref),
+    .D(ring_binary[1]),
+    .Q(\gray_meta[1] ),
+    .RESET_B(rst_n)
+  );
+  sky130_fd_sc_hd__dfrtp_1 \gray_sync[0]$_DFF_PN0_  (
+    .CLK(clk_ref),
+    .D(\ring_gray[0] ),
+    .Q(\gray_sync[0] ),
+    .RESET_B(rst_n)
+  );
+  sky130_fd_sc_hd__buf_1 _013_ (
+    .A(\gray_meta[1] ),
+    .X(_003_)
+  );
+  sky130_fd_sc_hd__dfrtp_1 \gray_sync[1]$_DFF_PN0_  (
+    .CLK(clk_ref),
+    .D(_003_),
+    .Q(\gray_sync[1] ),
+    .RESET_B(rst_n)
+  );
+  sky130_fd_sc_hd__dfrtp_1 en_meta$_DFF_PN0_ (
+    .CLK(clk_ref),
+    .D(en),
+    .Q(en_meta),
+    .RESET_B(rst_n)
+  );
+  sky130_fd_sc_hd__dfrtp_1 en_sync$_DFF_PN0_ (
+    .CLK(clk_ref),
+    .D(en_meta),
+    .Q(en_sync),
+    .RESET_B(rst_n)
+  );
+  sky130_fd_sc_hd__dfrtp_1 start_meta$_DFF_PN0_ (
+    .CLK(clk_ref),
+    .D(start),
+    .Q(start_meta),
+    .RESET_B(rst_n)
+  );
+  sky130_fd_sc_hd__dfrtp_1 start_sync$_DFF_PN0_ (
+    .CLK(clk_ref),
+    .D(start_meta),
+    .Q(start_sync),
+    .RESET_B(rst_n)
+  );
+  sky130_fd_sc_hd__dfrtp_1 start_last$_DFF_PN0_ (
+    .CLK(clk_ref),
+    .D(start_sync),
+    .Q(start_last),
+    .RESET_B(rst_n)
+  );
+  sky130_fd_sc_hd__xor2_1 _014_ (
+    .A(\gray_sync[0] ),
+    .B(\gray_sync[1] ),
+    .X(_004_)
+  );
+  sky130_fd_sc_hd__dfrtp_1 window_base$_DFF_PN0_ (
+    .CLK(clk_ref),
+    .D(_004_),
+    .Q(window_base),
+    .RESET_B(rst_n)
+  );
+  sky130_fd_sc_hd__nor3b_1 _015_ (
+    .A(start_last),
+    .B(window_base),
+    .C_N(start_sync),
+    .Y(_005_)
+  );
+  sky130_fd_sc_hd__and3_1 _016_ (
+    .A(_005_),
+    .B(en_sync),
+    .C(1'h1),
+    .X(_006_)
+  );
+  sky130_fd_sc_hd__dfstp_1 done$_DFF_PN1_ (
+    .CLK(clk_ref),
+    .D(_006_),
+    .Q(\done_reg ),
+    .SET_B(rst_n)
+  );
+  assign done = \done_reg ;
+endmodule
