@@ -1,6 +1,7 @@
 """Runs the crossings once, outside CI, and writes doc/crossings.md: python3 -m devtick.crossings [-j CORES]."""
 
 import argparse
+import math
 import re
 import subprocess
 import sys
@@ -34,6 +35,12 @@ CHECKS = {
     "ramp.start_mode_err_pct": (10, "max"),
 }
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+# a line that starts like a figure, which must then read as one
+NAMED = re.compile(r"^\w+\s*=")
+
+
+class CrossingsError(ValueError):
+    pass
 
 
 def run(crossing, cores):
@@ -58,20 +65,36 @@ def read_status(crossing):
     return 0, lines[-1]
 
 
-def figures(name, bench):
-    """{(figure, label): value}; label names the run folder where a bench ran more than once (the top bench at 0 C and 70 C)."""
-    values = {}
+def run_folders(name, bench):
+    """{label: folder}; label names the run folder where a bench ran more than once (the top bench at 0 C and 70 C)."""
     folders = sorted(path for path in (OUT / name / "spec" / bench).glob("*") if path.is_dir())
-    for folder in folders:
-        label = folder.name if len(folders) > 1 else ""
+    return {(folder.name if len(folders) > 1 else ""): folder for folder in folders}
+
+
+def _number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
+
+
+def figures(name, bench):
+    """{(figure, label): value} from every log of the bench's run folders."""
+    values = {}
+    for label, folder in run_folders(name, bench).items():
         for log in sorted(folder.glob("*.log")):
-            for line in log.read_text(errors="replace").splitlines():
-                match = FIGURE.match(line.strip())
-                if match:
-                    try:
-                        values[(match[1], label)] = float(match[2])
-                    except ValueError:
-                        pass
+            for number, line in enumerate(log.read_text(errors="replace").splitlines(), 1):
+                line = line.strip()
+                if not NAMED.match(line):
+                    continue
+                match = FIGURE.match(line)
+                value = _number(match[2]) if match else None
+                if value is None:
+                    raise CrossingsError(f"{log}:{number}: can't read the figure in {line!r}")
+                if (match[1], label) in values:
+                    raise CrossingsError(f"{log}:{number}: {match[1]} given twice")
+                values[(match[1], label)] = value
     return values
 
 
@@ -84,31 +107,58 @@ def verdict(key, value):
     return limit[0] <= value <= limit[1]
 
 
-def table(results):
-    lines = ["| Crossing | Conditions | Figure | Value | Limit | Holds |", "|---|---|---|---|---|---|"]
+def limit_text(key):
+    limit, kind = CHECKS[key]
+    if kind == "range":
+        return f"{limit[0]} to {limit[1]}"
+    return f">= {limit}" if kind == "min" else f"<= {limit}"
+
+
+def judge(bench, labels, values):
+    """(figure, value, limit, holds) rows of one bench, with a missing row for each checked figure that a run folder lacks."""
+    checked = [key.split(".", 1)[1] for key in CHECKS if key.split(".", 1)[0] == bench]
+    expected = {(figure, label) for figure in checked for label in labels}
+    judged = []
+    for figure, label in sorted(set(values) | expected):
+        key = f"{bench}.{figure}"
+        shown_key = f"{key} ({label})" if label else key
+        value = values.get((figure, label))
+        if key not in CHECKS:
+            judged.append((shown_key, f"{value:.4g}", "", ""))
+        elif value is None:
+            judged.append((shown_key, "missing", limit_text(key), "no"))
+        else:
+            judged.append((shown_key, f"{value:.4g}", limit_text(key), "yes" if verdict(key, value) else "no"))
+    return judged
+
+
+def rows(results):
+    """(crossing, conditions, figure, value, limit, holds) of every crossing and bench."""
+    found = []
     for (name, conditions, _, _, benches), (status, command) in results.items():
         if status == "not run":
-            lines.append(f"| {name} | {conditions} | every bench | not run | | not judged |")
+            found.append((name, conditions, "every bench", "not run", None, "not judged"))
             continue
         if status != 0:
-            lines.append(f"| {name} | {conditions} | `{command}` | exit {status} | | no |")
+            found.append((name, conditions, f"`{command}`", f"exit {status}", None, "no"))
         for bench in benches:
-            values = figures(name, bench)
+            try:
+                values = figures(name, bench)
+            except (CrossingsError, OSError) as error:
+                reason = str(error).replace("|", "\\|")
+                found.append((name, conditions, bench, f"unreadable: {reason}", None, "no"))
+                continue
             if not values:
-                lines.append(f"| {name} | {conditions} | {bench} | no figures | | no |")
-            for (figure, label), value in sorted(values.items()):
-                key = f"{bench}.{figure}"
-                shown_key = f"{key} ({label})" if label else key
-                if key in CHECKS:
-                    limit, kind = CHECKS[key]
-                    if kind == "range":
-                        shown = f"{limit[0]} to {limit[1]}"
-                    else:
-                        shown = f">= {limit}" if kind == "min" else f"<= {limit}"
-                    holds = "yes" if verdict(key, value) else "no"
-                else:
-                    shown, holds = "", ""
-                lines.append(f"| {name} | {conditions} | {shown_key} | {value:.4g} | {shown} | {holds} |")
+                found.append((name, conditions, bench, "no figures", None, "no"))
+                continue
+            found += [(name, conditions, *row) for row in judge(bench, run_folders(name, bench), values)]
+    return found
+
+
+def table(found):
+    lines = ["| Crossing | Conditions | Figure | Value | Limit | Holds |", "|---|---|---|---|---|---|"]
+    # None is an empty cell of a row that holds no figure
+    lines += ["|" + "|".join(" " if cell is None else f" {cell} " for cell in row) + "|" for row in found]
     return "\n".join(lines)
 
 
@@ -126,7 +176,8 @@ def main(argv=None):
             done = list(pool.map(lambda crossing: run(crossing, 2), CROSSINGS))
         results = {crossing: (status, command) for crossing, (_, status, command) in zip(CROSSINGS, done)}
 
-    text = table(results)
+    found = rows(results)
+    text = table(found)
     print(text)
     DOCUMENT.parent.mkdir(parents=True, exist_ok=True)
     DOCUMENT.write_text(
@@ -137,7 +188,11 @@ def main(argv=None):
         "schematics), with the limit of the sign-off row "
         "that judges the same figure where there is one. The commands and their logs are in build/crossings/.\n\n"
         + text + "\n")
-    failed = [name for (name, *_), (status, _) in results.items() if status != 0 and status != "not run"]
+
+    # a crossing not run, a failed run, a figure unread or missing and a limit not met all fail the run
+    failed = sorted({row[0] for row in found if row[-1] in ("no", "not judged")})
+    if failed:
+        print(f"devtick.crossings: rows that do not hold at {', '.join(failed)}", file=sys.stderr)
     return 1 if failed else 0
 
 

@@ -7,13 +7,16 @@ import sys
 from pathlib import Path
 
 from devtick.measure import MeasureError
-from devtick.post import sweep_code, sweep_record
+from devtick.post import PostError, sweep_code, sweep_record
 from devtick.wrdata import WaveformError
 
 CONFIG = "signoff/devtick.toml"
 OUT = Path("build/records")
 CODES = (0, 4, 13, 21, 31)
 SUPPLIES = {"typ": 1.8, "fast": 1.98}
+
+# largest move from the base run, in percent, either sign
+LIMITS = {"double": 0.5, "half_step": 1.0, "half_step_energy": 1.0}
 
 # name, --at settings; the first is the reference that the others are held against
 RUNS = (
@@ -43,6 +46,30 @@ def folder(name, corner):
     return found[0]
 
 
+def moves(figures):
+    """Percent moves from the base run of one code's figures, {run name: CodeFigures}."""
+    base = figures["base"]
+    return {
+        "double": (figures["double"].frequency / base.frequency - 1) * 100,
+        "half_step": (figures["half_step"].frequency / base.frequency - 1) * 100,
+        "half_step_energy": (figures["half_step"].energy / base.energy - 1) * 100,
+    }
+
+
+def row(corner, code, base, moved):
+    return (f"| {corner} | {code} | {base.frequency:.6g} | {moved['double']:+.3f}% | "
+            f"{moved['half_step']:+.3f}% | {base.energy * 1e12:.4f} | {moved['half_step_energy']:+.3f}% |")
+
+
+def largest(all_moves):
+    """The largest move of each kind, either sign."""
+    return {kind: max(abs(moved[kind]) for moved in all_moves) for kind in LIMITS}
+
+
+def holds(worst):
+    return all(worst[kind] <= limit for kind, limit in LIMITS.items())
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m devtick.records")
     parser.add_argument("-j", type=int, default=2, help="cores for each of the three runs")
@@ -56,25 +83,21 @@ def main(argv=None):
 
     print("| Corner | Code | Frequency (Hz) | Doubled run | Half step | Energy (pJ) | Half step |")
     print("|---|---|---|---|---|---|---|")
-    worst = {"double": 0.0, "half_step": 0.0, "half_step_energy": 0.0}
+    all_moves = []
     try:
         for corner, vdd in SUPPLIES.items():
             for code in CODES:
                 figures = {name: sweep_code(sweep_record(folder(name, corner), code), vdd) for name, _ in RUNS}
-                base = figures["base"]
-                moved = {name: (figures[name].frequency / base.frequency - 1) * 100 for name in ("double", "half_step")}
-                energy = (figures["half_step"].energy / base.energy - 1) * 100
-                worst["double"] = max(worst["double"], abs(moved["double"]))
-                worst["half_step"] = max(worst["half_step"], abs(moved["half_step"]))
-                worst["half_step_energy"] = max(worst["half_step_energy"], abs(energy))
-                print(f"| {corner} | {code} | {base.frequency:.6g} | {moved['double']:+.3f}% | "
-                      f"{moved['half_step']:+.3f}% | {base.energy * 1e12:.4f} | {energy:+.3f}% |")
-    except (FileNotFoundError, MeasureError, WaveformError, OSError) as error:
+                all_moves.append(moves(figures))
+                print(row(corner, code, figures["base"], all_moves[-1]))
+    except (FileNotFoundError, PostError, MeasureError, WaveformError, OSError) as error:
         print(f"devtick.records: {error}", file=sys.stderr)
         return 1
-    print(f"\nlargest moves: doubled run {worst['double']:.3f}% (limit 0.5%), half step {worst['half_step']:.3f}% "
-          f"in frequency and {worst['half_step_energy']:.3f}% in energy (limit 1%)")
-    return 0 if worst["double"] <= 0.5 and max(worst["half_step"], worst["half_step_energy"]) <= 1 else 1
+    worst = largest(all_moves)
+    print(f"\nlargest moves: doubled run {worst['double']:.3f}% (limit {LIMITS['double']:g}%), "
+          f"half step {worst['half_step']:.3f}% in frequency and {worst['half_step_energy']:.3f}% in energy "
+          f"(limit {LIMITS['half_step']:g}%)")
+    return 0 if holds(worst) else 1
 
 
 if __name__ == "__main__":

@@ -30,6 +30,13 @@ def work_dir(tmp_path, slack_case=None, final_ws=None):
     return work
 
 
+def edit_metrics(work, name, **changes):
+    path = work / LOGS / name
+    data = json.loads(path.read_text())
+    data.update(changes)
+    path.write_text(json.dumps(data))
+
+
 def run_cli(work):
     return subprocess.run([sys.executable, "-m", "devtick.flow_report", str(work)],
                           cwd=ROOT, capture_output=True, text=True)
@@ -97,6 +104,10 @@ def test_route_violations_counted(tmp_path):
     ("flow_garbled.rpt", "is not a number"),
     ("flow_no_fast_hold.rpt", "no hold slack for the fast corner"),
     ("flow_unconstrained.rpt", "no constrained path"),
+    ("flow_fast_unconstrained.rpt", "fast setup slack 1000000000000000019884624838656.0000 means no constrained path"),
+    ("flow_slow_hold_unconstrained.rpt", "slow hold slack 1000000000000000019884624838656.0000 means no constrained path"),
+    ("flow_repeated.rpt", ":6: slow hold given twice"),
+    ("flow_unknown_corner.rpt", ":5: unknown corner 'typ'"),
 ])
 def test_bad_slack_report_fails(tmp_path, case, says):
     work = work_dir(tmp_path, case)
@@ -150,4 +161,43 @@ def test_stale_report_fails(tmp_path):
     # a slack report that the final metrics don't bear out, e.g. left from another run
     work = work_dir(tmp_path, "flow_slow_worse.rpt")
     with pytest.raises(FlowReportError, match="disagrees"):
+        flow_report.figures(work)
+
+
+@pytest.mark.parametrize("setup, hold, agrees", [
+    (11.005 + 0.0015, 0.140913, True),
+    (11.005 - 0.0015, 0.1409 + 0.0015, True),
+    (11.005 + 0.003, 0.140913, False),
+    (11.005 - 0.003, 0.140913, False),
+    (11.005, 0.1409 + 0.003, False),
+    (11.005, 0.1409 - 0.003, False),
+])
+def test_report_and_metrics_agree_within_2_ps(tmp_path, setup, hold, agrees):
+    # the report's four decimals against the metrics' own rounding, and no more
+    work = work_dir(tmp_path, final_ws=(setup, hold))
+    if agrees:
+        assert flow_report.figures(work)["setup_slack_ns"] == pytest.approx(11.005)
+    else:
+        with pytest.raises(FlowReportError, match="disagrees"):
+            flow_report.figures(work)
+
+
+@pytest.mark.parametrize("violations, shown", [(-1, "-1.0"), (2.5, "2.5")])
+def test_route_violations_must_be_a_count(tmp_path, violations, shown):
+    work = work_dir(tmp_path)
+    edit_metrics(work, "5_2_route.json", detailedroute__route__drc_errors=violations)
+    with pytest.raises(FlowReportError, match=f"detailedroute__route__drc_errors is {shown}, not a count"):
+        flow_report.figures(work)
+
+
+@pytest.mark.parametrize("changes, says", [
+    ({"finish__design__instance__count__stdcell": 869.5}, "cell count 644.5 is not whole"),
+    ({"finish__design__instance__count__class:tap_cell": 869}, "no logic cells left"),
+    ({"finish__design__instance__area__class:tap_cell": 7420.87}, "no logic cells left"),
+    ({"finish__design__instance__count__stdcell": 200}, "no logic cells left"),
+])
+def test_logic_cells_must_be_left(tmp_path, changes, says):
+    work = work_dir(tmp_path)
+    edit_metrics(work, "6_report.json", **changes)
+    with pytest.raises(FlowReportError, match=says):
         flow_report.figures(work)

@@ -185,6 +185,17 @@ def test_sweep_worst_energy(tmp_path, capsys, energies, worst):
     assert figures["epc_worst_pj"] == pytest.approx(worst, rel=1e-5)
 
 
+@pytest.mark.parametrize("other", [1, 12, 31])
+def test_sweep_worst_energy_of_the_row_codes_only(tmp_path, capsys, other):
+    # the limit row takes the bottom, 100 kHz and 10 MHz codes; a higher energy at another code is no part of it
+    energies = sweep_energies(0.6e-12, 0.8e-12, 0.7e-12, 9, 22)
+    energies[other] = 2.0e-12
+    write_sweep(tmp_path, sweep_frequencies(True), energies)
+    code, figures, error = run(capsys, "sweep", tmp_path, "--vdd", "1.8")
+    assert code == 0, error
+    assert figures["epc_worst_pj"] == pytest.approx(0.8, rel=1e-5)
+
+
 def test_sweep_energy_follows_vdd(tmp_path, capsys):
     frequencies = sweep_frequencies(True)
     write_sweep(tmp_path, frequencies, sweep_energies(1.2e-12, 0.8e-12, 0.9e-12, 9, 22))
@@ -426,6 +437,24 @@ def test_startup_mode_from_the_last_periods(tmp_path, capsys):
     assert figures["start_mode_err_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
+def test_startup_mode_from_the_mean_of_the_last_four(tmp_path, capsys):
+    # both cases alternate by 1.5% about 1 us in opposite phase: their means agree, their last periods are 3% apart
+    write_startup(tmp_path, "c00_reset", [1.0 * US] * 11 + [1.015 * US, 0.985 * US] * 2)
+    write_startup(tmp_path, "c00_cmlow", [1.0 * US] * 11 + [0.985 * US, 1.015 * US] * 2)
+    code, figures, error = run(capsys, "startup", tmp_path, "--vdd", "1.8")
+    assert code == 0, error
+    assert figures["start_cycles_c00_cmlow"] == 0
+    assert figures["start_mode_err_pct"] == pytest.approx(0.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("case", ["c00_power-up", "c00_power.up", "c00_power up"])
+def test_startup_case_name_must_be_a_figure_name(tmp_path, capsys, case):
+    write_startup(tmp_path, "c00_reset", SETTLED)
+    write_startup(tmp_path, case, SETTLED)
+    code, figures, error = run(capsys, "startup", tmp_path, "--vdd", "1.8")
+    assert code == 1 and f"case name '{case}' is not a figure name" in error and not figures
+
+
 @pytest.mark.parametrize("periods, end_after", [([1.0 * US] * 12, 0.3 * US), (SETTLED, 30 * US)])
 def test_startup_that_stops_fails(tmp_path, capsys, periods, end_after):
     write_startup(tmp_path, "c00_reset", SETTLED)
@@ -469,8 +498,11 @@ def test_startup_fails_on_bad_input(tmp_path, capsys):
 # trim
 
 def write_trim(folder, done_at=20 * US, done_level=VDD, after=0.8 * US, last_edges=7,
-               reference="1.0E+06"):
-    """Clock at 0.7 us, then 0.5 us while done is settling, then last_edges edges after, and the run log."""
+               reference="1.0E+06", done_low=None):
+    """Clock at 0.7 us, then 0.5 us while done is settling, then last_edges edges after, and the run log.
+
+    done_low, a (fall, rise) pair, takes done low again between the two times.
+    """
     rises = np.concatenate([
         np.arange(1.0, 19.5, 0.7) * US,
         np.arange(20.1, 24.7, 0.5) * US,
@@ -478,6 +510,8 @@ def write_trim(folder, done_at=20 * US, done_level=VDD, after=0.8 * US, last_edg
     ])
     time, clock = clock_wave(rises, rises[-1] + 0.3 * after)
     done = np.where(time < done_at, 0.0, done_level)
+    if done_low is not None:
+        done = np.where((time >= done_low[0]) & (time < done_low[1]), 0.0, done)
     write_wrdata(folder / "trim.dat", {"time": time, "v(clk)": clock, "v(done)": done})
     write_run_log(folder, reference)
 
@@ -554,6 +588,15 @@ def test_trim_waits_after_done(tmp_path, capsys):
     write_trim(tmp_path, done_at=15 * US)
     code, figures, _ = run(capsys, "trim", tmp_path, "--vdd", "1.8")
     assert code == 0
+    assert figures["f_mhz"] == pytest.approx(16 / 9.8, rel=1e-6)
+
+
+def test_trim_timed_from_the_first_rise_of_done(tmp_path, capsys):
+    # done rises at 15 us, drops at 17 us and rises again at 20 us: the window opens 5 us after the first rise,
+    # so it takes in the 0.5 us periods from 20.1 us, 16 periods in 9.8 us
+    write_trim(tmp_path, done_at=15 * US, done_low=(17 * US, 20 * US))
+    code, figures, error = run(capsys, "trim", tmp_path, "--vdd", "1.8")
+    assert code == 0, error
     assert figures["f_mhz"] == pytest.approx(16 / 9.8, rel=1e-6)
 
 
