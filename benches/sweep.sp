@@ -7,15 +7,13 @@
 * run controls: stop_edges 4, 6, 8 or 16 (16 doubles the run, to show that the clock has settled; the
 * first three periods after the release run up to 9% slow while vbiasp settles),
 * step_scale 2 halves every step limit, record_codes 1 runs only codes 0, 4, 13, 21 and 31,
-* code_first and code_stride pick every code_stride-th code from code_first, for runs side by side,
-* top_reltol is the relative tolerance from 100 kHz up (below it every run keeps 1e-4)
-.param stop_edges=8 step_scale=1 record_codes=0 code_first=0 code_stride=1 top_reltol=1e-4
+* code_first and code_stride pick every code_stride-th code from code_first, for runs side by side
+.param stop_edges=8 step_scale=1 record_codes=0 code_first=0 code_stride=1
 .csparam stop_edges={stop_edges}
 .csparam step_scale={step_scale}
 .csparam record_codes={record_codes}
 .csparam code_first={code_first}
 .csparam code_stride={code_stride}
-.csparam top_reltol={top_reltol}
 
 * supplies: ring and its buffers apart from everything else
 vdd   vdd      0 {vdd}
@@ -55,27 +53,24 @@ while index < length(codes)
   let tstop = 200e-6 + 40e-3 * 0.7^k + 3 * stop_edges / guess
   alterparam code = $&k
 
-  * chgtol 1e-16 below code 7 and 1e-15 from code 7 up, reltol 1e-4 below 100 kHz and top_reltol
-  * from there up (design notes on the simulator's tolerances and on reset). reset puts back the options of the
-  * deck and its header, so both are set again after every reset.
+  * chgtol 1e-16 below code 7 and 1e-15 from code 7 up, reltol 1e-4 at every code (design notes on the
+  * simulator's tolerances and on reset). reset puts back the options of the deck and its header, so both
+  * are set again after every reset.
   let charge_tolerance = 1e-15
   if k < 7
     let charge_tolerance = 1e-16
   end
-  let relative_tolerance = top_reltol
-  if guess < 1e5
-    let relative_tolerance = 1e-4
-  end
 
-  * The low codes need a step of at most about a 1000th of the period, or single periods come out
-  * up to 20% short (design note on the settled clock and time step). A mismatch sample can run
-  * twenty times slower than the guess, so below 100 kHz a coarse run to the second edge measures
-  * the period first. From 100 kHz up the limit is 10 ns, which gives the frequency of 2 ns to five
-  * digits at codes 13 and 31.
+  * The low codes take a step of at most a 500th of the period. A 330th gave single periods up to 20%
+  * short, and a 500th keeps the figures within 0.06% of a 1000th (design note on the settled clock and
+  * time step). This rests on trtol 1, to which ngspice pins it for the edge counter's XSPICE devices.
+  * A mismatch sample can run twenty times slower than the guess, so below 100 kHz a coarse run to the
+  * second edge measures the period first. From 100 kHz up the limit is 10 ns, which gives the
+  * frequency of 2 ns to five digits at codes 13 and 31.
   let tmax = 10e-9
   if guess < 1e5
     reset
-    option chgtol=$&charge_tolerance reltol=$&relative_tolerance
+    option chgtol=$&charge_tolerance reltol=1e-4
     delete all
     stop when v(seen2) > 0.5
     let coarse = 1 / (30 * guess)
@@ -89,12 +84,12 @@ while index < length(codes)
     if second > first
       let period = second - first
     end
-    let tmax = period / 1000
+    let tmax = period / 500
     destroy all
   end
   let tmax = tmax / step_scale
   reset
-  option chgtol=$&charge_tolerance reltol=$&relative_tolerance
+  option chgtol=$&charge_tolerance reltol=1e-4
   delete all
   if stop_edges > 8
     stop when v(seen16) > 0.5

@@ -308,3 +308,67 @@ Found while building the model, the logic bench and the flow
      - The model marks the end of the half period in the branch that waits for it, so rounding cannot be mistaken for a code step.
      - tests/test_model_fit.py (model against its equations); logic bench
      - fixed (make test)
+
+Review of the whole macro
+-------------------------
+
+The whole macro, with the model, the logic bench and the flow, was then reviewed at commit 521c394 by planting slips and by trying the project as a new user would. Findings W6 to W15 concern verification and the main job, and are below. W1 to W5 (the circuit between the corners) and W16 (the datasheet) are not closed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - W6
+     - A counting window one reference cycle long (33 cycles, 3% high) passed the logic bench, whose targets lay midway between codes.
+     - serious
+     - Two cases whose target lies 1.5% under and 1.5% over the 600 counts of code 17.
+     - logic bench; tests/faults/trim_window_long.patch, applied by tests/test_logic.py and as a planted fault of row logic_bench
+     - the 33-cycle window trims code 17 where 18 is expected and fails 72 checks; the 31-cycle window also fails the case under the count (make test)
+   * - W7
+     - Decoding the Gray count with bits 0 and 1 swapped passed, since nothing checked what a window counted.
+     - serious
+     - At the end of every window the bench compares the logic's count with the model's count at that code, within one (95 windows), and checks that a window was compared for every probe.
+     - logic bench; tests/faults/trim_gray_bits_swapped.patch, in tests/test_logic.py and as a planted fault
+     - the swapped bits fail every case, 69 checks (make test)
+   * - W8
+     - A search after a miss returned 31 without searching, because a start left last_window set, and every case began from reset.
+     - serious
+     - A case runs an ordinary search right after a miss with no reset between them, and expects its five probes.
+     - logic bench; tests/faults/trim_last_window_kept.patch, in tests/test_logic.py and as a planted fault
+     - the slip returns code 31 after one probe and fails (make test)
+   * - W9
+     - Removing a synchroniser stage (gray_sync or en_sync) passed, since no zero-delay simulation can see it.
+     - minor
+     - The flow report traces the 18 bits that cross into clk_ref (the ring's Gray count, en and start) through the synthesised netlist and counts the flops missing from two in a row on clk_ref (sync_missing_stages).
+     - row flow_sync of the flow bench; tests/test_flow_sync.py on small netlists and on the RTL with each stage removed, through the flow's synthesis
+     - 0 missing on the present RTL; 16 with a gray_sync stage removed and 1 with an en_sync stage removed (full flow runs on a copy)
+   * - W10
+     - The model bench ran the ring at reltol 1e-3 from a guessed 100 kHz up, which read codes up to a third fast, and its note claimed an agreement with the sweep that did not hold.
+     - serious
+     - Reltol 1e-4 at every code (commit bb63319), and the model note gives the bench against the sweep code by code.
+     - model bench
+     - every code within 0.34% of the sweep at typical, 0.43% at slow and 0.18% at fast (sign-off run of commit bb63319, extracted ring)
+   * - W11
+     - model_error was judged on the codes that the model was fitted to, so one code 25% off could pass, and the feed law's own error was never printed.
+     - serious
+     - model_error is the worst error at each code of the model fitted to the other 31 codes. One n could not follow the feed at slow and 0 C (22.7% held out), so the slope factor now rises with the gate (design note on the model and its fit, three attempts). The bench prints the in-sample and feed law errors beside it.
+     - row model_error; tests/test_model_fit.py (one code 25% off reads 25.0% held out)
+     - 14.50%, 10.67% and 14.82% held out at typical, slow (0 C) and fast (70 C), feed law 1.61%, 5.01% and 1.52%, refitted to the transistor tables of the sign-off run of commit bb63319
+   * - W12
+     - The model bench runs twice at typical, once as typ and once for the rows held at 27 C.
+     - minor
+     - None. The locked rows trim_32k and trim_100k carry their own temperature of 27 C, and signoff runs every such setting as a run of its own at each corner, the typical corner included (design note on CI time).
+     - CI-time note
+     - one extra model run of about 5 minutes on four cores in every CI
+   * - W13
+     - Of 24 slips in the measurement code, 18 failed a test. The survivors sat in post, flow_report and model_fit, records and crossings had no tests, and crossings skipped a figure that did not read.
+     - minor
+     - A test with a known answer for each slip. Crossings fails a run on a figure that does not read, is given twice or is missing.
+     - tests/test_post.py, tests/test_flow_report.py, tests/test_model_fit.py, tests/test_records.py, tests/test_crossings.py
+     - every slip planted on a copy fails a test, and 18 slips of the kind that already failed still do (make test)

@@ -4,7 +4,7 @@ The sweep deck set chgtol 1e-15 from code 7 up with an `option` command at the t
 
 We found it while timing the model bench. Code 27 at typical, run to its fourth edge, took 7301 time points whatever `option reltol` or `option chgtol` said before the reset. Set after the reset, chgtol 1e-15 took it to 4508 points and reltol 1e-3 to 3819.
 
-Fix: the deck works out both tolerances for each code first and sets them with one `option` line after every `reset`, for the coarse run and for the measured run. The sweep now runs chgtol 1e-15 from code 7 up as intended, and reltol 1e-4 everywhere unless a run sets `top_reltol` (the model bench sets 1e-3 from 100 kHz up).
+Fix: the deck works out both tolerances for each code first and sets them with one `option` line after every `reset`, for the coarse run and for the measured run. The sweep now runs chgtol 1e-15 from code 7 up as intended, and reltol 1e-4 everywhere. The model bench ran reltol 1e-3 from 100 kHz up through a deck parameter until commit bb63319, and the parameter is gone since (design note on the model and its fit).
 
 ## Record
 
