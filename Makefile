@@ -29,12 +29,17 @@ sizing:
 test:
 	python3 -m pytest -q tests
 
-# the 32-code sweep, a line per code as it finishes, then the table and build/sweep.png
-# (make sweep CORNER=slow, or CORNER=typ,slow,fast)
+# the 32-code sweep, split over the free cores, a line per code as it finishes, then the table and
+# build/sweep.png (make sweep CORNER=slow, or CORNER=typ,slow,fast, and JOBS=4 for four ngspice runs)
 CORNER ?= typ
+JOBS ?=
 
-sweep:
-	python3 -m devtick.sweep_job --corner $(CORNER)
+sweep: build/layout/cero_ring.gds
+	python3 -m devtick.sweep_job --corner $(CORNER) $(if $(JOBS),--jobs $(JOBS))
+
+# the drawn ring, which the sweep simulates extracted
+build/layout/cero_ring.gds: layout/cero_ring.py
+	python3 layout/cero_ring.py $@
 
 .PHONY: layout layout-plot
 

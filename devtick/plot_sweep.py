@@ -1,4 +1,4 @@
-"""Frequency, ring energy per cycle and the macro's energy per cycle against code, from a sign-off run's sweep tables."""
+"""Frequency, ring energy per cycle and the macro's energy per cycle against code, from sweep tables."""
 
 import argparse
 import csv
@@ -46,31 +46,56 @@ def table_paths(folder, corners=None):
 
 
 def plot(folder, output, corners=None, source="schematic"):
-    """Draw the tables into output and return the corners drawn. source says what was simulated."""
-    paths = table_paths(folder, corners)
+    """Draw a run folder's tables into output and return the corners drawn. source says what was simulated."""
+    return draw(table_paths(folder, corners), output, source)
+
+
+def hertz_axis(axis):
+    from matplotlib.ticker import EngFormatter
+    axis.yaxis.set_major_formatter(EngFormatter(unit="Hz"))
+
+
+def decade_axis(axis):
+    """Label 1, 2 and 5 of every decade, since two decades fill the panel and 10 and 100 alone say little."""
+    from matplotlib.ticker import FuncFormatter, LogLocator, NullFormatter
+    axis.yaxis.set_major_locator(LogLocator(base=10, subs=(1.0, 2.0, 5.0)))
+    axis.yaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
+    axis.yaxis.set_minor_locator(LogLocator(base=10, subs=(3.0, 4.0, 6.0, 7.0, 8.0, 9.0)))
+    axis.yaxis.set_minor_formatter(NullFormatter())
+
+
+def draw(paths, output, source, labels=None):
+    """Draw {corner: table} into output and return the corners drawn. labels give each corner's legend."""
     tables = {corner: read_table(path) for corner, path in paths.items()}
     macro = {corner: read_macro_energy(path) for corner, path in paths.items()}
+    labels = labels or {}
 
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, (top, bottom, whole) = plt.subplots(3, 1, figsize=(6, 8), sharex=True)
+    figure, (top, bottom, whole) = plt.subplots(3, 1, figsize=(6.4, 8.4), sharex=True)
     for corner, (codes, frequencies, energies) in tables.items():
-        top.semilogy(codes, frequencies, marker=".", label=corner)
-        bottom.plot(codes, energies, marker=".", label=corner)
-        whole.semilogy(codes, macro[corner], marker=".", label=corner)
+        label = labels.get(corner, corner)
+        top.semilogy(codes, frequencies, marker=".", label=label)
+        bottom.plot(codes, energies, marker=".", label=label)
+        whole.semilogy(codes, macro[corner], marker=".", label=label)
 
-    top.set_ylabel("frequency (Hz)")
+    top.set_ylabel("frequency")
+    hertz_axis(top)
     top.grid(True, which="both", alpha=0.3)
     top.legend()
     bottom.set_ylabel("ring energy per cycle (pJ)")
     bottom.set_ylim(0, 2.0)
     bottom.grid(True, alpha=0.3)
     whole.set_ylabel("macro energy per cycle (pJ)")
+    decade_axis(whole)
     whole.set_xlabel("code")
+    whole.set_xticks(range(0, 32, 4))
+    whole.set_xlim(-0.5, 31.5)
     whole.grid(True, which="both", alpha=0.3)
-    figure.suptitle(f"devtick sweep, {source}", fontsize="medium")
+
+    figure.suptitle(f"devtick sweep\n{source}", fontsize="medium")
     figure.tight_layout()
     figure.savefig(output, dpi=90)
     plt.close(figure)

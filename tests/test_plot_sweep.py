@@ -2,7 +2,7 @@
 
 import pytest
 
-from devtick.plot_sweep import main, plot, read_macro_energy, read_table
+from devtick.plot_sweep import decade_axis, draw, hertz_axis, main, plot, read_macro_energy, read_table
 
 
 def write_table(path, codes):
@@ -89,3 +89,46 @@ def test_macro_energy_is_power_over_frequency(tmp_path):
     path.write_text("code,f_hz,epc_pj\n0,1e4,0.7\n")
     with pytest.raises(ValueError):
         read_macro_energy(path)
+
+
+# what the job draws
+
+def visible_labels(axis):
+    figure = axis.figure
+    figure.canvas.draw()
+    low, high = axis.get_ylim()
+    return [label.get_text() for label in axis.get_yticklabels()
+            if low <= label.get_position()[1] <= high and label.get_text()]
+
+
+def test_the_axes_label_readable_values():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (energy, frequency) = plt.subplots(2, 1)
+    energy.semilogy([0, 31], [92.0, 1.3])
+    decade_axis(energy)
+    assert visible_labels(energy) == ["2", "5", "10", "20", "50", "100"]
+
+    frequency.semilogy([0, 31], [2e3, 24e6])
+    hertz_axis(frequency)
+    labels = visible_labels(frequency)
+    assert {"10 kHz", "1 MHz"} <= set(labels) and all(label.endswith("Hz") for label in labels)
+    plt.close(figure)
+
+
+def test_draws_tables_with_their_conditions(tmp_path):
+    paths = {}
+    for corner in ("slow", "typ"):
+        paths[corner] = tmp_path / f"sweep.{corner}.csv"
+        write_table(paths[corner], 32)
+    output = tmp_path / "sweep.png"
+    labels = {"slow": "slow: ss, 1.62 V, 0 C", "typ": "typ: tt, 1.8 V, 27 C"}
+    assert draw(paths, output, "extracted cero_ring; schematic of tap_mux", labels) == ["slow", "typ"]
+    assert output.stat().st_size > 1000
+
+    write_table(paths["typ"], 30)
+    with pytest.raises(ValueError, match="30 codes"):
+        draw(paths, tmp_path / "short.png", "extracted cero_ring")
+    assert not (tmp_path / "short.png").exists()
