@@ -372,3 +372,15 @@ The whole macro, with the model, the logic bench and the flow, was then reviewed
      - A test with a known answer for each slip. Crossings fails a run on a figure that does not read, is given twice or is missing.
      - tests/test_post.py, tests/test_flow_report.py, tests/test_model_fit.py, tests/test_records.py, tests/test_crossings.py
      - every slip planted on a copy fails a test, and 18 slips of the kind that already failed still do (make test)
+   * - W14
+     - make sweep on a fresh clone stopped after 2 s with "there is no file build/layout/cero_ring.gds", and the message named no make target.
+     - serious
+     - The sweep target depends on build/layout/cero_ring.gds, which a rule draws from layout/cero_ring.py, and the job names make layout for any missing layout before it starts signoff.
+     - tests/test_fresh_clone.py (make sweep on a copy of the tracked files with no build folder, stopped once ngspice has read the deck with the extracted ring)
+     - fixed (make test)
+   * - W15
+     - The main job was silent for 3.5 minutes and gave no count of codes, its plot and table named neither the extracted ring nor the conditions, and the energy axis labelled only 10 and 100 pJ. It ran the 32 codes on one core.
+     - minor
+     - A start line with the conditions, a line for each code with the count done and the time since the start, and a line in each quiet minute. The table and plot are headed by the conditions and views, and 1, 2 and 5 are labelled in each decade. The codes are split over one ngspice run a free core.
+     - tests/test_sweep_job.py, tests/test_plot_sweep.py; make sweep at typical on 8 cores, four and one (commit e07f858)
+     - 4.2, 7.9 and 27.6 minutes; the first code line came at 1:18 on 8 cores, and every record of the split runs is byte for byte that of the single run
