@@ -61,12 +61,12 @@ while index < length(codes)
     let charge_tolerance = 1e-16
   end
 
-  * The low codes take a step of at most a 500th of the period. A 330th gave single periods up to 20%
-  * short, and a 500th keeps the figures within 0.06% of a 1000th (design note on the settled clock and
-  * time step). This rests on trtol 1, to which ngspice pins it for the edge counter's XSPICE devices.
-  * A mismatch sample can run twenty times slower than the guess, so below 100 kHz a coarse run to the
-  * second edge measures the period first. From 100 kHz up the limit is 10 ns, which gives the
-  * frequency of 2 ns to five digits at codes 13 and 31.
+  * The low codes need a step of at most about a 1000th of the period, or single periods come out
+  * up to 20% short, and a 500th moved mismatch samples by up to 1.3% (design notes on the settled
+  * clock and time step and on CI time). This rests on trtol 1, to which ngspice pins it for the edge
+  * counter's XSPICE devices. A mismatch sample can run twenty times slower than the guess, so below
+  * 100 kHz a coarse run to the second edge measures the period first. From 100 kHz up the limit is
+  * 10 ns, which gives the frequency of 2 ns to five digits at codes 13 and 31.
   let tmax = 10e-9
   if guess < 1e5
     reset
@@ -84,7 +84,7 @@ while index < length(codes)
     if second > first
       let period = second - first
     end
-    let tmax = period / 500
+    let tmax = period / 1000
     destroy all
   end
   let tmax = tmax / step_scale

@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # Ring run: the sweep deck, stopped at the fourth rising edge and measured over the third period,
 # with a step limit of a 600th of the period at the low codes, on four workers side by side, each
 # with every fourth code
-RING_CONTROLS = ".param stop_edges=4 step_scale=1.2 record_codes=0 code_first={first} code_stride={stride}"
+RING_CONTROLS = ".param stop_edges=4 step_scale=0.6 record_codes=0 code_first={first} code_stride={stride}"
 RING_PERIODS = 1
 RING_STOP_EDGES = 4
 RING_WORKERS = 4

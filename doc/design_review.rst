@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who saw only the specification and the plan. They worked concrete cases by hand and reported the faults below (R1 to R12). A second reading of the plan against the specification added S1 to S3. Each line gives the failing case, its severity, the fix, the run or test that covers it, and the result so far. Figures name their run, and those of the sign-off run are on the extracted ring. Unless a line names another commit, the sign-off run is the one of commit 3d47c22 in the README.
+The plan was reviewed before any design work by reviewers who saw only the specification and the plan. They worked concrete cases by hand and reported the faults below (R1 to R12). A second reading of the plan against the specification added S1 to S3. Each line gives the failing case, its severity, the fix, the run or test that covers it, and the result so far. Figures name their run, and those of the sign-off run are on the extracted ring. Unless a line names another commit, the sign-off run is the one of commit 3d47c22 (.ci/run on a clean clone).
 
 .. list-table::
    :header-rows: 1
@@ -382,5 +382,5 @@ The whole macro, with the model, the logic bench and the flow, was then reviewed
      - The main job was silent for 3.5 minutes and gave no count of codes, its plot and table named neither the extracted ring nor the conditions, and the energy axis labelled only 10 and 100 pJ. It ran the 32 codes on one core.
      - minor
      - A start line with the conditions, a line for each code with the count done and the time since the start, and a line in each quiet minute. The table and plot are headed by the conditions and views, and 1, 2 and 5 are labelled in each decade. The codes are split over one ngspice run a free core.
-     - tests/test_sweep_job.py, tests/test_plot_sweep.py; make sweep at typical on 8 cores, four and one (commit e92fb8f)
-     - 4.2, 7.9 and 27.6 minutes; the first code line came at 1:18 on 8 cores, and every record of the split runs is byte for byte that of the single run
+     - tests/test_sweep_job.py, tests/test_plot_sweep.py; make sweep at typical on one core and on four (the job of commit e92fb8f, bench of commit bb63319)
+     - 32.2 and 10.8 minutes on a shared machine, and every record of the split runs is byte for byte that of the single run and of the sign-off sweep of commit bb63319

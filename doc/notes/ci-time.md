@@ -35,7 +35,7 @@ The sweeps alone fill 49 minutes of all 8 cores, however the runs are queued. In
    | 500th, gear | 0.16% | 0.44% | 129,846 | 651 s |
    | 250th, gear | 0.27% | 0.44% | 123,096 | 780 s |
 
-   ngspice pins trtol to 1 in every run of the sweep deck ("Reducing trtol to 1 for xspice 'A' devices"), because the edge counter that stops the run is made of XSPICE devices, so a trtol of 7 or 30 ran exactly as the default. To see what a looser truncation-error control would give, a copy of the deck without the counter, stopped at the same times, ran trtol 7 at a 250th: 5,500 to 6,100 time points a code in place of about 21,000, but frequencies 15% to 44% off. Gear moves the frequency by more than 0.1% and costs more time. The 500th with trapezoidal integration keeps every frequency within 0.1% and every energy within 0.5% at both corners, and at slow too (codes 0, 4 and 7 within 0.033% and 0.006%), so the sweep takes it since this attempt. It saves about 18% of the time points and 10% of the analysis time at the low codes, which is some 5% of a sweep. The model bench keeps its 600th.
+   ngspice pins trtol to 1 in every run of the sweep deck ("Reducing trtol to 1 for xspice 'A' devices"), because the edge counter that stops the run is made of XSPICE devices, so a trtol of 7 or 30 ran exactly as the default. To see what a looser truncation-error control would give, a copy of the deck without the counter, stopped at the same times, ran trtol 7 at a 250th: 5,500 to 6,100 time points a code in place of about 21,000, but frequencies 15% to 44% off. Gear moves the frequency by more than 0.1% and costs more time. The 500th with trapezoidal integration kept every frequency within 0.1% and every energy within 0.5% at both corners, and at slow too (codes 0, 4 and 7 within 0.033% and 0.006%). It saved about 18% of the time points and 10% of the analysis time at the low codes, and one corner's sweep on one core went from 32.2 to 27.6 minutes (make sweep, the first run on a shared machine). The sign-off run of commit 4826c27 took the 500th and was stopped after its sweeps, against the sign-off run of commit bb63319 at the 1000th on the same circuit. The three corners moved by no more than 0.095% in frequency (slow, code 2) and 0.022% in energy, but the mismatch samples that had finished (1 to 4) moved far more at their lowest codes: sample 4 by 10.6% in frequency at code 0, samples 1 and 3 by 1.03% and 1.27%, sample 2 by 0.24%, and energies by up to 3.6%, while none moved by more than 0.15% from code 8 up. The three that moved most run codes 0 and 1 away from a 50% duty cycle (60%, 72% and 30%), so one half of the period ramps slower than the other. We did not run the cause further. The sweep therefore stays at the 1000th, and the 30-minute aim stays missed. Whether the 1000th itself is converged for those samples was not run.
 
 ## The model bench at typical
 
@@ -45,7 +45,7 @@ The model bench runs twice at typical, as typ and as typ_temp_27, the same tempe
 
 Each of these would cut the sweeps further, but each weakens a figure that a row rests on:
 - fewer diode instances, since the diode's mismatch model rests on them (design note on the diode's mismatch);
-- a step limit longer than a 500th of the period at the low codes, since a 250th moved fast code 7 by 2.1% and at a 330th single periods came out 17% short (design note on the settled clock and time step);
+- a step limit longer than a 1000th of the period at the low codes, since a 500th moved mismatch samples by up to 10.6% at code 0, a 250th moved fast code 7 by 2.1%, and at a 330th single periods came out 17% short (design note on the settled clock and time step);
 - fewer edges, since the first three periods after the release run slow while vbiasp settles.
 
 The 30-minute aim stays missed, in signoff/pending.

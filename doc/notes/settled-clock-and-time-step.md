@@ -4,7 +4,7 @@ The first sweep read the upper codes while the bias was still moving, and its lo
 
 The clock was not settled for two reasons. When en rises, vbiasn is connected to the selected tap and draws its charge out of the ladder, whose top node carries the 0.2 pF of the ibias pin and recovers through megohms over several microseconds. The ring was released after 3.5 us, before that. Then the first drawing of the ring ran en_rb beside the vbiasn spine (7 fF over the row), and en_rb falling at the release kicked vbiasn down, so on the extracted ring the period at code 21 (typical) fell by 16% over its first three periods. Release timer a now holds the ring for about 10 us at typical (8 diode-matched units into 24 fF), and the drawn ring keeps every switching bus behind a supply rail and a shield from both bias spines (0.23 fF from vbiasn and 0.40 fF from vbiasp to all switching nets together, extracted).
 
-The low codes scattered with the step limit because a slow ramp integrated with long steps reaches the latch's trip point early or late. At code 0 (typical) a step limit of about a 330th of the period gave one period 17% short in fifteen, while a 1000th and a 2000th gave the same frequency to 0.02%. reltol 1e-3 in place of 1e-4 scattered the periods at code 4 by up to a third, so every bench keeps 1e-4. The sweep limited the step to a thousandth of the period below 100 kHz (measured by a coarse run to the second edge) and to 10 ns above. It takes a 500th below 100 kHz since the time-step study of the design note on CI time, which moved no frequency at codes 0, 4 and 7 by more than 0.057% and no energy by more than 0.008% against the thousandth, at typical, slow and fast. The record below was made at the thousandth.
+The low codes scattered with the step limit because a slow ramp integrated with long steps reaches the latch's trip point early or late. At code 0 (typical) a step limit of about a 330th of the period gave one period 17% short in fifteen, while a 1000th and a 2000th gave the same frequency to 0.02%. reltol 1e-3 in place of 1e-4 scattered the periods at code 4 by up to a third, so every bench keeps 1e-4. The sweep limits the step to a thousandth of the period below 100 kHz (measured by a coarse run to the second edge) and to 10 ns above. A 500th kept the three corners within 0.1% at codes 0, 4 and 7 but moved mismatch samples at their lowest codes by up to 10.6% (time-step study in the design note on CI time), so the thousandth stays.
 
 ## The first three periods
 
