@@ -359,7 +359,7 @@ The whole macro, with the model, the logic bench and the flow, was then reviewed
      - serious
      - model_error is the worst error at each code of the model fitted to the other 31 codes. One n could not follow the feed at slow and 0 C (22.7% held out), so the slope factor now rises with the gate (design note on the model and its fit, three attempts). The bench prints the in-sample and feed law errors beside it.
      - row model_error; tests/test_model_fit.py (one code 25% off reads 25.0% held out)
-     - 14.50%, 10.67% and 14.82% held out at typical, slow (0 C) and fast (70 C), feed law 1.61%, 5.01% and 1.52%, refitted to the transistor tables of the sign-off run of commit bb63319
+     - 14.50%, 10.67% and 14.82% held out at typical, slow (0 C) and fast (70 C), against 10.28%, 8.24% and 8.93% in-sample; feed law 1.61%, 5.01% and 1.52% (sign-off run of commit e3b286b, extracted ring): met
    * - W12
      - The model bench runs twice at typical, once as typ and once for the rows held at 27 C.
      - minor

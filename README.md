@@ -15,38 +15,39 @@ devtick is a trimmed always-on clock macro for a wearable sensor SoC, on SKY130.
 
 ## Results
 
-The figures below come from the full run of `signoff run signoff/devtick.toml` that `.ci/run` made on a clean clone of commit 3d47c22, which ended SIGNOFF PASS for devtick (26 of 26 rows, 3 of 3 planted faults) and for cero_ring, with 217 tests passed. Every bench simulates the drawn ring as Magic extracts it from its layout (1066 um2, 263 fF of wiring), with the ladder, mux and replica on their schematics, so the rows that the specification sets on the extracted layout are judged there; signoff's table words every row "on the schematic" because three blocks are not drawn. The cero_ring row comes from `signoff run signoff/cero_ring.toml` in the same CI run, which passed DRC, LVS and its planted layout fault. Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high) and fast (ff, 1.98 V, 70 C, res and cap low). The model's error at slow is at 0 C, and the model trims are trimmed at 27 C at each corner's process and supply. signoff/pending lists every row that is not met or not built.
+The figures below come from the full run of `signoff run signoff/devtick.toml` that `.ci/run` made on a clean clone of commit e3b286b, which ended SIGNOFF PASS for devtick (27 of 27 rows, 6 of 6 planted faults) and for cero_ring, with 349 tests passed. Every bench simulates the drawn ring as Magic extracts it from its layout (1066 um2, 263 fF of wiring), with the ladder, mux and replica on their schematics, so the rows that the specification sets on the extracted layout are judged there; signoff's table words every row "on the schematic" because three blocks are not drawn. The cero_ring row comes from `signoff run signoff/cero_ring.toml` in the same CI run, which passed DRC, LVS and its planted layout fault. Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high) and fast (ff, 1.98 V, 70 C, res and cap low). The model's error at slow is at 0 C and at fast at 70 C, and the model trims are trimmed at 27 C at each corner's process and supply. The model's error is held out: each code is predicted by the model fitted to the other 31 codes (design note on the model and its fit), where the fit to all 32 codes reads 10.3%, 8.2% and 8.9%. signoff/pending lists every row that is not met or not built.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
 | Bottom code frequency | at most 20 kHz | 2.02 kHz | 1.13 kHz | 4.06 kHz | met |
-| Top-to-bottom frequency ratio | at least 3000 | 11978 | 19394 | 4552 | met |
+| Top-to-bottom frequency ratio | at least 3000 | 11979 | 19398 | 4552 | met |
 | Smallest ratio of adjacent codes | at least 1.05 | 1.118 | 1.073 | 1.173 | met |
 | Largest ratio of adjacent codes | at most 2.0 | 1.489 | 1.736 | 1.490 | met |
-| Adjacent-code ratios, 8 mismatch samples at typical | 1.05 to 2.0 | 1.146 to 1.629 | | | met |
+| Adjacent-code ratios, 8 mismatch samples at typical | 1.05 to 2.0 | 1.138 to 1.554 | | | met |
 | Ring energy per cycle, code nearest 100 kHz | at most 2.0 pJ | 1.14 pJ | 0.88 pJ | 1.46 pJ | met |
 | Energy at the bottom code and the 10 MHz code over the 100 kHz figure | 0.4 to 2.5 | 1.10 and 0.94 | | | met |
 | Supply power with the bias current, code nearest 1 MHz | at most 3 uW | 1.26 uW | | | met |
 | Top code frequency, slow corner at 0 C and 70 C | at least 10 MHz | | 21.9 and 20.1 MHz | | met |
 | Output clock swing from enable, code 15 | at least 95% | 100.3% | 100.4% | 100.3% | met |
 | Periods from enable to a settled clock, worst start (codes 0 and 31) | at most 8 | 2 | 1 | 0 | met |
-| Trimmed frequency over a 1 MHz target, transistors with the trim logic in d_cosim | 0.96 to 2.1 | 1.301 (code 17) | 1.070 (code 14) | 1.314 (code 20) | met |
-| Final period of every start against the reset case (project's own row) | at most 10% | 0.27% | 0.02% | 1.14% | met |
+| Trimmed frequency over a 1 MHz target, transistors with the trim logic in d_cosim | 0.96 to 2.1 | 1.288 (code 17) | 1.056 (code 14) | 1.305 (code 20) | met |
+| Final period of every start against the reset case, the 20 us supply ramp included (project's own row) | at most 10% | 0.05% | 0.02% | 0.13% | met |
 | Duty cycle over all codes (project's own rows) | 40% to 60% | 49.2% to 49.9% | 48.1% to 49.9% | 49.3% to 49.9% | met |
 | Ring energy per cycle at code 16, drawn ring alone (configuration cero_ring) | at most 2.0 pJ | 1.12 pJ | 0.84 pJ | 1.44 pJ | met |
-| Largest model frequency error against the transistors, all 32 codes | at most 20% | 11.3% | 15.5% | 10.5% | met |
-| Trimmed frequency over a 32 kHz target, model trimmed at 27 C (32 kHz reference, window 32) | 0.96 to 2.1 | 1.457 (code 8) | 1.274 (code 7) | 1.319 (code 8) | met |
-| Trimmed frequency over a 100 kHz target, model trimmed at 27 C | 0.96 to 2.1 | 1.021 (code 10) | 1.035 (code 9) | 1.158 (code 11) | met |
+| Largest model frequency error against the transistors, each code predicted by the model fitted to the other 31 | at most 20% | 14.5% | 10.7% | 14.8% | met |
+| Trimmed frequency over a 32 kHz target, model trimmed at 27 C (32 kHz reference, window 32) | 0.96 to 2.1 | 0.992 (code 7) | 1.376 (code 7) | 1.282 (code 8) | met |
+| Trimmed frequency over a 100 kHz target, model trimmed at 27 C | 0.96 to 2.1 | 1.028 (code 10) | 1.097 (code 9) | 1.116 (code 11) | met |
 | Failures of the trim logic's bench around the model, and unknown outputs after reset | 0 and 0 | 0 and 0 | | | met |
 | Trim logic in the stock OpenROAD flow: routing violations, worst setup and hold slack at the slow and fast Liberty corners with a 5% derate | 0, at least 0 ns, at least 0 ns | 0, 11.0 ns, 0.14 ns | | | met |
+| Synchroniser flops missing on clk_ref behind the 18 crossing bits, synthesised netlist (project's own row) | 0 | 0 | | | met |
 | Stretch: worst energy per cycle at typical | at most 1 pJ | 1.25 pJ | | | missed |
-| Stretch: sigma of ln f at code 15, 8 samples | at most 0.15 | 0.25 | | | missed |
+| Stretch: sigma of ln f at code 15, 8 samples | at most 0.15 | 0.23 | | | missed |
 
-The trim rows at slow and fast are the project's own (trim_1m_corners, which holds typical too and sits in signoff/trim_corners.limits.toml, included ahead of the locked rows so that sign-off starts its three long trim runs first); the locked trim_1m holds typical. The sweep measures each code over the three periods before its eighth rising edge, because the first three after the release run up to 8.7% slow while vbiasp settles. Doubling the run moves no recorded code by more than 0.122% and halving the step limit moves no figure by more than 0.034% (make records on commit 3d47c22; design note on the settled clock and time step). Release timer a got a cascode in that commit, so that it no longer ends first at the fast corner (design note on the release timer's spread). The eight mismatch samples changed in that commit too: at code 15 they moved by 0.3% to 42% from sample to sample, far more than the timer can move a settled clock, so we read them as new draws of the kit's mismatch. The sigma of ln f at code 15 is 0.25 over these eight against 0.39 over the eight before, and eight samples give that figure to about a quarter.
+The trim rows at slow and fast are the project's own (trim_1m_corners, which holds typical too and sits in signoff/trim_corners.limits.toml, included ahead of the locked rows so that sign-off starts its three long trim runs first); the locked trim_1m holds typical. The sweep measures each code over the three periods before its eighth rising edge, because the first three after the release run up to 8.7% slow while vbiasp settles. Doubling the run moves no recorded code by more than 0.122% and halving the step limit moves no figure by more than 0.034% (make records on commit 3d47c22; design note on the settled clock and time step). The eight mismatch samples are new draws of the kit's mismatch whenever the replica block gains devices, as it did for the cascoded release timer (commit 3d47c22) and the supply-rise hold (commit 21839a2). The sigma of ln f at code 15 is 0.23 over the present eight, against 0.25 and 0.39 over the eight before each of those changes, and eight samples give that figure to about a quarter.
 
 The crossings on the extracted ring (doc/crossings.md, `make crossings`, run once outside CI on the circuit of commit 21839a2) hold every limit. The top code runs at 11.15 MHz or more (least at ss, 1.62 V, 70 C with res and cap low), every start, the supply ramps included, settles within 3 periods and ends within 0.37% of its reset case, the duty cycle stays within 49.57% to 49.85% and the swing at 100.2% or more. The startup bench at ss with res and cap low ran out of its 60 minutes in the first run, while CI shared the machine, and its figures come from a second run of that crossing alone. The 20 us supply ramp, which the cascoded release timer had broken at the fast corner, is held by a supply-rise hold in the replica block (design note on the release timer's spread), and the startup bench now runs it at code 31 at every corner.
 
-The CI run of commit 3d47c22 took 5157 s on 8 cores with nothing else running: 4636 s for the devtick sign-off's rows, 431 s for its three planted faults, and the rest for the build, cero_ring and the tests. The specification aims at 30 minutes, and this misses it (signoff/pending, design note on CI time): the eleven sweeps alone take about 390 minutes of one core. In that run the flow bench took 3.6 minutes on two threads, the logic bench under a second, and the model bench's six runs 4.8 to 12.4 minutes each on four cores.
+The CI run of commit e3b286b took 5925 s on 8 cores with nothing else running: 4979 s for the devtick sign-off's rows, 774 s for its 6 planted faults, and the rest for the build, cero_ring and the tests. The specification aims at 30 minutes, and this misses it (signoff/pending, design note on CI time): the eleven sweeps alone take about 390 minutes of one core. A step limit of a 500th of the period at the low codes held the three corners within 0.1% but moved mismatch samples by up to 10.6%, so the sweep keeps its 1000th.
 
 ## Quick start
 

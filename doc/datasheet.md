@@ -2,7 +2,7 @@
 
 devtick is an always-on clock for SKY130 whose supply power follows its frequency. A ring of seven CERO delay cells runs from sub-threshold feed currents. Each cell holds its outputs in a back-to-back latch and lets a feed device ramp one output until the latch snaps, so little short-circuit current flows and the ring's energy per cycle stays nearly flat over four decades of frequency. A 5-bit code picks the feed current from a 32-tap ladder, and the trim logic finds the code for a target frequency against a reference clock.
 
-Unless a line says otherwise, every figure here comes from the full sign-off run of commit 3d47c22 described in the README (`signoff run signoff/devtick.toml` inside `.ci/run` on a clean clone), with the drawn ring extracted from its layout and the ladder, mux and replica on their schematics. Typical is tt, 1.8 V, 27 C; slow is ss, 1.62 V, 0 C, res and cap high; fast is ff, 1.98 V, 70 C, res and cap low.
+Unless a line says otherwise, every figure here comes from the full sign-off run of commit e3b286b described in the README (`signoff run signoff/devtick.toml` inside `.ci/run` on a clean clone), with the drawn ring extracted from its layout and the ladder, mux and replica on their schematics. Typical is tt, 1.8 V, 27 C; slow is ss, 1.62 V, 0 C, res and cap high; fast is ff, 1.98 V, 70 C, res and cap low.
 
 ## Pins
 
@@ -53,13 +53,13 @@ Where a minimum pfet leaks more with its gate at vdd than the nfet feed carries,
 
 Supply power counts both supplies with the 100 nA bench current drawn from vdd, so at the low codes the bias current sets most of it: at the code nearest 32 kHz it is 180 nW of the 220 nW at typical. Over the whole range the ring's energy per cycle varies by 17% at typical, 20% at slow and 27% at fast (largest over smallest), most of it at the lowest codes, where leakage adds to it.
 
-With mismatch at typical (8 samples), adjacent codes differ by 1.146 to 1.629, code 0 runs at 475 to 1684 Hz, code 31 at 18.9 to 21.6 MHz, and the sigma of ln f at code 15 is 0.25. Eight samples give that sigma to about a quarter: the eight samples of the earlier sign-off runs gave 0.39, and at code 15 the samples moved by 0.3% to 42% when release timer a gained its units, which we read as new draws of the kit's mismatch. The diode is modelled with its spread from sample to sample about three times too wide (design note on the diode's mismatch), so the real spread should be smaller. The duty cycle of a sample can sit between 36% and 67% at the low codes.
+With mismatch at typical (8 samples), adjacent codes differ by 1.138 to 1.554, code 0 runs at 632 to 1395 Hz, code 31 at 19.6 to 21.9 MHz, and the sigma of ln f at code 15 is 0.23. Eight samples give that sigma to about a quarter. The samples are new draws of the kit's mismatch whenever the replica block gains devices, and the eight before the supply-rise hold gave 0.25, the eight before the cascoded release timer 0.39. The diode is modelled with its spread from sample to sample about three times too wide (design note on the diode's mismatch), so the real spread should be smaller. The duty cycle of a sample can sit between 30% and 73% at the low codes.
 
 At the crossings of the supply, temperature and passive corners (make crossings on the circuit of commit 21839a2, extracted ring, doc/crossings.md) every block works and every limit holds. The top code runs at 11.15 MHz or more, least with slow transistors and low resistors at 1.62 V and 70 C, and every start settles within 3 periods. After a 20 us supply ramp with en tied high, the top code starts 16 to 24 us after the supply is up and is settled from its first period, and every ramp case at codes 0 and 31 starts within 2 periods and ends within 0.13% of the reset case (ramp bench at slow and fast, commit 21839a2, extracted ring; design note on the release timer's spread). A ramp slower than about 2 V in 100 us is not held, so the ring can start before the supply is up and its clock then follows the supply. Where the clock must not run during such a ramp, hold en low until the supply is up.
 
 Start-up from en is the release delay plus a period or two. The release design run (code 31, ladder, mux and replica on their schematics, extracted ring) gave a release 15.1 us after en at typical, 18.2 us at slow and 11.6 us at fast (commit 21839a2). At code 0, where timer b waits for vbiasp, the first rising edge came 0.65 ms after en at typical, and the first three periods ran 8.7%, 2.2% and 0.4% slow before the clock settled to within 0.01% (single-code run of the sweep bench to the sixteenth edge, extracted ring). From the fifth period on, the clock has settled: running on to the sixteenth edge moves no frequency by more than 0.122% (make records at codes 0, 4, 13, 21 and 31, typical and fast, extracted ring; design note on the settled clock and time step). The sweep figures here are taken over the fifth to seventh periods.
 
-![Frequency, ring energy per cycle and the macro's energy per cycle against code at the three corners, from the sweep tables of the sign-off run of commit 3d47c22 (extracted ring), drawn by python3 -m devtick.plot_sweep](plots/sweep.png)
+![Frequency, ring energy per cycle and the macro's energy per cycle against code at the three corners, from the sweep tables of the sign-off run of commit e3b286b (extracted ring), drawn by python3 -m devtick.plot_sweep](plots/sweep.png)
 
 ## Trim procedure
 
@@ -72,16 +72,16 @@ Start-up from en is the release delay plus a period or two. The release design r
 
 | Target | Reference | target | Trim time | Settling per probe | Trimmed over target, model at 27 C: typical, slow, fast |
 |---|---|---|---|---|---|
-| 32 kHz | 32 kHz | 32 | 5.8 ms | 62 us | 1.457, 1.274, 1.319 (codes 8, 7, 8) |
-| 100 kHz | 32 kHz | 100 | 5.8 ms | 62 us | 1.021, 1.035, 1.158 (codes 10, 9, 11) |
-| 1 MHz | 1 MHz | 32 | 184 us | 2 us | 1.283, 1.222, 1.097 (codes 17, 15, 18) |
-| 10 MHz | 1 MHz | 320 | 184 us | 2 us | 1.160, 1.009, 1.058 (codes 26, 24, 27) |
+| 32 kHz | 32 kHz | 32 | 5.8 ms | 62 us | 0.992, 1.376, 1.282 (codes 7, 7, 8) |
+| 100 kHz | 32 kHz | 100 | 5.8 ms | 62 us | 1.028, 1.097, 1.116 (codes 10, 9, 11) |
+| 1 MHz | 1 MHz | 32 | 184 us | 2 us | 1.259, 1.168, 1.053 (codes 17, 15, 18) |
+| 10 MHz | 1 MHz | 320 | 184 us | 2 us | 1.156, 1.004, 1.048 (codes 26, 24, 27) |
 
 The trim time counts the five probes of 36 reference cycles and the four cycles that start and done take. When every probe fails, a sixth window on code 31 adds 36 cycles (6.9 ms at a 32 kHz reference, 220 us at 1 MHz), and miss then says that even code 31 runs below the target: the trimmed code is 31 and the clock is slow. The 32 kHz and 100 kHz figures are trims of the model by devtick_trim in Icarus (model bench, rows trim_32k and trim_100k), and the 1 MHz and 10 MHz figures are the lowest model code that reaches the target, which is what the search returns. All come from the model bench's fits at each corner's process and supply at 27 C in the sign-off run (model runs at typical, slow and fast at 27 C, extracted ring).
 
 ### Accuracy after trim
 
-A code trimmed at 27 C keeps its code when supply and temperature move, so the clock follows the ring's own sensitivity. On the model, trimmed at 27 C and run at the ends of each range (make model-drift on commit 3d47c22, model bench fits, extracted ring):
+A code trimmed at 27 C keeps its code when supply and temperature move, so the clock follows the ring's own sensitivity. On the model, trimmed at 27 C and run at the ends of each range (make model-drift on commit 3d47c22, model bench fits, extracted ring). That run used the model's law of the time, with one slope factor for the feed current, and has not been run again on the present law:
 
 | Corner | Run at | 32 kHz (code) | 100 kHz | 1 MHz | 10 MHz |
 |---|---|---|---|---|---|
@@ -96,13 +96,13 @@ The transistor runs behind the same fits give moves within 6.2 points of these e
 
 The settling cycles must cover the bias after a code step. At a 1 MHz reference 2 us covers vbiasn from the middle codes up. Below code 8 only vbiasn matters, and a 32 kHz reference gives 62 us. At the fast corner a search that steps from below code 8 to 8 or above before the release's second timer has run holds the ring in reset until it has, so a search should start at least 100 us after en. The trimmed code lands between 31/32 and 2.06 times the target for a step of at most 2.0 between codes.
 
-On transistors, the trim bench (trim logic in d_cosim, 1 MHz reference, target 32, 220 us, extracted ring) trims to 1.301 times the target at typical, 1.070 at slow and 1.314 at fast (rows trim_1m and trim_1m_corners, sign-off run).
+On transistors, the trim bench (trim logic in d_cosim, 1 MHz reference, target 32, 220 us, extracted ring) trims to 1.288 times the target at typical, 1.056 at slow and 1.305 at fast (rows trim_1m and trim_1m_corners, sign-off run).
 
 ## Model
 
-model/devtick_model.sv is a real-number SystemVerilog model of the ring for system simulation. It drives osc at the frequency of the selected code while en is high and holds it low otherwise, and gives the ring's energy per cycle and the macro's supply power at that code. Its parameters are fitted at each corner to transistor runs of the bias chain and the whole macro (model bench, design note on the model and its fit), and model/devtick_typ.params holds the typical corner's. Its frequency agrees with the transistors to within 11.3% at typical, 15.5% at slow (0 C) and 10.5% at fast over all 32 codes, against the specification's 20% (model bench in the sign-off run, extracted ring). At slow and 0 C one EKV slope cannot follow the kit's nfet over the whole ladder, and the fit to the chain's own feed current is already about 15% off there (design note on the model and its fit).
+model/devtick_model.sv is a real-number SystemVerilog model of the ring for system simulation. It drives osc at the frequency of the selected code while en is high and holds it low otherwise, and gives the ring's energy per cycle and the macro's supply power at that code. Its parameters are fitted at each corner to transistor runs of the bias chain and the whole macro (model bench, design note on the model and its fit), and model/devtick_typ.params holds the typical corner's. Its frequency agrees with the transistors to within 14.5% at typical, 10.7% at slow (0 C) and 14.8% at fast (70 C), each code predicted by the model fitted to the other 31 codes, against the specification's 20% (model bench in the sign-off run, extracted ring). Fitted to all 32 codes it is within 10.3%, 8.2% and 8.9%. The feed current's slope factor rises with the gate, because one slope factor could not follow the kit's nfet over the whole ladder at 0 C, and the feed law is within 1.6%, 5.0% and 1.5% of the bias chain's own currents (design note on the model and its fit).
 
-![The model against the transistors at the three corners, and its error code by code, from the model bench runs of the sign-off run of commit 3d47c22 (extracted ring), drawn by python3 -m devtick.plot_model](plots/model.png)
+![The model against the transistors at the three corners, and the error of the fit to all 32 codes code by code, from the model bench runs of the sign-off run of commit e3b286b (extracted ring), drawn by python3 -m devtick.plot_model](plots/model.png)
 
 ## Area
 

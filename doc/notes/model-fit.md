@@ -20,7 +20,7 @@ The bench's frequency error (model.freq_error_pct, row model_error) is held out.
 
 ## Agreement
 
-Worst errors over the 32 codes, refitted with `devtick.model_refit` to the transistor tables of the sign-off run of commit bb63319 (extracted ring, model bench at reltol 1e-4):
+Worst errors over the 32 codes, from the model bench in the sign-off run of commit e3b286b (extracted ring). Refitting the transistor tables of the sign-off run of commit bb63319 with `devtick.model_refit` gives the same figures to the digits shown.
 
 | Corner | Held out | Fit to all codes | Feed law | n, n' |
 |---|---|---|---|---|
@@ -30,7 +30,7 @@ Worst errors over the 32 codes, refitted with `devtick.model_refit` to the trans
 | slow, 27 C | 12.60% (code 31) | 9.57% | 4.11% | 1.625, 0.724 per V |
 | fast, 27 C | 16.53% (code 31) | 10.71% | 1.89% | 1.467, -0.039 per V |
 
-Code 31 is the worst held-out code at every corner, because only code 31 reads the top segment, so its tap lies beyond the others and tfix is set by codes 28 to 30 alone. The mux with two taps crossed, the planted fault of row model_error, reads 49.9%, 52.1% and 36.4% held out at typical, slow and fast (the same run's fault tables).
+Code 31 is the worst held-out code at every corner, because only code 31 reads the top segment, so its tap lies beyond the others and tfix is set by codes 28 to 30 alone. The mux with two taps crossed, the planted fault of row model_error, reads 49.9%, 52.1% and 36.4% held out at typical, slow and fast (its fault tables in the sign-off run of commit bb63319, refitted).
 
 ### Attempts at the held-out figure
 
