@@ -382,5 +382,5 @@ The whole macro, with the model, the logic bench and the flow, was then reviewed
      - The main job was silent for 3.5 minutes and gave no count of codes, its plot and table named neither the extracted ring nor the conditions, and the energy axis labelled only 10 and 100 pJ. It ran the 32 codes on one core.
      - minor
      - A start line with the conditions, a line for each code with the count done and the time since the start, and a line in each quiet minute. The table and plot are headed by the conditions and views, and 1, 2 and 5 are labelled in each decade. The codes are split over one ngspice run a free core.
-     - tests/test_sweep_job.py, tests/test_plot_sweep.py; make sweep at typical on one core and on four (the job of commit e92fb8f, bench of commit bb63319)
-     - 32.2 and 10.8 minutes on a shared machine, and every record of the split runs is byte for byte that of the single run and of the sign-off sweep of commit bb63319
+     - tests/test_sweep_job.py, tests/test_plot_sweep.py; make sweep at typical on 8 cores (commit 2e030e8), and on one core and four (the job of commit e92fb8f, bench of commit bb63319)
+     - 4.2 minutes on 8 cores, the first code line at 1:22; 32.2 and 10.8 minutes on one and four on a shared machine. Every record of the split runs is byte for byte that of the single run and of the sign-off sweeps of commits bb63319 and e3b286b

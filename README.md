@@ -67,7 +67,7 @@ On a fresh machine of this kind (ngspice 45, Icarus Verilog, OpenROAD, Yosys and
 | The feed currents that the bias chain sets; the ring's release after en; the supply currents with en low (design runs with no row, at every corner) | `signoff sim signoff/devtick.toml bias`, `... release`, `... disabled` |
 | The model against the transistors, from a run folder of the model bench at all three corners | `python3 -m devtick.plot_model FOLDER/spec doc/plots/model.png` |
 
-`make sweep` draws the ring first when build/layout/cero_ring.gds is missing. It then runs the 32 codes in one ngspice run a free core (at most 16), each run on every Nth code, and `make sweep JOBS=4` sets the number. At typical it took 32.2 minutes on one core and 10.8 minutes on four while the machine was shared (the job of commit e92fb8f on the bench of commit bb63319, whose step limits the bench has again). Each code starts from reset, so the records of the split runs are byte for byte those of the single run. The job starts with a line that gives the corner's process, supply and temperature. It then prints a line for each code as ngspice finishes it, with the count of codes done and the time since the start, and a line in every minute in which no code ends. It ends with the table, headed by the conditions and by what was simulated (the extracted ring, and the ladder, mux and replica from their schematics), and writes build/sweep.typ.csv and build/sweep.png. `make sweep CORNER=slow` runs another corner, and `CORNER=typ,slow,fast` runs all three into one plot. `make test` runs every pytest, which includes the Icarus bench of the trim logic (`make logic`) and a d_cosim deck of the logic in ngspice.
+`make sweep` draws the ring first when build/layout/cero_ring.gds is missing. It then runs the 32 codes in one ngspice run a free core (at most 16), each run on every Nth code, and `make sweep JOBS=4` sets the number. At typical it took 4.2 minutes on 8 cores with nothing else running (commit 2e030e8), and 32.2 minutes on one core and 10.8 minutes on four while the machine was shared (the job of commit e92fb8f on the bench of commit bb63319, whose step limits the bench has again). Each code starts from reset, so the records of the split runs are byte for byte those of a single run and of the sign-off sweep. The job starts with a line that gives the corner's process, supply and temperature. It then prints a line for each code as ngspice finishes it, with the count of codes done and the time since the start, and a line in every minute in which no code ends. It ends with the table, headed by the conditions and by what was simulated (the extracted ring, and the ladder, mux and replica from their schematics), and writes build/sweep.typ.csv and build/sweep.png. `make sweep CORNER=slow` runs another corner, and `CORNER=typ,slow,fast` runs all three into one plot. `make test` runs every pytest, which includes the Icarus bench of the trim logic (`make logic`) and a d_cosim deck of the logic in ngspice.
 
 ## Sign-off
 
