@@ -66,6 +66,16 @@ def sweep_code(path, vdd, periods=SWEEP_PERIODS, stop_edges=SWEEP_STOP_EDGES):
     return figures
 
 
+def write_sweep_table(path, codes):
+    """The sweep table that the plot reads, from every code's figures in code order."""
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["code", "f_hz", "epc_pj", "p_uw", "duty_pct"])
+        for code, figures in enumerate(codes):
+            writer.writerow([code, f"{figures.frequency:.7g}", f"{figures.energy * 1e12:.7g}",
+                             f"{figures.power * 1e6:.7g}", f"{figures.duty:.5g}"])
+
+
 def sweep(directory, vdd):
     codes = [sweep_code(sweep_record(directory, code), vdd) for code in range(CODES)]
     frequencies = [figures.frequency for figures in codes]
@@ -80,12 +90,7 @@ def sweep(directory, vdd):
     epc_100k = energies[code_100k]
     worst = max(energies[0], epc_100k, energies[code_10m])
 
-    with open(directory / "sweep_table.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["code", "f_hz", "epc_pj", "p_uw", "duty_pct"])
-        for code in range(CODES):
-            writer.writerow([code, f"{frequencies[code]:.7g}", f"{energies[code] * 1e12:.7g}",
-                             f"{powers[code] * 1e6:.7g}", f"{duties[code]:.5g}"])
+    write_sweep_table(directory / "sweep_table.csv", codes)
 
     return [
         ("f_bottom_khz", frequencies[0] / 1e3),

@@ -2,7 +2,6 @@
 python3 -m devtick.sweep_job [--corner typ] [--jobs N]."""
 
 import argparse
-import csv
 import os
 import re
 import signal
@@ -15,7 +14,7 @@ from typing import NamedTuple
 
 from devtick import plot_sweep
 from devtick.measure import MeasureError
-from devtick.post import CODES, SWEEP_PERIODS, PostError, sweep_code, sweep_record
+from devtick.post import CODES, SWEEP_PERIODS, PostError, sweep_code, sweep_record, write_sweep_table
 from devtick.wrdata import WaveformError
 
 CONFIG = Path("signoff/devtick.toml")
@@ -208,15 +207,8 @@ class Watcher:
         return "\n".join(lines)
 
     def write_csv(self, path):
-        """The columns and digits of the sign-off run's sweep_table.csv, which the plot reads."""
         path.parent.mkdir(parents=True, exist_ok=True)
-        with open(path, "w", newline="") as handle:
-            writer = csv.writer(handle)
-            writer.writerow(["code", "f_hz", "epc_pj", "p_uw", "duty_pct"])
-            for code in range(CODES):
-                figures = self.results[code]
-                writer.writerow([code, f"{figures.frequency:.7g}", f"{figures.energy * 1e12:.7g}",
-                                 f"{figures.power * 1e6:.7g}", f"{figures.duty:.5g}"])
+        write_sweep_table(path, [self.results[code] for code in range(CODES)])
 
 
 def simulate(command, watchers, out, started):
