@@ -70,6 +70,19 @@ flow:
 	flow/run.sh
 	python3 -m devtick.flow_report
 
+.PHONY: long
+
+# outside CI: the project's own rows that take too long for it (the transistor-level trim at every
+# corner, the low codes at the fast corner with mismatch), signed off by signoff, whose verdict and
+# table go to doc/records/long.md whether they pass or fail
+long: layout cosim
+	@mkdir -p build doc/records
+	-signoff run signoff/long/devtick_long.toml 2>&1 | tee build/long.signoff.log
+	{ echo "# Long runs"; echo; \
+	  echo "Written by make long from signoff run signoff/long/devtick_long.toml, on commit $$(git rev-parse --short HEAD)."; \
+	  echo; cat build/signoff/devtick_long/spec/table.md; echo; \
+	  echo "Verdict: $$(tail -n 1 build/long.signoff.log)"; } > doc/records/long.md
+
 .PHONY: model-drift
 
 # outside CI: the model bench at typical over the supply range and at slow and fast over temperature,

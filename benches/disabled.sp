@@ -1,5 +1,4 @@
-* disabled: supply currents with en held low, at the bottom and top codes; the bench's 100 nA bias
-* source draws from vdd and is taken out of the core figure
+* disabled: supply currents with en held low at the bottom and top codes, the bench's bias current apart
 .include $ROOT/circuits/devtick_analog.spice
 .include $ROOT/benches/fixture.inc
 
@@ -15,19 +14,24 @@ vsel2 sel2s 0 {vdd*(floor(code/4)%2)}
 vsel3 sel3s 0 {vdd*(floor(code/8)%2)}
 vsel4 sel4s 0 {vdd*(floor(code/16)%2)}
 
-.save i(vdd) i(vring)
-
 .control
+* Nothing moves with en low, so an operating point gives the settled currents. The 100 nA bias
+* source draws from vdd and is taken out of the core figure.
+let idle_max = 0
 foreach code 0 31
   alterparam code = $code
   reset
-  * 100 us with en low; the currents are read over the last 50 us
-  tran 100n 100u 0 100n
-  meas tran core avg i(vdd) from=50u to=100u
-  meas tran ring avg i(vring) from=50u to=100u
-  let core_na = (-core - 100e-9) * 1e9
-  let ring_na = -ring * 1e9
-  echo "code $code: core_na = $&core_na, ring_na = $&ring_na"
+  op
+  let core_na = (-i(vdd) - 100e-9) * 1e9
+  let ring_na = -i(vring) * 1e9
+  let idle = core_na + ring_na
+  echo "core_na_c$code = $&core_na"
+  echo "ring_na_c$code = $&ring_na"
+  if idle > idle_max
+    let idle_max = idle
+  end
+  destroy all
 end
+echo "idle_na = $&idle_max"
 .endc
 .end

@@ -15,7 +15,7 @@ vsel4 sel4 0 {vdd*(floor(code/16)%2)}
 
 xladder ibias 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 bias_ladder
 xmux t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 ibias sel0 sel1 sel2 sel3 sel4 vdd 0 vbn_mux tap_mux
-xreplica vbn_mux t0 t16 sel3 sel4 en vdd 0 vbiasn vbiasp pfeed_off en_r en_rb bias_replica
+xreplica vbn_mux t0 t16 en vdd 0 vbiasn vbiasp en_r en_rb bias_replica
 
 * one nfet feed with its drain at half the supply, as in a ramp
 vdn dn 0 {vdd/2}

@@ -4,16 +4,24 @@
 
 .param code=0
 
-* run controls: stop_edges 4, 6, 8 or 16 (16 doubles the run, to show that the clock has settled; the
-* first three periods after the release run up to 9% slow while vbiasp settles),
-* step_scale 2 halves every step limit, record_codes 1 runs only codes 0, 4, 13, 21 and 31,
-* code_first and code_stride pick every code_stride-th code from code_first, for runs side by side
-.param stop_edges=8 step_scale=1 record_codes=0 code_first=0 code_stride=1
+* run controls: stop_edges 2, 4, 6, 8 or 16 for the codes from 100 kHz up (16 doubles the run, to
+* show that the clock has settled; the first three periods after the release run up to 9% slow there
+* while vbiasp settles), sample_edges the same for a mismatch sample, low_edges for the codes below
+* 100 kHz, which are settled from their first period, step_scale 2 halves every step limit,
+* record_codes 1 runs only codes 0, 4, 13, 21 and 31, code_first and code_stride pick every
+* code_stride-th code from code_first, code_last ends the list there, and period_carry 1 sizes the
+* step limit from the code before
+.param stop_edges=8 sample_edges=4 low_edges=2 step_scale=1 record_codes=0 code_first=0 code_stride=1 code_last=31 period_carry=1
 .csparam stop_edges={stop_edges}
+.csparam sample_edges={sample_edges}
+.csparam low_edges={low_edges}
+.csparam mismatch_run={MC_MM_SWITCH}
 .csparam step_scale={step_scale}
 .csparam record_codes={record_codes}
 .csparam code_first={code_first}
 .csparam code_stride={code_stride}
+.csparam code_last={code_last}
+.csparam period_carry={period_carry}
 
 * supplies: ring and its buffers apart from everything else
 vdd   vdd      0 {vdd}
@@ -35,9 +43,10 @@ set numdgt=12
 if record_codes > 0
   compose codes values 0 4 13 21 31
 else
-  let codes = code_first + code_stride * vector(floor((32 - code_first + code_stride - 1) / code_stride))
+  let codes = code_first + code_stride * vector(floor((code_last - code_first + code_stride) / code_stride))
 end
 let index = 0
+let carried = 0
 while index < length(codes)
   let k = codes[index]
 
@@ -47,12 +56,6 @@ while index < length(codes)
     let guess = 2e6 * 1.2^(k - 16)
   end
 
-  * The release timers hold the ring for up to 40 us at the corners, and a mismatch sample can run
-  * the low codes up to twenty times slower than the guess (design note on the mismatch steps). The
-  * stop at the last edge ends every healthy run well before tstop.
-  let tstop = 200e-6 + 40e-3 * 0.7^k + 3 * stop_edges / guess
-  alterparam code = $&k
-
   * chgtol 1e-16 below code 7 and 1e-15 from code 7 up, reltol 1e-4 at every code (design notes on the
   * simulator's tolerances and on reset). reset puts back the options of the deck and its header, so both
   * are set again after every reset.
@@ -61,14 +64,43 @@ while index < length(codes)
     let charge_tolerance = 1e-16
   end
 
+  * Below 100 kHz the first period is settled (design note on the settled clock and time step). A
+  * mismatch sample is judged on the ratios of adjacent codes alone, which the slow first periods
+  * above 100 kHz move alike (design note on CI time).
+  let edges = stop_edges
+  if mismatch_run > 0
+    let edges = sample_edges
+  end
+  if guess < 1e5
+    let edges = low_edges
+  end
+
+  * The release timers hold the ring for up to 40 us at the corners, and a mismatch sample can run
+  * the low codes up to twenty times slower than the guess (design note on the mismatch steps). The
+  * stop at the last edge ends every healthy run well before tstop.
+  let tstop = 200e-6 + 40e-3 * 0.7^k + 3 * edges / guess
+  alterparam code = $&k
+
   * The low codes need a step of at most about a 1000th of the period, or single periods come out
-  * up to 20% short, and a 500th moved mismatch samples by up to 1.3% (design notes on the settled
+  * up to 20% short, and a 500th moved mismatch samples by up to 10.6% (design notes on the settled
   * clock and time step and on CI time). This rests on trtol 1, to which ngspice pins it for the edge
   * counter's XSPICE devices. A mismatch sample can run twenty times slower than the guess, so below
   * 100 kHz a coarse run to the second edge measures the period first. From 100 kHz up the limit is
   * 10 ns, which gives the frequency of 2 ns to five digits at codes 13 and 31.
   let tmax = 10e-9
+  let coarse_run = 0
   if guess < 1e5
+    let coarse_run = 1
+  end
+
+  * With period_carry the step limit comes from the period of the code before, halved, so that it stays
+  * at a 1000th of the period or less for any step up to the specification's 2.0, and the coarse run is
+  * left out after the first code.
+  if coarse_run > 0 and period_carry > 0 and carried > 0
+    let coarse_run = 0
+    let tmax = carried / 2000
+  end
+  if coarse_run > 0
     reset
     option chgtol=$&charge_tolerance reltol=1e-4
     delete all
@@ -91,20 +123,35 @@ while index < length(codes)
   reset
   option chgtol=$&charge_tolerance reltol=1e-4
   delete all
-  if stop_edges > 8
+  if edges > 8
     stop when v(seen16) > 0.5
   else
-    if stop_edges > 6
+    if edges > 6
       stop when v(seen8) > 0.5
     else
-      if stop_edges > 4
+      if edges > 4
         stop when v(seen6) > 0.5
       else
-        stop when v(seen4) > 0.5
+        if edges > 2
+          stop when v(seen4) > 0.5
+        else
+          stop when v(seen2) > 0.5
+        end
       end
     end
   end
   tran $&tmax $&tstop 0 $&tmax
+  if period_carry > 0
+    let half = v(mid)[0]
+    let first = 0
+    let second = 0
+    meas tran first when v(clk)=$&half rise=1
+    meas tran second when v(clk)=$&half rise=2
+    let carried = 0
+    if second > first
+      let carried = second - first
+    end
+  end
 
   if k < 10
     set fname = sweep_0{$&k}.dat

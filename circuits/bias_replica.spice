@@ -1,5 +1,5 @@
-* bias_replica: enable gating, pfet replica for vbiasp, pfet feed cut and delayed ring release
-.subckt bias_replica vbn_mux vdiode vcas sel3 sel4 en vdd vss vbiasn vbiasp pfeed_off en_r en_rb
+* bias_replica: enable gating, feed replica for vbiasp and delayed ring release
+.subckt bias_replica vbn_mux vdiode vcas en vdd vss vbiasn vbiasp en_r en_rb
 
 * enable buffers
 xip0  enb     en        vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -12,53 +12,18 @@ xsn   vbn_mux eni       vbiasn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xsp   vbn_mux enb       vbiasn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpd   vbiasn  enb       vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* pfet feeds off at codes 0 to 7 where a pfet feed leaks more than the nfet feed carries there, as
-* at the fast corner. The detector sets 4 pfet feed units with their gates at vdd against 4 diode
-* units: at typical and slow a pfet leaks 15 pA or less against about 200 pA, at the fast corner
-* 1 to 2 nA against 300 pA, so node leak sits near a rail at every corner and the gate after it
-* draws no crowbar current. Below code 8 with mismatch, the pfet half rescues a weak nfet feed, so
-* the feeds are opened only where the leakage demands it (design note on the fast corner).
-xlp1  leak    vdd       vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp2  leak    vdd       vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp3  leak    vdd       vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp4  leak    vdd       vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xln1  leak    vdiode    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xln2  leak    vdiode    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xln3  leak    vdiode    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xln4  leak    vdiode    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlip  quiet   leak      vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long: leak sits 0.6 V under vdd at the fast corner
-xlin  quiet   leak      vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* pfeed_off = leaky and code below 8: a three-input nor of quiet, sel3 and sel4
-xfp1  fo1     quiet     vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfp2  fo2     sel3      fo1   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfp3  pfeed_off sel4    fo2   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfn1  pfeed_off quiet   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfn2  pfeed_off sel3    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfn3  pfeed_off sel4    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* nfet replica, 8 feed units in series: an eighth of one feed's current, so that the replica costs
-* little beside the ring at the top codes (design note on the replica current)
-xrn1  vbiasp  vbiasn    rn1   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrn2  rn1     vbiasn    rn2   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrn3  rn2     vbiasn    rn3   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrn4  rn3     vbiasn    rn4   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrn5  rn4     vbiasn    rn5   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrn6  rn5     vbiasn    rn6   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrn7  rn6     vbiasn    rn7   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrn8  rn7     vbiasn    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* pfet diode, the same 8 pfet feed units in series
-xrp1  rp1     vbiasp    vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrp2  rp2     vbiasp    rp1   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrp3  rp3     vbiasp    rp2   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrp4  rp4     vbiasp    rp3   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrp5  rp5     vbiasp    rp4   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrp6  rp6     vbiasp    rp5   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrp7  rp7     vbiasp    rp6   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrp8  vbiasp  vbiasp    rp7   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* feed replica: one nfet feed under its input device sinks the current of one pfet path, input device,
+* series device and feed as in the cell, diode-connected at vbiasp. A stack of feed units in place of
+* the single copies set the pfet feed at 0.2 to 0.5 of the nfet feed, and a slow corner settled on
+* 5 pA at code 0 (design note on the replica). The copy draws one feed's current while enabled.
+xrni  rn0     eni       vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ each device as in the cell
+xrnf  vbiasp  vbiasn    rn0   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrpi  rp0     enb       vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrps  rp1     vbiasp    rp0   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrpf  vbiasp  vbiasp    rp1   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * vbiasp pulled to vdd while disabled
-xpu   vbiasp  eni       vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu   vbiasp  eni       vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long: at L 0.15 its leakage fed the replica at the fast corner
 
 * release timer a: 16 diode-matched units, mirrored by long pfets, charge 7.8 fF in about 15 us from
 * enable or power-up (12 us fast, 18 us slow), so that the ladder has settled after vbiasn draws its
@@ -108,12 +73,17 @@ xhh4  ta      rise      hg    vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 a
 xhg   hg      en_rb     vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cwr   rise    vss       1f
 
-* release timer b: 4 pfet feed units at vbiasp charge 32 fF, so it waits for vbiasp from code 8 up
+* release timer b: 4 pfet paths at vbiasp, series device and feed, charge 32 fF, so the release waits
+* for vbiasp at every code
 xbs   tbs     enb       vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbi1  tb      vbiasp    tbs   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbi2  tb      vbiasp    tbs   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbi3  tb      vbiasp    tbs   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbi4  tb      vbiasp    tbs   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbs1  tbx1    vbiasp    tbs   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbi1  tb      vbiasp    tbx1  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbs2  tbx2    vbiasp    tbs   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbi2  tb      vbiasp    tbx2  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbs3  tbx3    vbiasp    tbs   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbi3  tb      vbiasp    tbx3  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbs4  tbx4    vbiasp    tbs   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbi4  tb      vbiasp    tbx4  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbn   tb      enb       vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbc   tb      vss       sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xb1p  tbb     tb        vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -121,18 +91,15 @@ xb1n  tbb     tb        vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 a
 xb2p  tbd     tbb       vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xb2n  tbd     tbb       vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ring reset: en_rb stays high until timer a has run, and timer b too while the pfet feeds are on
+* ring reset: en_rb stays high until both timers have run
 xrbp1 en_rb   tad       vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrbp2 en_rb   tbd       rbp   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrbp3 rbp     pfeed_off vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrbp2 en_rb   tbd       vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrbn1 en_rb   tad       rbn   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrbn2 rbn     tbd       vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrbn3 rbn     pfeed_off vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrtp  en_r    en_rb     vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrtn  en_r    en_rb     vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire loads, schematic estimate: vbiasn, vbiasp and pfeed_off run the length of the ring
+* wire loads, schematic estimate: vbiasn and vbiasp run the length of the ring
 cwn vbiasn vss 5f
 cwp vbiasp vss 5f
-cwf pfeed_off vss 5f
 .ends bias_replica

@@ -18,6 +18,9 @@ CROSSINGS = (
     ("slow_1v98", "ss, 0 C, 1.98 V, res and cap high", "slow", ("vdd=1.98",), BENCHES),
     ("fast_1v62", "ff, 70 C, 1.62 V, res and cap low", "fast", ("vdd=1.62",), BENCHES),
     ("fast_cold", "ff, 0 C, 1.98 V, res and cap low", "fast", ("temp=0",), BENCHES),
+    ("fast_35c", "ff, 35 C, 1.98 V, res and cap low", "fast", ("temp=35",), BENCHES),
+    ("fast_42c", "ff, 42 C, 1.98 V, res and cap low", "fast", ("temp=42",), BENCHES),
+    ("fast_50c", "ff, 50 C, 1.98 V, res and cap low", "fast", ("temp=50",), BENCHES),
     ("slow_res_low", "ss, 0 C, 1.62 V, res and cap low", "slow_res_low", (), BENCHES),
     ("fast_res_high", "ff, 70 C, 1.98 V, res and cap high", "fast_res_high", (), BENCHES),
     ("ramp_slow", "supply ramps at the slow corner", "slow", (), ("ramp",)),
@@ -33,7 +36,11 @@ CHECKS = {
     "startup.start_mode_err_pct": (10, "max"),
     "ramp.start_cycles": (8, "max"),
     "ramp.start_mode_err_pct": (10, "max"),
+    "bias.pfeed_ratio_min": (0.7, "min"),
+    "bias.pfeed_ratio_max": (1.4, "max"),
 }
+# the bias bench's figure at each code (pfeed_ratio_c12 and so on), which its lowest and highest stand for
+PER_CODE = re.compile(r"^bias\.\w+_c\d+$")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 # a line that starts like a figure, which must then read as one
 NAMED = re.compile(r"^\w+\s*=")
@@ -123,6 +130,8 @@ def judge(bench, labels, values):
         key = f"{bench}.{figure}"
         shown_key = f"{key} ({label})" if label else key
         value = values.get((figure, label))
+        if key not in CHECKS and PER_CODE.match(key):
+            continue
         if key not in CHECKS:
             judged.append((shown_key, f"{value:.4g}", "", ""))
         elif value is None:

@@ -16,13 +16,15 @@ from devtick.model_fit import CODES, FitError
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# Ring run: the sweep deck, stopped at the fourth rising edge and measured over the third period,
-# with a step limit of a 600th of the period at the low codes, on four workers side by side, each
-# with every fourth code
-RING_CONTROLS = ".param stop_edges=4 step_scale=0.6 record_codes=0 code_first={first} code_stride={stride}"
-RING_PERIODS = 1
+# Ring run: the sweep deck, stopped at the fourth rising edge from 100 kHz up and measured over the
+# third period, and at the second below, with a step limit of a 600th of the period at the low
+# codes, on eight workers side by side, each with four adjacent codes so that the step limit of one
+# code comes from the period of the code before. Eight workers keep a planted fault's three model
+# runs, which sign-off makes one after another, short.
+RING_BLOCKS = tuple((first, first + 3) for first in range(0, 32, 4))
+RING_CONTROLS = ".param stop_edges={stop_edges} low_edges=2 step_scale=0.6 code_first={first} code_last={last}"
 RING_STOP_EDGES = 4
-RING_WORKERS = 4
+RING_PERIODS = 1
 
 # Model trims: a 32 kHz reference with window 32, targets 32 and 100 (design review R12)
 TRIM_REFERENCE_HZ = 32e3
@@ -52,10 +54,11 @@ def deck_text(text, env, controls=None):
             raise BenchError("the ring deck no longer includes devtick_analog.spice")
         text = text.replace(top, includes + top)
     if controls is not None:
+        # a later .param replaces an earlier one
         line = re.search(r"^\.param stop_edges=.*$", text, re.M)
         if line is None:
             raise BenchError("the ring deck has no run controls line")
-        text = text[:line.start()] + controls + text[line.end():]
+        text = text[:line.end()] + "\n" + controls + text[line.end():]
     if "$SIGNOFF" in text:
         raise BenchError("a placeholder is left in the deck")
     text = text.replace("$ROOT", str(ROOT))
@@ -102,10 +105,16 @@ def read_dc(text):
     return np.array(taps), np.array(feeds)
 
 
+def ring_worker(code):
+    return next(worker for worker, (first, last) in enumerate(RING_BLOCKS) if first <= code <= last)
+
+
 def read_ring(directory, vdd):
-    figures = [post.sweep_code(post.sweep_record(worker_folder(directory, code % RING_WORKERS), code),
-                               vdd, RING_PERIODS, RING_STOP_EDGES)
-               for code in range(CODES)]
+    figures = []
+    for code in range(CODES):
+        edges = post.sweep_edges(code, RING_STOP_EDGES)
+        figures.append(post.sweep_code(post.sweep_record(worker_folder(directory, ring_worker(code)), code), vdd,
+                                       min(RING_PERIODS, edges - 1), edges))
     return (np.array([item.frequency for item in figures]),
             np.array([item.energy for item in figures]),
             np.array([item.power for item in figures]))
@@ -166,9 +175,10 @@ def main():
         dc = run_ngspice(deck_text((ROOT / "benches/model_dc.sp").read_text(), env), directory, "model_dc")
         taps, feeds = read_dc(dc)
         ring = (ROOT / "benches/sweep.sp").read_text()
-        workers = [start_ngspice(deck_text(ring, env, RING_CONTROLS.format(first=worker, stride=RING_WORKERS)),
+        workers = [start_ngspice(deck_text(ring, env, RING_CONTROLS.format(stop_edges=RING_STOP_EDGES, first=first,
+                                                                           last=last)),
                                  worker_folder(directory, worker), "model_ring")
-                   for worker in range(RING_WORKERS)]
+                   for worker, (first, last) in enumerate(RING_BLOCKS)]
         for worker in workers:
             finish_ngspice(*worker)
         frequencies, energies, powers = read_ring(directory, vdd)

@@ -33,9 +33,24 @@ def _measured(path, function, *args, **options):
 # sweep
 
 SWEEP_PERIODS = 3
-# the deck stops at the eighth rising edge, or at the sixteenth when it doubles the run, so the
-# three periods measured come after the three that vbiasp's settling slows
+# From 100 kHz up the deck stops at the eighth rising edge, or at the sixteenth when it doubles the
+# run, so the three periods measured come after the three that vbiasp's settling slows. A mismatch
+# sample, judged on adjacent ratios alone, stops at the fourth. Below 100 kHz, from code 0 to code 9
+# by the deck's guess of the frequency, the first period is settled and the deck stops at the second
+# edge.
 SWEEP_STOP_EDGES = 8
+SWEEP_SAMPLE_EDGES = 4
+SWEEP_LOW_EDGES = 2
+SWEEP_LOW_CODES = 10
+
+
+def sweep_edges(code, stop_edges=SWEEP_STOP_EDGES, low_edges=SWEEP_LOW_EDGES):
+    """Rising edges at which the deck stops the code's run."""
+    return low_edges if code < SWEEP_LOW_CODES else stop_edges
+
+
+def sweep_periods(edges):
+    return min(SWEEP_PERIODS, edges - 1)
 
 
 class CodeFigures(NamedTuple):
@@ -66,6 +81,12 @@ def sweep_code(path, vdd, periods=SWEEP_PERIODS, stop_edges=SWEEP_STOP_EDGES):
     return figures
 
 
+def code_figures(directory, code, vdd, stop_edges=SWEEP_STOP_EDGES, low_edges=SWEEP_LOW_EDGES):
+    """Figures of one code's record in a sweep run folder, over the periods that the deck's stop allows."""
+    edges = sweep_edges(code, stop_edges, low_edges)
+    return sweep_code(sweep_record(directory, code), vdd, sweep_periods(edges), edges)
+
+
 def write_sweep_table(path, codes):
     """The sweep table that the plot reads, from every code's figures in code order."""
     with open(path, "w", newline="") as handle:
@@ -76,8 +97,20 @@ def write_sweep_table(path, codes):
                              f"{figures.power * 1e6:.7g}", f"{figures.duty:.5g}"])
 
 
+def mismatch_sample():
+    # signoff gives a sample's seed, and an empty one to a run without mismatch
+    return bool(os.environ.get("SIGNOFF_SEED"))
+
+
+def run_stop_edges():
+    """Rising edges at which the deck stopped the codes from 100 kHz up in this run."""
+    if mismatch_sample():
+        return _deck_parameter("sample_edges", SWEEP_SAMPLE_EDGES, top=64)
+    return _deck_parameter("stop_edges", SWEEP_STOP_EDGES, top=64)
+
+
 def sweep(directory, vdd):
-    codes = [sweep_code(sweep_record(directory, code), vdd) for code in range(CODES)]
+    codes = [code_figures(directory, code, vdd, run_stop_edges()) for code in range(CODES)]
     frequencies = [figures.frequency for figures in codes]
     energies = [figures.energy for figures in codes]
     powers = [figures.power for figures in codes]
@@ -109,6 +142,60 @@ def sweep(directory, vdd):
         ("duty_min_pct", min(duties)),
         ("duty_max_pct", max(duties)),
     ]
+
+
+# Part of the sweep, for a short bench: the deck ran codes code_first to code_last and stopped at
+# stop_edges, which signoff passes as parameters. The post takes the list from those, not from the
+# files present, so that a missing record fails.
+def _deck_parameter(name, default=None, top=CODES - 1):
+    variable = f"SIGNOFF_{name.upper()}"
+    text = os.environ.get(variable)
+    if not text:
+        if default is None:
+            raise PostError(f"{variable} is not set, so the codes that ran are unknown (the rows set {name})")
+        return default
+    try:
+        value = float(text)
+    except ValueError:
+        raise PostError(f"{variable} is '{text}', not a number") from None
+    if not (value.is_integer() and 0 <= value <= top):
+        raise PostError(f"{variable} is '{text}', not a whole number from 0 to {top}")
+    return int(value)
+
+
+def part_codes():
+    first = _deck_parameter("code_first", 0)
+    last = _deck_parameter("code_last")
+    stride = _deck_parameter("code_stride", 1)
+    if stride != 1:
+        raise PostError(f"code_stride is {stride}, and adjacent ratios need every code")
+    if last <= first:
+        raise PostError(f"codes {first} to {last}: two codes or more are needed for a ratio")
+    return range(first, last + 1)
+
+
+def sweep_part(directory, vdd):
+    codes = part_codes()
+    stop_edges = run_stop_edges()
+    low_edges = _deck_parameter("low_edges", SWEEP_LOW_EDGES, top=64)
+    for name, value in (("stop_edges", stop_edges), ("low_edges", low_edges)):
+        if value < 2:
+            raise PostError(f"{name} is {value}, and a period needs two edges")
+    figures = [code_figures(directory, code, vdd, stop_edges, low_edges) for code in codes]
+    frequencies = [item.frequency for item in figures]
+    duties = [item.duty for item in figures]
+    ratios = measure.adjacent_ratios(frequencies)
+
+    results = [
+        ("step_min", ratios.min()),
+        ("step_max", ratios.max()),
+        ("duty_min_pct", min(duties)),
+        ("duty_max_pct", max(duties)),
+    ]
+    results += [(f"f_khz_{code:02d}", frequency / 1e3) for code, frequency in zip(codes, frequencies)]
+    results += [(f"step_{code:02d}_{code + 1:02d}", ratio) for code, ratio in zip(codes, ratios)]
+    results += [(f"duty_pct_{code:02d}", duty) for code, duty in zip(codes, duties)]
+    return results
 
 
 # clock
@@ -147,6 +234,8 @@ def top(directory, vdd):
 
 STARTUP_FINAL = 4
 STARTUP_STOP_EDGES = 16
+STARTUP_EN_TIME = 1e-6
+STARTUP_RAMP_CASES = ("_powerup", "_ramp20us")
 
 
 def startup(directory, vdd):
@@ -155,6 +244,7 @@ def startup(directory, vdd):
         raise PostError(f"{directory}: no startup_*.dat files")
 
     figures = []
+    times = []
     finals = {}
     for path in paths:
         case = path.stem[len("startup_"):]
@@ -171,7 +261,14 @@ def startup(directory, vdd):
         figures.append((f"start_cycles_{case}", cycles))
         finals[case] = periods[-STARTUP_FINAL:].mean()
 
+        # from en, or from the start of the supply ramp where en is tied high, to the edge that
+        # begins the first settled period
+        start = 0.0 if case.endswith(STARTUP_RAMP_CASES) else STARTUP_EN_TIME
+        times.append((f"start_time_us_{case}", (edges[cycles] - start) * 1e6))
+
     figures.append(("start_cycles", max(value for _, value in figures)))
+    figures.extend(times)
+    figures.append(("start_time_us", max(value for _, value in times)))
 
     # every case must end in the mode of its code's reset case, not with extra edges running
     errors = []
@@ -241,7 +338,7 @@ def trim(directory, vdd):
     ]
 
 
-KINDS = {"sweep": sweep, "clock": clock, "top": top, "startup": startup, "trim": trim}
+KINDS = {"sweep": sweep, "sweep_part": sweep_part, "clock": clock, "top": top, "startup": startup, "trim": trim}
 
 
 def _supply(option):

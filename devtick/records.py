@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from devtick.measure import MeasureError
-from devtick.post import PostError, sweep_code, sweep_record
+from devtick.post import PostError, code_figures
 from devtick.wrdata import WaveformError
 
 CONFIG = "signoff/devtick.toml"
@@ -18,11 +18,12 @@ SUPPLIES = {"typ": 1.8, "fast": 1.98}
 # largest move from the base run, in percent, either sign
 LIMITS = {"double": 0.5, "half_step": 1.0, "half_step_energy": 1.0}
 
-# name, --at settings; the first is the reference that the others are held against
+# name, rising edges at which the deck stops from 100 kHz up and below, --at settings; the first is
+# the reference that the others are held against
 RUNS = (
-    ("base", ("stop_edges=8", "step_scale=1")),
-    ("double", ("stop_edges=16", "step_scale=1")),
-    ("half_step", ("stop_edges=8", "step_scale=2")),
+    ("base", (8, 2), ("stop_edges=8", "low_edges=2", "step_scale=1")),
+    ("double", (16, 4), ("stop_edges=16", "low_edges=4", "step_scale=1")),
+    ("half_step", (8, 2), ("stop_edges=8", "low_edges=2", "step_scale=2")),
 )
 
 
@@ -78,7 +79,7 @@ def main(argv=None):
 
     OUT.mkdir(parents=True, exist_ok=True)
     if not args.read_only:
-        for name, settings in RUNS:
+        for name, _, settings in RUNS:
             print(simulate(name, settings, args.j), flush=True)
 
     print("| Corner | Code | Frequency (Hz) | Doubled run | Half step | Energy (pJ) | Half step |")
@@ -87,7 +88,7 @@ def main(argv=None):
     try:
         for corner, vdd in SUPPLIES.items():
             for code in CODES:
-                figures = {name: sweep_code(sweep_record(folder(name, corner), code), vdd) for name, _ in RUNS}
+                figures = {name: code_figures(folder(name, corner), code, vdd, *edges) for name, edges, _ in RUNS}
                 all_moves.append(moves(figures))
                 print(row(corner, code, figures["base"], all_moves[-1]))
     except (FileNotFoundError, PostError, MeasureError, WaveformError, OSError) as error:

@@ -14,7 +14,7 @@ from typing import NamedTuple
 
 from devtick import plot_sweep
 from devtick.measure import MeasureError
-from devtick.post import CODES, SWEEP_PERIODS, PostError, sweep_code, sweep_record, write_sweep_table
+from devtick.post import CODES, SWEEP_PERIODS, PostError, code_figures, sweep_record, write_sweep_table
 from devtick.wrdata import WaveformError
 
 CONFIG = Path("signoff/devtick.toml")
@@ -31,7 +31,8 @@ MOST_JOBS = CODES // 2
 BUILT_BY = {"build/layout/cero_ring.gds": "make layout"}
 
 LEGEND = (
-    f"Every figure is taken over the last {SWEEP_PERIODS} periods of the code's record.",
+    f"Every figure is taken over the last {SWEEP_PERIODS} periods of the code's record, or over its one "
+    "period below 100 kHz, where the deck stops at the second rising edge.",
     "Ring energy per cycle is the vdd_ring supply alone: the seven cells, their output buffers "
     "and the clock driver into the bench's clock load.",
     "Supply power is vdd_ring plus vdd, and vdd carries the 100 nA bench bias current, "
@@ -179,7 +180,7 @@ class Watcher:
             if not (ended or self._written(code + len(self.folders)) or self._logged(code, logs)):
                 continue
             try:
-                figures = sweep_code(sweep_record(self.folder(code), code), self.vdd)
+                figures = code_figures(self.folder(code), code, self.vdd)
                 text = describe(figures)
             except (PostError, WaveformError, MeasureError) as error:
                 figures, text = None, f" {error}, "

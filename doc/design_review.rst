@@ -172,7 +172,7 @@ The first whole circuit was then read and run by reviewers who had no part in it
      - minor
      - The step limit above 100 kHz is 10 ns; the sweeps, the longest runs, start first. Sweeps now stop at their eighth rising edge, so that they measure a settled clock (L2).
      - the CI run's time
-     - not met: the CI of commit 3d47c22 took 5157 s on 8 cores with nothing else running. Its eleven sweeps alone take about 390 minutes of one core, 49 minutes of the whole machine, and the three attempts so far (tolerances set after every reset, the trims queued first, a shorter run for the model bench) are in the design note on CI time; listed in signoff/pending
+     - not met: the CI of commit 3d47c22 took 5157 s and that of commit e3b286b 5925 s on 8 cores with nothing else running. Their eleven sweeps alone take about 390 minutes of one core, 49 minutes of the whole machine, and the four attempts (tolerances set after every reset, the trims queued first, a shorter run for the model bench, the step limit and integration method) are in the design note on CI time. On the machine of commit 1add011 each ngspice run goes about three times slower, a whole CI would take about five hours against the 7200 s that a CI may take, and that CI was stopped there; the changes measured on it are in the same note. The sweep's codes below 100 kHz now stop at their second edge, a mismatch sample's upper codes at their fourth, the model bench runs adjacent codes on each worker, and the project's trim at slow and fast and the fast-corner samples run in make long; a sweep at a corner now takes 62% of the time points it took, and a sample 52% (design note on CI time, section A shorter CI). A clean-clone CI of commit b178fe7 had ended every run but the trim 99 minutes after its start; the trim, queued late, took it past 7200 s, and the trim and start-up runs are now queued first; listed in signoff/pending
    * - L10
      - At 32 kHz the 100 nA bias current is 90% of the supply energy per cycle.
      - minor
@@ -202,7 +202,7 @@ The first whole circuit was then read and run by reviewers who had no part in it
      - serious
      - Both replica arrays are 8 units in series, an eighth of a feed's current (design note on the replica current).
      - sweep p_uw against code; datasheet
-     - supply power at the code nearest 1 MHz 1.26 uW typical, and the macro's energy per cycle near 10 MHz 1.26 pJ against 1.07 pJ in the ring (sign-off run)
+     - supply power at the code nearest 1 MHz 1.26 uW typical, and the macro's energy per cycle near 10 MHz 1.26 pJ against 1.07 pJ in the ring (sign-off run of commit e3b286b). Undone by A9, whose replica copies one whole feed of each kind so that the pfet feeds follow the nfet feeds; the datasheet gives the supply power at every code
    * - L15
      - With en tied high the supply ramps were not tried beyond 2 us at typical.
      - minor
@@ -270,6 +270,16 @@ Closing the fast corner and the review findings changed the architecture in the 
      - the 20 us supply ramp with en tied high at fast, code 31, where the cascoded timer released the ring at 1.08 V and the clock took about 170 periods to settle (L15)
      - a ramp slower than the hold's threshold, which still releases mid-ramp; a supply step while the ring runs, which the arming device keeps from resetting it; the release after en with the supply up, which the hold's drains on ta lengthened by about 5% before the capacitor was trimmed
      - first edge 36.2, 40.1 and 44.0 us into the 20 us ramp at fast, typical and slow, 0 periods to settle (ramp and startup benches, extracted ring); release after en 15.1, 18.2 and 11.6 us at typical, slow and fast (release design run); startup_mode 0.049% and 0.134% at typical and fast (startup bench, commit 21839a2)
+   * - A9
+     - no pfet feed cut and no leakage detector: the former switch of each pfet feed becomes a series device on vbiasp, and the replica is one copy of the cell's nfet feed path sinking one copy of its pfet path, diode-connected at vbiasp; release timer b charged from four pfet path copies and always waited for; vbiasp's pull-up long
+     - W1 to W4: a detector node between the rails at the fast corner from 38 to 47 C, pfet feeds at 0.2 to 0.53 of the nfet feeds, vbiasp settling on 5 pA at slow code 0, a step of 3.05 at the cut with mismatch
+     - the fast corner's bottom code and span, which the cut had set (pfet leakage); the replica's current at the top codes (L14); the mismatch of a single copy, which now sets every pfet feed; start-up at the low codes, where the release waits for vbiasp
+     - see the sweep, disabled, bias and sweep_low rows in the README (make sweep of the circuit of commit 773c6ee and the sign-off run); a sample whose weak copy let the pull-up at L 0.15 hold vbiasp at 1.95 V released 2.8 ms after en, mended by the long pull-up (design note on the replica)
+   * - A10
+     - input devices of the cell (both kinds, one poly gate) and the pfet series device at L 0.25 in place of 0.5
+     - the slow corner's top codes, where the pfet path reached its ceiling and the step from code 29 to 30 fell to 1.047 on the extracted ring
+     - leakage of an off input device at the fast corner (25 pA pfet, 12 pA nfet, against 0.34 nA in the nfet feed at code 0); the pair's leakage with its gate at vdd (10 pA); DRC and LVS of the ring
+     - slow step_min 1.058 at codes 29 to 30 (make sweep CORNER=slow, extracted ring); cero_ring SIGNOFF PASS with DRC, LVS and ring_epc 0.985, 0.727 and 1.297 pJ at typical, slow and fast
 
 Found while building the model, the logic bench and the flow
 ------------------------------------------------------------
@@ -312,7 +322,7 @@ Found while building the model, the logic bench and the flow
 Review of the whole macro
 -------------------------
 
-The whole macro, with the model, the logic bench and the flow, was then reviewed at commit 521c394 by planting slips and by trying the project as a new user would. Findings W6 to W15 concern verification and the main job, and are below. W1 to W5 (the circuit between the corners) and W16 (the datasheet) are not closed yet.
+The whole macro, with the model, the logic bench and the flow, was then reviewed at commit 521c394 by planting slips, by running the circuit between and around the three corners, and by trying the project as a new user would. W1 to W5 concern the circuit between the corners, W6 to W15 verification and the main job, and they are below. W16 (the datasheet) is not closed yet.
 
 .. list-table::
    :header-rows: 1
@@ -324,6 +334,36 @@ The whole macro, with the model, the logic bench and the flow, was then reviewed
      - Fix
      - Covered by
      - Result
+   * - W1
+     - The leakage detector's node sat between the rails at the fast corner from about 38 to 47 C, where its inverter drew up to 0.55 uA, also with en low.
+     - serious
+     - The detector and the feed cut are gone (A9). A row holds the supply current with en low, bias current apart, at 0, 14, 28, 42, 56 and 70 C at every corner, and a design run sweeps the bias chain's currents and gate inputs over 0 to 70 C in 2 C steps at ff, tt and ss, at 1.62 and 1.98 V (design note on the idle current over temperature).
+     - row disabled_current (disabled bench); design run idle_temp
+     - met: at most 56.8 nA, at fast and 70 C, all leakage, doubling about every 14 C (disabled bench, extracted ring, circuit of commit 773c6ee); no gate input of the bias chain more than 0.33 mV from its rail over the DC sweep at ff, tt and ss, 1.62 and 1.98 V, 0 to 70 C (idle_temp design run, schematic, same circuit)
+   * - W2
+     - The pfet replica did not copy a feed, so the pfet feeds carried 0.2 to 0.53 of the nfet feeds and the nfet half alone set the period.
+     - serious
+     - One copy of each feed path through its real devices sets vbiasp (A9). The bias bench measures both feeds through their real paths at all 32 codes, with rows of the project's own on the pfet-over-nfet ratio (0.7 to 1.4).
+     - rows pfeed_ratio_min and pfeed_ratio_max (bias bench)
+     - not met, pending: 0.66 to 1.62 at typical, 0.34 to 1.38 at slow, 0.83 to 1.96 at fast (bias bench, schematic bias chain). The nfet feed's drain-induced barrier lowering lifts the low codes, and the pfet path's ceiling holds the slow corner's top codes. Three attempts in the design note on the replica
+   * - W3
+     - At slow code 0 vbiasp settled on about 5 pA and the first clock edge came 1.97 ms after en, where the datasheet said a few hundred microseconds.
+     - serious
+     - The copy carries a whole feed current, and timer b waits for vbiasp at every code. The startup bench prints the time from en (or from the start of the supply ramp) to the edge that begins the first settled period, for every case at codes 0 and 31, and the datasheet gives the worst at each corner.
+     - startup bench, figure start_time_us; tests/test_post.py
+     - met: from en to a settled clock at most 237, 411 and 101 us at code 0 and 15.0, 18.1 and 11.6 us at code 31 at typical, slow and fast, over the reset and latch-state cases; with en tied high, 40.1, 43.9 and 36.2 us from the start of a 20 us supply ramp at code 31; settled from the first period in every case but the slow corner's power-up at code 31, which settles from its second (startup bench, all nine cases, extracted ring, circuit of commit 773c6ee); the datasheet gives one wait of 1 ms before a search
+   * - W4
+     - With mismatch at the fast corner the pfet feed cut turned the step from code 7 to 8 into 3.05, and the mismatch rows ran at typical only.
+     - serious
+     - No code boundary changes the cell's feeds any more (A9). A bench of the project's own, sweep_low, runs codes 0 to 12 at the fast corner with the eight fixed-seed samples, with rows on the adjacent-code ratios (1.05 to 2.0) and the duty cycle (40% to 60%).
+     - rows step_min_fast_mismatch, step_max_fast_mismatch, duty_min_fast_mismatch, duty_max_fast_mismatch, in signoff/long/devtick_long.toml (make long, outside CI since the CI time cut)
+     - steps met, 1.308 to 1.334 in all eight samples; duty_min met (41.0%, sample 7); duty_max not met, pending: a sample's duty is offset by a near constant amount at every code, up to 62.1% in sample 2 (sweep_low bench in make long, all eight samples, extracted ring, circuit of commit 773c6ee; design note on the mismatch steps)
+   * - W5
+     - Coupling between consecutive stage tracks differed 17 times in the extracted ring, and each ring node carried as much wiring as device capacitance.
+     - minor
+     - Each track spans only its own drops, in three rows a side, with grounded met4 shields in every slot where tracks face each other, and the twist moved into the dummy beside stage 7 (design note on the stage tracks).
+     - tests/test_layout.py; cero_ring sign-off run; extraction read per stage
+     - consecutive coupling 1.08 to 1.22 fF, ring-node wiring 114 fF against 145 fF, ring_epc at typical 1.094 pJ before the track change, 1.038 pJ after it and 0.985 pJ with the shorter input devices of A10 (extracted, cero_ring sign-off runs, the last on the circuit of commit 773c6ee). Stage 7, which drives the buffers, is now the slowest stage
    * - W6
      - A counting window one reference cycle long (33 cycles, 3% high) passed the logic bench, whose targets lay midway between codes.
      - serious

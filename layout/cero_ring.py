@@ -9,8 +9,8 @@ import gdstk
 
 # device sizes, as in circuits/cero_cell.spice and circuits/cero_ring.spice
 W = 0.42
-L_INPUT = 0.5
-L_SWITCH = 0.5
+L_INPUT = 0.25
+L_SWITCH = 0.25
 L_FEED = 0.15
 L_LATCH = 0.5
 L_RESET_N = 0.15
@@ -28,7 +28,6 @@ ORDER = [4, 3, 5, 2, 6, 1, 7]
 DUMMY_WIDTH = 2.2
 MARGIN = 0.165  # from the cell's left side to its first strip
 FEED_GAP = 0.6
-SWITCH_GAP = 0.9
 PIN_OFFSET = 0.25
 GRID = 0.05
 
@@ -79,7 +78,12 @@ MET3_VIA_END = 0.2
 MET4_WIDTH = 0.34
 MET4_PITCH = 0.64
 MET4_END = 0.2
-TRACK_GAP = 1.0
+TRACK_GAP = 0.6
+ROW_PITCH = 2 * MET4_PITCH
+TRACK_SHIELD_END = 0.5
+TIE_CLEARANCE = 0.7
+TIE_PITCH = 8.0
+CROSSING_PITCH = 1.5
 SHIELD_OVERHANG = 0.2
 SHIELD_VIA_PITCH = 0.96
 RAIL = 0.48
@@ -102,15 +106,14 @@ Y_PSTRIP = Y_UPPER + 0.70
 Y_HEAD_P = Y_PSTRIP + W + 0.35
 Y_VBIASP = Y_HEAD_P + 0.85
 Y_VDD = Y_VBIASP + 0.6
-Y_PFEED_OFF = Y_VDD + RAIL / 2 + 0.16 + MET1_TRACK / 2
-Y_EN_R = Y_PFEED_OFF + MET1_TRACK + 0.16
+Y_EN_R = Y_VDD + RAIL / 2 + 0.16 + MET1_TRACK / 2
 Y_WELL = (Y_LOWER + Y_UPPER) / 2
 Y_TRACK_TOP = Y_VDD + 0.9  # over the switch buses
 Y_TRACK_BOTTOM = Y_LOWER - (Y_TRACK_TOP - Y_UPPER)  # as far below the lower pins as the top tracks are above the upper ones
 
 SPINES = {"vbiasn": (Y_VBIASN, Y_VSS), "vbiasp": (Y_VBIASP, Y_VDD)}
 GUARDS = {"vss": (Y_VBIASN + Y_HEAD_N) / 2, "vdd": (Y_VBIASP + Y_HEAD_P) / 2}
-SWITCHES = {"en_rb": Y_EN_RB, "pfeed_off": Y_PFEED_OFF, "en_r": Y_EN_R}
+SWITCHES = {"en_rb": Y_EN_RB, "en_r": Y_EN_R}
 BUSES = {**{name: y for name, (y, _) in SPINES.items()}, **SWITCHES}
 
 
@@ -254,15 +257,16 @@ def bus_npc(cell, width):
 
 
 def draw_cero_cell(library):
-    """One delay cell. Returns the cell, its width and its ring pins: name -> (x, y) of the via stack to met3."""
+    """One delay cell. Returns the cell, its width, its ring pins (name -> (x, y) of the via stack to met3) and
+    the places of its own met3 drops."""
     cell = library.new_cell("cero_cell")
     x = MARGIN
-    # Bare diffusion beside each feed gate where it faces a latch or switch gate keeps the bias coupling into
-    # the outputs and pfeed_off low. Magic couples poly to poly across diffusion, falling off about as 1/d.
+    # Bare diffusion beside each feed gate where it faces a latch gate keeps the bias coupling into the
+    # outputs low. Magic couples poly to poly across diffusion, falling off about as 1/d.
     p_a = ["outb", ("mrp", L_RESET_P), "vdd", ("m1a", L_INPUT), "pa", ("m2a", L_LATCH), "outb", FEED_GAP,
-           ("mcpa", L_FEED), None, SWITCH_GAP, ("swa", L_SWITCH), "pa"]
+           ("mcpa", L_FEED), None, ("swa", L_SWITCH), "pa"]
     n_a = ["vss", ("m4a", L_INPUT), "na", ("m3a", L_LATCH), "outb", FEED_GAP, ("mcna", L_FEED), "na"]
-    p_b = ["pb", ("swb", L_SWITCH), SWITCH_GAP, None, ("mcpb", L_FEED), FEED_GAP, "out", ("m2b", L_LATCH), "pb",
+    p_b = ["pb", ("swb", L_SWITCH), None, ("mcpb", L_FEED), FEED_GAP, "out", ("m2b", L_LATCH), "pb",
            ("m1b", L_INPUT), "vdd"]
     n_b = ["nb", ("mcnb", L_FEED), FEED_GAP, "out", ("m3b", L_LATCH), "nb", ("m4b", L_INPUT), "vss",
            ("mrn", L_RESET_N), "out"]
@@ -302,9 +306,9 @@ def draw_cero_cell(library):
     for px, py in ((x_in, Y_UPPER), (x_out_gate, Y_UPPER), (x_outb_gate, Y_LOWER), (x_inb, Y_LOWER)):
         mcon(cell, px, py)
 
-    # pfet-only gates: feeds on the vbiasp spine, switch and reset heads short of it
+    # pfet-only gates: feeds and series devices on the vbiasp spine, the reset head short of it
     heads = {}
-    for name, y in (("mrp", Y_HEAD_P), ("mcpa", Y_VBIASP), ("swa", Y_HEAD_P), ("mcpb", Y_VBIASP), ("swb", Y_HEAD_P)):
+    for name, y in (("mrp", Y_HEAD_P), ("mcpa", Y_VBIASP), ("swa", Y_VBIASP), ("mcpb", Y_VBIASP), ("swb", Y_VBIASP)):
         gate_poly(cell, gates[name], p_bottom, y + CONTACT / 2 + POLY_HEAD_END)
         heads[name] = poly_contact(cell, gates[name], y)
         mcon(cell, heads[name], y)
@@ -316,12 +320,10 @@ def draw_cero_cell(library):
         heads[name] = poly_contact(cell, gates[name], y, offset)
         mcon(cell, heads[name], y)
 
-    # switch and reset gates over the spines to their buses on met3; the two feed switches share one drop
-    met1_line(cell, heads["swa"], heads["swb"], Y_HEAD_P, MET1_TRACK)
+    # reset gates over the spines to their buses on met3
     met1_pad(cell, heads["mrp"], Y_HEAD_P)
     met1_pad(cell, heads["mrn"], Y_HEAD_N)
-    for x_head, y_head, bus in ((centre, Y_HEAD_P, "pfeed_off"), (heads["mrp"], Y_HEAD_P, "en_r"),
-                                (heads["mrn"], Y_HEAD_N, "en_rb")):
+    for x_head, y_head, bus in ((heads["mrp"], Y_HEAD_P, "en_r"), (heads["mrn"], Y_HEAD_N, "en_rb")):
         via_up(cell, x_head, y_head)
         via_up(cell, x_head, SWITCHES[bus])
         met3_drop(cell, x_head, y_head, SWITCHES[bus])
@@ -361,7 +363,7 @@ def draw_cero_cell(library):
     mcon(cell, x_outb, Y_LOWER)
 
     # ring pins, each a via stack up to met3; out and outb sit just off the latch gates, clear of the feed
-    # gates and the pfeed_off drop
+    # gates
     met1_pad(cell, x_in, Y_UPPER)
     met1_pad(cell, x_inb, Y_LOWER)
     x_out_pin = x_out_gate + PIN_OFFSET
@@ -369,7 +371,7 @@ def draw_cero_cell(library):
     pins = {"in": (x_in, Y_UPPER), "inb": (x_inb, Y_LOWER), "out": (x_out_pin, Y_UPPER), "outb": (x_outb_pin, Y_LOWER)}
     for px, py in pins.values():
         via_up(cell, px, py)
-    return cell, width, pins
+    return cell, width, pins, [heads["mrp"], heads["mrn"]]
 
 
 def draw_dummy(library):
@@ -447,43 +449,97 @@ def draw_output(library):
     return cell, width, pins, clk
 
 
-def ring_wires(pins):
-    """Stage-to-stage wires in pairs, out to the next stage's in and outb to its inb, crossed from stage 7 to
-    stage 1, where the buffers join. Each wire is its list of drops."""
-    pairs = []
-    for stage in range(1, STAGES + 1):
-        following = stage % STAGES + 1
-        twist = stage == STAGES
-        out = [pins[stage, "out"], pins[following, "inb" if twist else "in"]]
-        outb = [pins[stage, "outb"], pins[following, "in" if twist else "inb"]]
-        if twist:
-            out.append(pins["buffer", "o7"])
-            outb.append(pins["buffer", "o7b"])
-        pairs.append((out, outb))
-    return pairs
+def ring_wires(pins, crossings):
+    """Stage-to-stage wires, out to the next stage's in above the row and outb to its inb below it. Each wire
+    is its node's name, its side and its drops.
+
+    The twist from stage 7 to stage 1 is made in the dummy beside stage 7 (crossings, one x for o7 and one
+    for o7b), where each of the two wires goes through the row on met3 to the other side. Stage 1 then sees
+    its input drops beside its output drops, as every other stage does; with the twist at its pins, the
+    return took less than half the coupling of the other stages. The buffers hang on the wires below the row.
+    """
+    wires = []
+    for stage in range(1, STAGES):
+        following = stage + 1
+        wires.append((f"o{stage}", 1, [pins[stage, "out"], pins[following, "in"]]))
+        wires.append((f"o{stage}b", -1, [pins[stage, "outb"], pins[following, "inb"]]))
+    last = f"o{STAGES}"
+    out_cross, outb_cross = ((x, Y_WELL) for x in crossings)
+    wires.append((last, 1, [pins[STAGES, "out"], out_cross]))
+    wires.append((last, -1, [out_cross, pins[1, "inb"], pins["buffer", "o7"]]))
+    wires.append((last + "b", -1, [pins[STAGES, "outb"], outb_cross, pins["buffer", "o7b"]]))
+    wires.append((last + "b", 1, [outb_cross, pins[1, "in"]]))
+    return wires
 
 
-def place_tracks(pairs, left, right):
-    """Track span and row of each stage, first fit. Every stage gets the longest stage's span, and a stage's
-    out wire and outb wire share span and row."""
-    spans = [(min(x for wire in pair for x, _ in wire), max(x for wire in pair for x, _ in wire)) for pair in pairs]
-    length = max(high - low for low, high in spans) + 2 * MET4_END
-    placed, row_ends = {}, []
-    for index in sorted(range(len(pairs)), key=lambda index: spans[index][1]):
-        low, high = spans[index]
-        earliest = max(high + MET4_END - length, left)
-        for row, end in enumerate(row_ends + [left - TRACK_GAP]):
-            start = max(earliest, end + TRACK_GAP)
-            if start <= low - MET4_END + 1e-6 and start + length <= right + 1e-6:
-                break
-        row_ends[row:row + 1] = [start + length]
-        placed[index] = (row, start, start + length)
+def place_tracks(wires):
+    """Row and span of each wire's track, the lowest free row on its side, in order of the left ends. A track
+    spans only its own drops."""
+    placed, row_ends = {}, {1: [], -1: []}
+    for index in sorted(range(len(wires)), key=lambda index: min(x for x, _ in wires[index][2])):
+        _, side, drops = wires[index]
+        low = min(x for x, _ in drops) - MET4_END
+        high = max(x for x, _ in drops) + MET4_END
+        ends = row_ends[side]
+        row = next((row for row, end in enumerate(ends) if end + TRACK_GAP <= low + 1e-6), len(ends))
+        ends[row:row + 1] = [high]
+        placed[index] = (row, low, high)
     return placed
+
+
+def track_y(side, row):
+    return Y_TRACK_TOP + row * ROW_PITCH if side > 0 else Y_TRACK_BOTTOM - row * ROW_PITCH
+
+
+def merged(spans, gap):
+    joined = []
+    for low, high in sorted(spans):
+        if joined and low <= joined[-1][1] + gap:
+            joined[-1][1] = max(joined[-1][1], high)
+        else:
+            joined.append([low, high])
+    return joined
+
+
+def overlap(first, second):
+    return [(max(a, c), min(b, d)) for a, b in first for c, d in second if min(b, d) > max(a, c)]
+
+
+def shield_spans(tracks, rows):
+    """Met4 shield between rows row and row + 1, wherever a track runs on each side of it, a little past
+    their ends."""
+    spans = {}
+    for row in range(rows - 1):
+        below = merged([(low, high) for track_row, low, high in tracks if track_row <= row], 0)
+        above = merged([(low, high) for track_row, low, high in tracks if track_row > row], 0)
+        wide = [(low - TRACK_SHIELD_END, high + TRACK_SHIELD_END) for low, high in overlap(below, above)]
+        spans[row] = merged(wide, 2 * TRACK_SHIELD_END)
+    return spans
+
+
+def tie_places(low, high, taken, limits):
+    """Places along a shield for its met3 ties to the rail, clear of every other drop on its side. A shield
+    with no room for one is drawn on to the nearest place that has. Returns the places and the shield's ends."""
+    def free(x):
+        return limits[0] <= x <= limits[1] and all(abs(x - other) >= TIE_CLEARANCE for other in taken)
+
+    places = []
+    for step in range(int((high - low - 0.6) / GRID) + 1):
+        x = round(low + 0.3 + step * GRID, 3)
+        if free(x) and (not places or x - places[-1] >= TIE_PITCH):
+            places.append(x)
+    if places:
+        return places, low, high
+    for step in range(1, 200):
+        for x in (round(low + 0.3 - step * GRID, 3), round(high - 0.3 + step * GRID, 3)):
+            if free(x):
+                return [x], min(low, x - 0.3), max(high, x + 0.3)
+    raise ValueError(f"no room for a shield tie near {low:.2f} to {high:.2f}")
 
 
 def draw_ring(path):
     library = gdstk.Library("cero_ring", unit=1e-6, precision=5e-9)
-    cero_cell, pitch, cell_pins = draw_cero_cell(library)
+    cero_cell, pitch, cell_pins, cell_drops = draw_cero_cell(library)
     dummy = draw_dummy(library)
     output, output_width, output_pins, clk = draw_output(library)
     top = library.new_cell("cero_ring")
@@ -492,15 +548,19 @@ def draw_ring(path):
     x = 0.0
     top.add(gdstk.Reference(dummy, (x, 0)))
     x += DUMMY_WIDTH
-    pins = {}
+    pins, taken = {}, {1: [], -1: []}
     for place, stage in enumerate(ORDER):
         origin = x + place * pitch
         top.add(gdstk.Reference(cero_cell, (origin, 0)))
         for name, (px, py) in cell_pins.items():
             pins[stage, name] = (origin + px, py)
+        taken[1].append(origin + cell_drops[0])
+        taken[-1].append(origin + cell_drops[1])
     x += STAGES * pitch
     top.add(gdstk.Reference(dummy, (x, 0)))
+    crossings = (x + DUMMY_WIDTH / 2 - CROSSING_PITCH / 2, x + DUMMY_WIDTH / 2 + CROSSING_PITCH / 2)
     x += DUMMY_WIDTH
+    spine_end = x
     top.add(gdstk.Reference(output, (x, 0)))
     for net, (px, py) in output_pins.items():
         pins["buffer", net] = (x + px, py)
@@ -513,15 +573,37 @@ def draw_ring(path):
         for y, implant in ((Y_VSS, PSDM), (Y_VDD, NSDM)):
             box(top, implant, end, y - TAP_HEIGHT / 2 - IMPLANT, end + sign * IMPLANT, y + TAP_HEIGHT / 2 + IMPLANT)
 
-    # stage wires on met4, out wires above the row and outb wires below it, all of one length, with met3
-    # drops from the pins
-    pairs = ring_wires(pins)
-    for index, (row, low, high) in place_tracks(pairs, MARGIN, width - MARGIN).items():
-        for wire, y in zip(pairs[index], (Y_TRACK_TOP + row * MET4_PITCH, Y_TRACK_BOTTOM - row * MET4_PITCH)):
-            box(top, MET4, low, y - MET4_WIDTH / 2, high, y + MET4_WIDTH / 2)
-            for px, py in wire:
-                square(top, VIA3, px, y, VIA3_SIZE)
-                met3_drop(top, px, py, y)
+    # stage wires on met4 with met3 drops from the pins, out wires above the row and outb wires below it
+    wires = ring_wires(pins, crossings)
+    placed = place_tracks(wires)
+    for _, side, drops in wires:
+        taken[side] += [px for px, _ in drops]
+    for index, (row, low, high) in placed.items():
+        _, side, drops = wires[index]
+        y = track_y(side, row)
+        box(top, MET4, low, y - MET4_WIDTH / 2, high, y + MET4_WIDTH / 2)
+        for px, py in drops:
+            square(top, VIA3, px, y, VIA3_SIZE)
+            met3_drop(top, px, py, y)
+
+    # Shields between the rows, vdd above the row and vss below, so that no two tracks face each other. At
+    # the fold's two ends a stage's input and output wires run side by side for a whole cell, and unshielded
+    # they coupled 3.4 fF where the other stages took 0.5 to 1 fF. The ties land on the spine shields' met2.
+    for side, rail_y in ((1, Y_VDD), (-1, Y_VSS)):
+        tracks = [placed[index] for index in placed if wires[index][1] == side]
+        rows = 1 + max(row for row, _, _ in tracks)
+        for row, spans in shield_spans(tracks, rows).items():
+            y = (track_y(side, row) + track_y(side, row + 1)) / 2
+            for low, high in spans:
+                ties, low, high = tie_places(low, high, taken[side], (DUMMY_WIDTH / 2, spine_end - DUMMY_WIDTH / 2))
+                taken[side] += ties
+                box(top, MET4, low, y - MET4_WIDTH / 2, high, y + MET4_WIDTH / 2)
+                for tie in ties:
+                    square(top, VIA3, tie, y, VIA3_SIZE)
+                    met3_drop(top, tie, rail_y, y)
+                    square(top, VIA2, tie, rail_y, VIA2_SIZE)
+                    box(top, MET2, tie - MET2_PAD_LONG / 2, rail_y - MET2_PAD_SHORT / 2, tie + MET2_PAD_LONG / 2,
+                        rail_y + MET2_PAD_SHORT / 2)
 
     # port labels on met1
     for name, y in [("vss", Y_VSS), ("vdd", Y_VDD), *BUSES.items()]:

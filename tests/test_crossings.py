@@ -81,8 +81,10 @@ def test_known_runs(cases):
         "startup.start_cycles_c00_reset": ("1", "", ""),
         "startup.start_cycles_c31_reset": ("0", "", ""),
         "startup.start_mode_err_pct": ("0.009367", "<= 10", "yes"),
-        "bias.nfeed_over_i0_c0": ("1.851", "", ""),
-        "bias.vbiasn_c0": ("0.4763", "", ""),
+        "bias.pfeed_ratio_max": ("1.21", "<= 1.4", "yes"),
+        "bias.pfeed_ratio_max_code": ("0", "", ""),
+        "bias.pfeed_ratio_min": ("0.7523", ">= 0.7", "yes"),
+        "bias.pfeed_ratio_min_code": ("31", "", ""),
     }
 
 

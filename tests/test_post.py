@@ -252,12 +252,44 @@ def test_sweep_records_of_either_length(tmp_path, capsys, edges):
     assert figures["f_bottom_khz"] == pytest.approx(5.0, rel=1e-5)
 
 
+def write_clock_record(path, rises, end):
+    """A record of one code with the given rising edges and constant supply currents."""
+    time, clock = clock_wave(rises, end)
+    write_wrdata(path, {"time": time, "v(clk)": clock,
+                        "i(vring)": -np.ones_like(time) * 1e-6,
+                        "i(vdd)": -np.ones_like(time) * 1e-7})
+
+
 def test_a_sweep_record_of_four_edges_fails(tmp_path, capsys):
-    # the deck stops at the eighth edge; a record that ends at the fourth is a stalled clock
+    # the deck stops at the eighth edge from 100 kHz up; a record that ends at the fourth is a stalled clock
     frequencies = sweep_frequencies(True)
     write_sweep(tmp_path, frequencies, sweep_energies(1.2e-12, 0.8e-12, 0.9e-12, 9, 22), edges=4)
     code, figures, error = run(capsys, "sweep", tmp_path, "--vdd", "1.8")
     assert code == 1 and "stalled" in error and not figures
+
+
+def test_a_mismatch_sample_stops_at_the_fourth_edge(tmp_path, capsys, monkeypatch):
+    # the same records as above are whole for a sample, which signoff gives a seed
+    frequencies = sweep_frequencies(True)
+    write_sweep(tmp_path, frequencies, sweep_energies(1.2e-12, 0.8e-12, 0.9e-12, 9, 22), edges=4)
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    code, figures, error = run(capsys, "sweep", tmp_path, "--vdd", "1.8")
+    assert code == 0, error
+    assert figures["f_bottom_khz"] == pytest.approx(5.0, rel=1e-5)
+
+    # but three edges are a stalled clock there too
+    write_sweep(tmp_path, frequencies, sweep_energies(1.2e-12, 0.8e-12, 0.9e-12, 9, 22), edges=3)
+    code, figures, error = run(capsys, "sweep", tmp_path, "--vdd", "1.8")
+    assert code == 1 and "needed" in error and not figures
+
+
+def test_a_low_code_record_of_one_edge_fails(tmp_path, capsys):
+    # below 100 kHz the deck stops at the second edge; a record that ends at the first is a stalled clock
+    frequencies = sweep_frequencies(True)
+    write_sweep(tmp_path, frequencies, sweep_energies(1.2e-12, 0.8e-12, 0.9e-12, 9, 22))
+    write_clock_record(tmp_path / "sweep_05.dat", [1e-3], 1.5e-3)
+    code, figures, error = run(capsys, "sweep", tmp_path, "--vdd", "1.8")
+    assert code == 1 and "sweep_05.dat" in error and "1 needed" in error and not figures
 
 
 @pytest.mark.parametrize("code", [0, 17, 31])
@@ -279,12 +311,171 @@ def test_sweep_fails_on_a_stalled_code(tmp_path, capsys, code):
 def test_sweep_needs_three_periods(tmp_path, capsys):
     frequencies = sweep_frequencies(True)
     write_sweep(tmp_path, frequencies, sweep_energies(1.2e-12, 0.8e-12, 0.9e-12, 9, 22))
-    time, clock = clock_wave([1e-3, 2e-3, 3e-3], 3.5e-3)
-    write_wrdata(tmp_path / "sweep_31.dat", {"time": time, "v(clk)": clock,
-                                             "i(vring)": -np.ones_like(time) * 1e-6,
-                                             "i(vdd)": -np.ones_like(time) * 1e-7})
+    write_clock_record(tmp_path / "sweep_31.dat", [1e-3, 2e-3, 3e-3], 3.5e-3)
     code, _, error = run(capsys, "sweep", tmp_path, "--vdd", "1.8")
     assert code == 1 and "sweep_31.dat" in error and "3 needed" in error
+
+
+def test_a_low_code_is_measured_over_its_one_period(tmp_path, capsys):
+    # a record of code 0 stopped at its third edge: the short first period is not the one measured
+    frequencies = sweep_frequencies(True)
+    write_sweep(tmp_path, frequencies, sweep_energies(1.2e-12, 0.8e-12, 0.9e-12, 9, 22))
+    write_clock_record(tmp_path / "sweep_00.dat", [1e-3, 1.5e-3, 2.5e-3], 2.6e-3)
+    code, figures, error = run(capsys, "sweep", tmp_path, "--vdd", "1.8")
+    assert code == 0, error
+    assert figures["f_bottom_khz"] == pytest.approx(1.0, rel=1e-5)
+
+
+# part of the sweep
+
+def read_part_case():
+    with open(ROOT / "tests/cases/sweep_part.csv", newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    return np.array([float(row["f_hz"]) for row in rows]), np.array([float(row["duty_pct"]) for row in rows]) / 100
+
+
+def write_part(folder, frequencies, duties):
+    write_sweep(folder, frequencies, np.full(len(frequencies), 1e-12), duties=duties)
+
+
+def set_codes(monkeypatch, **settings):
+    # signoff passes the deck's changed parameters to the post as SIGNOFF_<NAME>
+    for name in ("code_first", "code_last", "code_stride", "stop_edges", "low_edges", "sample_edges", "seed"):
+        monkeypatch.delenv(f"SIGNOFF_{name.upper()}", raising=False)
+    for name, value in settings.items():
+        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", value)
+
+
+def test_sweep_part_figures(tmp_path, capsys, monkeypatch):
+    # codes 0 to 12 with the smallest step from 10 to 11 (1.08), the largest from 7 to 8 (1.9),
+    # and clk high for 41.5% at code 3 and 58.2% at code 9
+    frequencies, duties = read_part_case()
+    write_part(tmp_path, frequencies, duties)
+    set_codes(monkeypatch, code_last="12")
+    code, figures, error = run(capsys, "sweep_part", tmp_path, "--vdd", "1.8")
+    assert code == 0, error
+
+    names = ["step_min", "step_max", "duty_min_pct", "duty_max_pct"]
+    names += [f"f_khz_{code:02d}" for code in range(13)]
+    names += [f"step_{code:02d}_{code + 1:02d}" for code in range(12)]
+    names += [f"duty_pct_{code:02d}" for code in range(13)]
+    assert list(figures) == names
+
+    tight = dict(rel=1e-5)
+    assert figures["step_min"] == pytest.approx(1.08, **tight)
+    assert figures["step_max"] == pytest.approx(1.9, **tight)
+    assert figures["duty_min_pct"] == pytest.approx(41.5, rel=1e-4)
+    assert figures["duty_max_pct"] == pytest.approx(58.2, rel=1e-4)
+    assert figures["f_khz_00"] == pytest.approx(4.0, **tight)
+    assert figures["f_khz_12"] == pytest.approx(88.18801501, **tight)
+    assert figures["step_07_08"] == pytest.approx(1.9, **tight)
+    assert figures["step_10_11"] == pytest.approx(1.08, **tight)
+    assert figures["duty_pct_03"] == pytest.approx(41.5, rel=1e-4)
+    assert not (tmp_path / "sweep_table.csv").exists()
+
+
+def test_sweep_part_judges_only_the_codes_that_ran(tmp_path, capsys, monkeypatch):
+    # a record of code 13 left from a longer run is no part of the figures
+    frequencies, duties = read_part_case()
+    write_part(tmp_path, np.append(frequencies, frequencies[-1] * 3.0), np.append(duties, 0.2))
+    set_codes(monkeypatch, code_last="12.0")
+    code, figures, error = run(capsys, "sweep_part", tmp_path, "--vdd", "1.8")
+    assert code == 0, error
+    assert figures["step_max"] == pytest.approx(1.9, rel=1e-5)
+    assert figures["duty_min_pct"] == pytest.approx(41.5, rel=1e-4)
+    assert "f_khz_13" not in figures
+
+
+def test_sweep_part_from_code_first(tmp_path, capsys, monkeypatch):
+    frequencies, duties = read_part_case()
+    write_part(tmp_path, frequencies, duties)
+    set_codes(monkeypatch, code_first="8", code_last="12")
+    code, figures, error = run(capsys, "sweep_part", tmp_path, "--vdd", "1.8")
+    assert code == 0, error
+    assert figures["step_min"] == pytest.approx(1.08, rel=1e-5)
+    assert figures["step_max"] == pytest.approx(1.4, rel=1e-5)
+    assert figures["duty_min_pct"] == pytest.approx(50.0, rel=1e-4)
+    assert [name for name in figures if name.startswith("f_khz_")] == [f"f_khz_{code:02d}" for code in range(8, 13)]
+
+
+@pytest.mark.parametrize("settings, message", [
+    ({}, "SIGNOFF_CODE_LAST is not set"),
+    ({"code_last": "twelve"}, "not a number"),
+    ({"code_last": "12.5"}, "not a whole number"),
+    ({"code_last": "32"}, "not a whole number"),
+    ({"code_last": "12", "code_stride": "2"}, "adjacent ratios need every code"),
+    ({"code_last": "4", "code_first": "4"}, "two codes or more"),
+])
+def test_sweep_part_needs_its_codes(tmp_path, capsys, monkeypatch, settings, message):
+    frequencies, duties = read_part_case()
+    write_part(tmp_path, frequencies, duties)
+    set_codes(monkeypatch, **settings)
+    code, figures, error = run(capsys, "sweep_part", tmp_path, "--vdd", "1.8")
+    assert code == 1 and message in error and not figures
+
+
+def write_one_period(folder, frequencies, duties):
+    # a record of a run stopped at the second rising edge, one period after the first
+    for code, (frequency, duty) in enumerate(zip(frequencies, duties)):
+        period = 1 / frequency
+        time, clock = clock_wave(period * np.array([1.0, 2.0]), 2.01 * period, duty=duty)
+        write_wrdata(folder / f"sweep_{code:02d}.dat", {
+            "time": time, "v(clk)": clock,
+            "i(vring)": np.full_like(time, -1e-6), "i(vdd)": np.full_like(time, -1e-7)})
+
+
+def test_sweep_part_stopped_at_the_second_edge(tmp_path, capsys, monkeypatch):
+    frequencies, duties = read_part_case()
+    write_one_period(tmp_path, frequencies, duties)
+    set_codes(monkeypatch, code_last="12", stop_edges="2")
+    code, figures, error = run(capsys, "sweep_part", tmp_path, "--vdd", "1.8")
+    assert code == 0, error
+    assert figures["step_min"] == pytest.approx(1.08, rel=1e-5)
+    assert figures["step_max"] == pytest.approx(1.9, rel=1e-5)
+    assert figures["duty_min_pct"] == pytest.approx(41.5, rel=1e-4)
+    assert figures["duty_max_pct"] == pytest.approx(58.2, rel=1e-4)
+    assert figures["f_khz_08"] == pytest.approx(33.23385, rel=1e-5)
+
+    # the same records read as a run to the eighth edge from 100 kHz up hold too few periods there
+    set_codes(monkeypatch, code_last="12", stop_edges="8")
+    code, figures, error = run(capsys, "sweep_part", tmp_path, "--vdd", "1.8")
+    assert code == 1 and "sweep_10.dat" in error and "3 needed" in error and not figures
+
+    # and read as a run to the fourth edge below 100 kHz, they end two edges early there
+    set_codes(monkeypatch, code_last="12", stop_edges="2", low_edges="4")
+    code, figures, error = run(capsys, "sweep_part", tmp_path, "--vdd", "1.8")
+    assert code == 1 and "sweep_00.dat" in error and "needed" in error and not figures
+
+
+@pytest.mark.parametrize("stop_edges", ["1", "0", "2.5"])
+def test_sweep_part_needs_two_edges(tmp_path, capsys, monkeypatch, stop_edges):
+    frequencies, duties = read_part_case()
+    write_one_period(tmp_path, frequencies, duties)
+    set_codes(monkeypatch, code_last="12", stop_edges=stop_edges)
+    code, figures, error = run(capsys, "sweep_part", tmp_path, "--vdd", "1.8")
+    assert code == 1 and "stop_edges" in error.lower() and not figures
+
+
+def test_sweep_part_fails_on_a_missing_record(tmp_path, capsys, monkeypatch):
+    frequencies, duties = read_part_case()
+    write_part(tmp_path, frequencies, duties)
+    (tmp_path / "sweep_12.dat").unlink()
+    set_codes(monkeypatch, code_last="12")
+    code, figures, error = run(capsys, "sweep_part", tmp_path, "--vdd", "1.8")
+    assert code == 1 and "sweep_12.dat" in error and not figures
+
+
+def test_sweep_part_fails_on_a_stalled_code(tmp_path, capsys, monkeypatch):
+    frequencies, duties = read_part_case()
+    write_part(tmp_path, frequencies, duties)
+    period = 1 / frequencies[7]
+    time, clock = clock_wave(period * np.array([0.5, 2.0, 3.0, 4.0, 5.0]), 40 * period)
+    write_wrdata(tmp_path / "sweep_07.dat", {
+        "time": time, "v(clk)": clock,
+        "i(vring)": np.full_like(time, -1e-6), "i(vdd)": np.full_like(time, -1e-7)})
+    set_codes(monkeypatch, code_last="12")
+    code, figures, error = run(capsys, "sweep_part", tmp_path, "--vdd", "1.8")
+    assert code == 1 and "sweep_07.dat" in error and "stalled" in error and not figures
 
 
 # clock
@@ -411,8 +602,21 @@ def test_startup_worst_case(tmp_path, capsys, first, second, worst):
     write_startup(tmp_path, "c31_reset", started(second, 0.7 * US))
     code, figures, error = run(capsys, "startup", tmp_path, "--vdd", "1.8")
     assert code == 0, error
-    assert figures == {"start_cycles_c00_reset": first, "start_cycles_c31_reset": second,
-                       "start_cycles": worst, "start_mode_err_pct": 0.0}
+    times = {"start_time_us_c00_reset": first * 1.6, "start_time_us_c31_reset": second * 0.7}
+    assert figures == pytest.approx({
+        "start_cycles_c00_reset": first, "start_cycles_c31_reset": second, "start_cycles": worst,
+        "start_mode_err_pct": 0.0, **times, "start_time_us": max(times.values())})
+
+
+def test_startup_time_from_en_and_from_the_ramp(tmp_path, capsys):
+    # en rises at 1 us in the reset case; the power-up case counts from the ramp's start at 0
+    write_startup(tmp_path, "c00_reset", started(2, 5.0 * US))
+    write_startup(tmp_path, "c00_powerup", started(3, 2.0 * US))
+    code, figures, error = run(capsys, "startup", tmp_path, "--vdd", "1.8")
+    assert code == 0, error
+    assert figures["start_time_us_c00_reset"] == pytest.approx(10.0, abs=0.01)
+    assert figures["start_time_us_c00_powerup"] == pytest.approx(7.0, abs=0.01)
+    assert figures["start_time_us"] == pytest.approx(10.0, abs=0.01)
 
 
 @pytest.mark.parametrize("first, second, worst", [(1.0, 1 / 3, 66.7), (1 / 3, 1.0, 200.0)])

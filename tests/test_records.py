@@ -45,7 +45,8 @@ def test_limits(kind, move, passes):
 
 def write_record(folder, code, frequency, energy, vdd):
     period = 1 / frequency
-    rises = period * np.arange(1.0, 11.0)
+    # sixteen rising edges, as many as the doubled run stops at
+    rises = period * np.arange(1.0, 17.0)
     time, clock = clock_wave(rises, rises[-1] + 0.6 * period, high=vdd)
     folder.mkdir(parents=True, exist_ok=True)
     write_wrdata(post.sweep_record(folder, code), {
@@ -59,7 +60,7 @@ def write_record(folder, code, frequency, energy, vdd):
 def write_runs(root, moved=None):
     """Every run at every corner and code, 1 MHz a code and 0.8 pJ; moved gives {(run, corner, code): (percent in f, in energy)}."""
     moved = moved or {}
-    for name, _ in records.RUNS:
+    for name, _, _ in records.RUNS:
         for corner, vdd in records.SUPPLIES.items():
             for code in records.CODES:
                 frequency, energy = 1e6 * (code + 1), 0.8e-12

@@ -127,8 +127,8 @@ def test_interleaved_runs_report_codes_as_they_end(tmp_path):
     watcher.poll(ended=True)
     assert len(out.take()) == 29
     watcher.check()
-    assert [round(watcher.results[code].frequency) for code in (2, 4, 31)] == [
-        round(5e3 * 1.4 ** code) for code in (2, 4, 31)]
+    assert [watcher.results[code].frequency for code in (2, 4, 31)] == pytest.approx(
+        [5e3 * 1.4 ** code for code in (2, 4, 31)], rel=1e-7)
 
 
 def test_records_of_an_earlier_run_wait(tmp_path):

@@ -2,7 +2,7 @@
 
 devtick is an always-on clock for SKY130 whose supply power follows its frequency. A ring of seven CERO delay cells runs from sub-threshold feed currents. Each cell holds its outputs in a back-to-back latch and lets a feed device ramp one output until the latch snaps, so little short-circuit current flows and the ring's energy per cycle stays nearly flat over four decades of frequency. A 5-bit code picks the feed current from a 32-tap ladder, and the trim logic finds the code for a target frequency against a reference clock.
 
-Unless a line says otherwise, every figure here comes from the full sign-off run of commit e3b286b described in the README (`signoff run signoff/devtick.toml` inside `.ci/run` on a clean clone), with the drawn ring extracted from its layout and the ladder, mux and replica on their schematics. Typical is tt, 1.8 V, 27 C; slow is ss, 1.62 V, 0 C, res and cap high; fast is ff, 1.98 V, 70 C, res and cap low.
+The performance table and the start-up figures come from runs of the circuit of commit 773c6ee outside sign-off (make sweep at the three corners, the startup bench with all nine cases, and the disabled bench), with the drawn ring extracted from its layout and the ladder, mux and replica on their schematics. Unless a line says otherwise, the other figures come from the full sign-off run of commit e3b286b on the previous circuit, described in the design review, since no whole sign-off run of the new circuit has finished: on this machine one would take about five hours, more than a CI may take (design note on CI time). Typical is tt, 1.8 V, 27 C; slow is ss, 1.62 V, 0 C, res and cap high; fast is ff, 1.98 V, 70 C, res and cap low.
 
 ## Pins
 
@@ -24,46 +24,51 @@ Unless a line says otherwise, every figure here comes from the full sign-off run
 
 ## Operation
 
-With en low, vbiasn is pulled to vss, vbiasp to vdd, and every cell holds out low and outb high. When en rises, vbiasn is connected to the selected tap, and a release timer built from diode-matched units holds the ring in reset for about 15 us (typical; 18 us slow, 12 us fast) while the ladder recovers from the charge that vbiasn draws. A second timer waits for vbiasp, which the replica sets at an eighth of one feed's current; at the low codes it takes up to a few hundred microseconds. The ring then starts from its reset state with one edge travelling round, and clk follows. With en tied high through a supply ramp, a supply-rise hold keeps the first timer in reset while vdd rises faster than about 2 V in 100 us, so the timer starts once the supply is up. The hold is armed only while the ring is in reset, so a supply step while the clock runs does not reset it. With en low the 100 nA bias current still flows through the ladder; beside it the macro draws 0.9 nA at typical and 59 nA at the fast corner (disabled design run, extracted ring).
+With en low, vbiasn is pulled to vss, vbiasp to vdd, and every cell holds out low and outb high. When en rises, vbiasn is connected to the selected tap, and a release timer built from diode-matched units holds the ring in reset for about 15 us (typical; 18 us slow, 12 us fast) while the ladder recovers from the charge that vbiasn draws. The replica, one copy of the cell's nfet feed path sinking one copy of its pfet path, sets vbiasp so that the pfet feeds carry what the nfet feeds carry. A second timer, charged from four copies of the pfet path, waits for vbiasp at every code. The ring then starts from its reset state with one edge travelling round, and clk follows. With en tied high through a supply ramp, a supply-rise hold keeps the first timer in reset while vdd rises faster than about 2 V in 100 us, so the timer starts once the supply is up. The hold is armed only while the ring is in reset, so a supply step while the clock runs does not reset it. With en low the 100 nA bias current still flows through the ladder, and beside it the macro draws only leakage (the disabled bench below).
 
-Where a minimum pfet leaks more with its gate at vdd than the nfet feed carries, which happens at the fast corner below code 8, a detector in the replica block opens the pfet feeds and the nfet feeds alone ramp the outputs. The release then does not wait for vbiasp. At typical and slow the pfet feeds stay on at every code. At the fast corner a code step from below 8 to 8 or above in the first tens of microseconds after en holds the ring in reset until the second timer has run.
+Each pfet feed is a minimum pfet under a series device on the same gate, so that with its gate at vdd it leaks about 10 pA at the fast corner, where a minimum pfet alone leaks 1.95 nA, more than the nfet feed carries at code 0. The pfet feeds therefore stay on at every code and corner, and no code boundary changes how the cells are fed (design note on the replica). The replica's copy draws one feed's current from vdd while en is high.
 
 ## Performance
 
 | Figure | Typical | Slow | Fast | Unit |
 |---|---|---|---|---|
-| Code 0 frequency | 2.02 | 1.13 | 4.06 | kHz |
-| Code 31 frequency | 24.2 | 21.9 | 18.5 | MHz |
-| Adjacent-code ratios | 1.118 to 1.489 | 1.073 to 1.736 | 1.173 to 1.490 | |
-| Code nearest 32 kHz, 100 kHz, 1 MHz, 10 MHz | 7, 10, 16, 25 | 6, 8, 14, 24 | 7, 11, 19, 29 | |
-| Ring energy per cycle, all codes | 1.07 to 1.25 | 0.84 to 1.01 | 1.37 to 1.73 | pJ |
-| Supply power near 32 kHz | 0.220 | 0.191 | 0.279 | uW |
-| Supply power near 100 kHz | 0.303 | 0.240 | 0.383 | uW |
-| Supply power near 1 MHz | 1.26 | 1.09 | 1.71 | uW |
-| Supply power near 10 MHz | 11.8 | 10.0 | 19.7 | uW |
-| Macro energy per cycle near 32 kHz, 100 kHz, 1 MHz, 10 MHz | 6.96, 2.92, 1.34, 1.26 | 6.38, 2.84, 1.02, 0.96 | 9.00, 3.98, 1.74, 1.87 | pJ |
-| Ring share of the macro's energy, same codes | 17, 39, 83, 85 | 14, 31, 82, 88 | 16, 37, 83, 74 | % |
-| Bias current's share of the supply power, same codes | 82, 59, 14, 1.5 | 85, 68, 15, 1.6 | 71, 52, 12, 1.0 | % |
-| Release of the ring after en, code 31 (release design run of commit 21839a2, extracted ring with the other blocks on their schematics); the clock follows within a period | 15.1 | 18.2 | 11.6 | us |
-| First clock edge after the start of a 20 us supply ramp with en tied high, code 31 (ramp bench at slow and fast, startup bench at typical, commit 21839a2, extracted ring) | 40.1 | 44.0 | 36.2 | us |
-| Supply current with en low, bias current apart: vdd, then the ring's supply, codes 0 and 31 (disabled design run, extracted ring with the other blocks on their schematics) | 0.89 and 0.09 | 0.20 and 0.06 | 58.4 and 1.2 to 3.1 | nA |
-| Duty cycle, all codes | 49.2 to 49.9 | 48.1 to 49.9 | 49.3 to 49.9 | % |
-| Periods from the first edge to a settled clock, codes 0 and 31 | 2 | 1 | 0 | |
-| Top code at 0 C and 70 C | | 21.9 and 20.1 | | MHz |
+| Code 0 frequency | 2.95 | 1.71 | 6.87 | kHz |
+| Code 31 frequency | 45.8 | 38.8 | 33.2 | MHz |
+| Adjacent-code ratios | 1.138 to 1.488 | 1.058 to 1.732 | 1.196 to 1.563 |  |
+| Code nearest 32 kHz, 100 kHz, 1 MHz, 10 MHz | 6, 9, 15, 23 | 5, 8, 13, 21 | 6, 9, 18, 26 |  |
+| Ring energy per cycle, all codes | 0.94 to 1.11 | 0.73 to 0.88 | 1.22 to 1.55 | pJ |
+| Supply power near 32 kHz | 0.224 | 0.191 | 0.292 | uW |
+| Supply power near 100 kHz | 0.318 | 0.29 | 0.373 | uW |
+| Supply power near 1 MHz | 1.46 | 1.26 | 2.12 | uW |
+| Supply power near 10 MHz | 14.6 | 11.4 | 20.3 | uW |
+| Macro energy per cycle near 32 kHz, 100 kHz, 1 MHz, 10 MHz | 7.05, 3.06, 1.51, 1.44 | 7.31, 2.36, 1.17, 1.08 | 7.9, 4.29, 1.92, 2.15 | pJ |
+| Ring share of the macro's energy, same codes | 15, 33, 65, 66 | 11, 33, 63, 68 | 17, 31, 67, 58 | % |
+| Time from en to a settled clock, codes 0 and 31, worst of the reset and latch-state cases (startup bench) | 237 and 15.0 | 411 and 18.1 | 101 and 11.6 | us |
+| Supply current with en low, bias current apart: vdd, then the ring's supply (disabled bench, typical at 28 C) | 0.85 and 0.08 | 0.18 and 0.06 | 55.6 and 1.20 | nA |
+| Duty cycle, all codes | 49.1 to 50.5 | 47.7 to 50.4 | 49.0 to 50.5 | % |
+| Settled clock after the start of a 20 us supply ramp with en tied high, code 31 (startup bench) | 40.1 | 43.9 | 36.2 | us |
+| Top code at 0 C and 70 C (sign-off run of commit e3b286b, previous circuit) | | 21.9 and 20.1 | | MHz |
 
-Supply power counts both supplies with the 100 nA bench current drawn from vdd, so at the low codes the bias current sets most of it: at the code nearest 32 kHz it is 180 nW of the 220 nW at typical. Over the whole range the ring's energy per cycle varies by 17% at typical, 20% at slow and 27% at fast (largest over smallest), most of it at the lowest codes, where leakage adds to it.
+Supply power counts both supplies with the 100 nA bench current drawn from vdd, so at the low codes the bias current sets most of it: at the code nearest 32 kHz it is 180 nW of the 224 nW at typical. At the high codes the replica's copy, which carries one feed's current, takes about a third of the macro's energy. Over the whole range the ring's energy per cycle varies by 18% at typical, 21% at slow and 27% at fast (largest over smallest), most of it at the lowest codes, where leakage adds to it.
 
 With mismatch at typical (8 samples), adjacent codes differ by 1.138 to 1.554, code 0 runs at 632 to 1395 Hz, code 31 at 19.6 to 21.9 MHz, and the sigma of ln f at code 15 is 0.23. Eight samples give that sigma to about a quarter. The samples are new draws of the kit's mismatch whenever the replica block gains devices, and the eight before the supply-rise hold gave 0.25, the eight before the cascoded release timer 0.39. The diode is modelled with its spread from sample to sample about three times too wide (design note on the diode's mismatch), so the real spread should be smaller. The duty cycle of a sample can sit between 30% and 73% at the low codes.
 
-At the crossings of the supply, temperature and passive corners (make crossings on the circuit of commit 21839a2, extracted ring, doc/crossings.md) every block works and every limit holds. The top code runs at 11.15 MHz or more, least with slow transistors and low resistors at 1.62 V and 70 C, and every start settles within 3 periods. After a 20 us supply ramp with en tied high, the top code starts 16 to 24 us after the supply is up and is settled from its first period, and every ramp case at codes 0 and 31 starts within 2 periods and ends within 0.13% of the reset case (ramp bench at slow and fast, commit 21839a2, extracted ring; design note on the release timer's spread). A ramp slower than about 2 V in 100 us is not held, so the ring can start before the supply is up and its clock then follows the supply. Where the clock must not run during such a ramp, hold en low until the supply is up.
+At the crossings of the supply, temperature and passive corners, the fast corner at 35, 42 and 50 C among them (make crossings on the circuit of commit 773c6ee, extracted ring, doc/crossings.md), every block works and every limit of a sign-off row holds but the pfet-over-nfet ratio, which misses there as at the corners (0.557 to 1.964). The top code runs at 20.5 MHz or more, least with slow transistors and low resistors at 1.62 V and 70 C. The clock swings 100.2% or more with a duty cycle of 49.2% to 49.6%. Every start-up case settles within one period and ends within 0.30% of its reset case, and the longest time from en to a settled clock is 403 us (slow transistors, low resistors, 1.62 V, 0 C, code 0). After a 20 us supply ramp with en tied high, the top code's clock is settled 34.6 to 47.2 us after the ramp starts; with a 1 ms ramp at code 0 the clock settles within 3 periods at the fast corner, and every ramp case ends within 0.13% of the reset case (ramp bench at slow and fast). A ramp slower than about 2 V in 100 us is not held, so the ring can start before the supply is up and its clock then follows the supply. Where the clock must not run during such a ramp, hold en low until the supply is up.
 
-Start-up from en is the release delay plus a period or two. The release design run (code 31, ladder, mux and replica on their schematics, extracted ring) gave a release 15.1 us after en at typical, 18.2 us at slow and 11.6 us at fast (commit 21839a2). At code 0, where timer b waits for vbiasp, the first rising edge came 0.65 ms after en at typical, and the first three periods ran 8.7%, 2.2% and 0.4% slow before the clock settled to within 0.01% (single-code run of the sweep bench to the sixteenth edge, extracted ring). From the fifth period on, the clock has settled: running on to the sixteenth edge moves no frequency by more than 0.122% (make records at codes 0, 4, 13, 21 and 31, typical and fast, extracted ring; design note on the settled clock and time step). The sweep figures here are taken over the fifth to seventh periods.
+Start-up from en is the release delay, then the first periods. The table gives the time from en to the rising edge that begins the first settled period (within 2% of the final period), the worst of the reset case and the two latch-state cases, from the startup bench on the circuit of commit 773c6ee with the drawn ring extracted (`signoff sim` of the bench at the three corners, all nine cases). The clock has settled from its first period in every case but one: with en tied high at power-up at the slow corner and code 31 it settles from its second. Every case ends within 0.13% of the reset case's period (project's row startup_mode).
+
+| Code | Typical | Slow | Fast |
+|---|---|---|---|
+| 0 | 237 us | 411 us | 101 us |
+| 31 | 15.0 us | 18.1 us | 11.6 us |
+
+At code 0 the release waits for vbiasp, which the replica's copy charges with one feed's current, and the first rising edge then follows within one period. In the eight mismatch samples at the fast corner the release came 20 to 160 us after en at code 0 (a probe deck at code 0 on the schematic ring, with the input devices still at L 0.5). One wait of 1 ms from en covers every start-up here with a margin of more than two for mismatch.
 
 ![Frequency, ring energy per cycle and the macro's energy per cycle against code at the three corners, from the sweep tables of the sign-off run of commit e3b286b (extracted ring), drawn by python3 -m devtick.plot_sweep](plots/sweep.png)
 
 ## Trim procedure
 
-1. Raise en with the reference running, and wait at least 100 us. The release at the slow corner takes about 18 us, and up to 32 us in mismatch samples at code 31 (4 fixed-seed samples, commit 21839a2); the settling section below gives the reason for the rest.
+1. Raise en with the reference running, and wait 1 ms. The longest start-up above is 411 us, at the slow corner and code 0.
 2. Hold rst_n low for at least two reference cycles, then release it.
 3. Set target to the wanted frequency times 32 reference periods. For a 1 MHz reference and a 1 MHz clock that is 32; for a 32.768 kHz crystal and a 32.768 kHz clock it is also 32.
 4. Raise start. The search probes five codes, each after SETTLE minus 2 reference cycles of settling (2 cycles with the default SETTLE of 4) and a 32-cycle window, and raises done after 184 reference cycles.
@@ -72,12 +77,12 @@ Start-up from en is the release delay plus a period or two. The release design r
 
 | Target | Reference | target | Trim time | Settling per probe | Trimmed over target, model at 27 C: typical, slow, fast |
 |---|---|---|---|---|---|
-| 32 kHz | 32 kHz | 32 | 5.8 ms | 62 us | 0.992, 1.376, 1.282 (codes 7, 7, 8) |
-| 100 kHz | 32 kHz | 100 | 5.8 ms | 62 us | 1.028, 1.097, 1.116 (codes 10, 9, 11) |
-| 1 MHz | 1 MHz | 32 | 184 us | 2 us | 1.259, 1.168, 1.053 (codes 17, 15, 18) |
-| 10 MHz | 1 MHz | 320 | 184 us | 2 us | 1.156, 1.004, 1.048 (codes 26, 24, 27) |
+| 32 kHz | 32 kHz | 32 | 5.8 ms | 62 us | 0.979, 1.283, 1.014 (codes 6, 6, 6) |
+| 100 kHz | 32 kHz | 100 | 5.8 ms | 62 us | 1.016, 1.045, 1.196 (codes 9, 8, 10) |
+| 1 MHz | 1 MHz | 32 | 184 us | 2 us | 1.319, 1.241, 1.120 (codes 16, 14, 17) |
+| 10 MHz | 1 MHz | 320 | 184 us | 2 us | 1.053, 1.201, 1.110 (codes 23, 22, 25) |
 
-The trim time counts the five probes of 36 reference cycles and the four cycles that start and done take. When every probe fails, a sixth window on code 31 adds 36 cycles (6.9 ms at a 32 kHz reference, 220 us at 1 MHz), and miss then says that even code 31 runs below the target: the trimmed code is 31 and the clock is slow. The 32 kHz and 100 kHz figures are trims of the model by devtick_trim in Icarus (model bench, rows trim_32k and trim_100k), and the 1 MHz and 10 MHz figures are the lowest model code that reaches the target, which is what the search returns. All come from the model bench's fits at each corner's process and supply at 27 C in the sign-off run (model runs at typical, slow and fast at 27 C, extracted ring).
+The trim time counts the five probes of 36 reference cycles and the four cycles that start and done take. When every probe fails, a sixth window on code 31 adds 36 cycles (6.9 ms at a 32 kHz reference, 220 us at 1 MHz), and miss then says that even code 31 runs below the target: the trimmed code is 31 and the clock is slow. The 32 kHz and 100 kHz figures are trims of the model by devtick_trim in Icarus (model bench, rows trim_32k and trim_100k), and the 1 MHz and 10 MHz figures are the lowest model code that reaches the target, which is what the search returns. All come from the model bench's fits at each corner's process and supply at 27 C on the circuit of commit 773c6ee (`signoff sim signoff/devtick.toml model --corner X --at temp=27`, extracted ring; the model bench's own runs outside sign-off).
 
 ### Accuracy after trim
 
@@ -94,13 +99,13 @@ The transistor runs behind the same fits give moves within 6.2 points of these e
 
 ### Settling
 
-The settling cycles must cover the bias after a code step. At a 1 MHz reference 2 us covers vbiasn from the middle codes up. Below code 8 only vbiasn matters, and a 32 kHz reference gives 62 us. At the fast corner a search that steps from below code 8 to 8 or above before the release's second timer has run holds the ring in reset until it has, so a search should start at least 100 us after en. The trimmed code lands between 31/32 and 2.06 times the target for a step of at most 2.0 between codes.
+The settling cycles must cover the bias after a code step. At a 1 MHz reference 2 us covers vbiasn from the middle codes up. vbiasp follows vbiasn through the replica, which carries a whole feed current, and a 32 kHz reference gives 62 us. A code step never resets the ring: the release timers run once after en. The trimmed code lands between 31/32 and 2.06 times the target for a step of at most 2.0 between codes.
 
 On transistors, the trim bench (trim logic in d_cosim, 1 MHz reference, target 32, 220 us, extracted ring) trims to 1.288 times the target at typical, 1.056 at slow and 1.305 at fast (rows trim_1m and trim_1m_corners, sign-off run).
 
 ## Model
 
-model/devtick_model.sv is a real-number SystemVerilog model of the ring for system simulation. It drives osc at the frequency of the selected code while en is high and holds it low otherwise, and gives the ring's energy per cycle and the macro's supply power at that code. Its parameters are fitted at each corner to transistor runs of the bias chain and the whole macro (model bench, design note on the model and its fit), and model/devtick_typ.params holds the typical corner's. Its frequency agrees with the transistors to within 14.5% at typical, 10.7% at slow (0 C) and 14.8% at fast (70 C), each code predicted by the model fitted to the other 31 codes, against the specification's 20% (model bench in the sign-off run, extracted ring). Fitted to all 32 codes it is within 10.3%, 8.2% and 8.9%. The feed current's slope factor rises with the gate, because one slope factor could not follow the kit's nfet over the whole ladder at 0 C, and the feed law is within 1.6%, 5.0% and 1.5% of the bias chain's own currents (design note on the model and its fit).
+model/devtick_model.sv is a real-number SystemVerilog model of the ring for system simulation. It drives osc at the frequency of the selected code while en is high and holds it low otherwise, and gives the ring's energy per cycle and the macro's supply power at that code. Its parameters are fitted at each corner to transistor runs of the bias chain and the whole macro (model bench, design note on the model and its fit), and model/devtick_typ.params holds the typical corner's. Its frequency agrees with the transistors to within 10.5% at typical, 6.5% at slow (0 C) and 15.7% at fast (70 C), each code predicted by the model fitted to the other 31 codes, against the specification's 20% (model bench on the circuit of commit 773c6ee outside sign-off, extracted ring; 14.5%, 10.7% and 14.8% on the previous circuit in the sign-off run of commit e3b286b). Fitted to all 32 codes it is within 6.7%, 6.0% and 8.9%. At 27 C it is within 5.9% at slow and 13.5% at fast, codes held out. The feed current's slope factor rises with the gate, because one slope factor could not follow the kit's nfet over the whole ladder at 0 C, and the feed law is within 1.6%, 5.0% and 1.5% of the bias chain's own currents (design note on the model and its fit).
 
 ![The model against the transistors at the three corners, and the error of the fit to all 32 codes code by code, from the model bench runs of the sign-off run of commit e3b286b (extracted ring), drawn by python3 -m devtick.plot_model](plots/model.png)
 

@@ -41,11 +41,66 @@ The sweeps alone fill 49 minutes of all 8 cores, however the runs are queued. In
 
 The model bench runs twice at typical, as typ and as typ_temp_27, the same temperature. The locked rows trim_32k and trim_100k carry their own temperature of 27 C, and signoff runs every combination of a row's settings as a run of its own at each corner, without merging a setting that equals the corner's own. The locked limits can't change, so the second run stays, at about 5 minutes of four cores in every CI.
 
+## A slower machine
+
+The CI of commit 1ee0ce9 ran the first thirteen codes of the typical sweep in 62 minutes, where the CI of commit e3b286b ran each whole sweep in about 35 minutes of one core. The circuit is not the cause. Codes 8 and 24 of the sweep bench took the same 5.2 minutes of one core on the schematic ring of commit 20df8ba and of commit 773c6ee, run side by side while that CI ran. Each ngspice run simply went about 2.5 times slower on that machine. With the old time-outs (100 minutes for a sweep, 90 for a trim) its corner sweeps would run out, so every bench's time-out is now twice what it was. A time-out only ends a run that would otherwise be judged, so no figure depends on it.
+
+## Two hours on this machine
+
+The CI that took commit 1add011 in was stopped after 7200 s, the most that a CI may take, in the devtick sign-off. The machine is the cause, and no change of the benches that we can support with runs brings the CI within two hours on it. What was run on it, with nothing else running unless said:
+
+- The extracted ring of commit 20df8ba (the circuit whose CI passed in 5925 s) and of commit 773c6ee ran code 8 of the sweep bench at typical in the same 2 minutes 29 seconds, side by side (signoff sim, one thread each). The circuit is not the cause.
+- One run of codes 8 and 24 (a copy of the sweep deck as signoff wrote it, one thread) took 3 minutes 26 seconds alone, the final run of code 8 124 s of analysis for 18,852 time points. Eight copies side by side took 407 s in all, and the same analysis 178 to 257 s each. Every run goes about twice as slow when all eight cores are busy, so the machine gives about four cores' worth of work.
+- make sweep at typical on eight workers printed its first code at 4 minutes, against 1 minute 22 seconds (and 4 minutes 14 seconds for the whole sweep) on the machine of commit e3b286b. In the CI of commit 1ee0ce9 the typical sweep ran codes 0 to 12 in 60 minutes, about 110 minutes for a sweep against 35.
+
+Scaled by three, the 5925 s of the CI of commit e3b286b come to about five hours, and the rows added since (the fast-corner mismatch bench, the bias and disabled benches) add to that. To finish in two hours the simulations would need to cost about a third of what they cost now. What we measured toward that, on code 8 at typical and the sweep records of the CI of commit 1ee0ce9:
+
+| Change | Time | Figures | Why not taken |
+|---|---|---|---|
+| KLU in place of Sparse 1.3 | analysis 2.5% shorter | frequency 0.0007% higher | too little to matter |
+| device bypass (option bypass=1) | analysis 15% shorter, device load 22% shorter | frequency 0.03% lower | changes every figure; not run at the other corners or over the samples |
+| measure periods 3 to 5 (stop at the sixth edge) | about a fifth of each sweep | within 0.005% of periods 5 to 7 at typical and fast up to codes 12 and 13, 0.071% at slow code 16, rising with the code | not read above code 16, and mismatch sample 2 moves by up to 3.8% (below) |
+| measure periods 1 to 3 (stop at the fourth edge) | about two fifths of each sweep | within 0.006% at typical and fast, 0.53% at slow code 16 | the slow corner's upper codes are still settling |
+
+Even with all four, and the project's own trim and fast-mismatch rows moved out of CI, we estimate from these times that the sweeps, the model bench and the start-up and trim runs that the locked rows need would take about two and a half hours of this machine. The two-hour limit needs a faster machine, or a sweep that runs the release once for several codes, which has not been built.
+
+Mismatch sample 2 at typical (CI of commit 1ee0ce9) does not repeat one period at some codes: at code 0 its third period is 9.4% short and the others within 0.5% of each other, and at codes 7 to 9 its periods differ by up to 0.3% from one to the next, with clk high for 62% to 65% of the period. The corners and sample 1 repeat to 0.1% or better. Its step figures therefore depend on which periods are measured; the sweep measures periods 5 to 7 as before.
+
+## A shorter CI
+
+A second look at the machine that this was written on put each ngspice run at about the speed of the CI of commit e3b286b: with eight copies of the sweep deck side by side, each run of the typical sweep took 216 time points a second (profile below), and the CI of commit e3b286b ran sweeps of the same length (about 555,000 time points, below) in 30 to 44 minutes each. Against that CI, the CIs that ran out of time carried the new circuit and the project's rows added with it, above all the eight fast-corner samples of sweep_low and the trim at slow and fast. So we cut the work itself, and kept every step limit and tolerance.
+
+Profile of the typical sweep, as signed off until now (a copy of the deck with `rusage` after every run, codes split over eight runs side by side, extracted ring, circuit of commit 773c6ee):
+
+| Codes | Time points, with rejected ones | Share |
+|---|---|---|
+| 0 to 6, each with its coarse run | 33,100 to 34,600 each | 43% |
+| 7 to 9 | 22,100 to 22,300 each | 12% |
+| 10 to 31 | 16,600 down to 8,400 each | 48% |
+| all 32 | 555,486 | 2971 s of analysis |
+
+Below 100 kHz a period costs about 2,840 accepted points, some 1,050 of them at the step limit and the rest at the edges, and the eight periods are most of it. But on the circuit of commit 773c6ee the first period after the release is already settled there. In the same profile the first period of codes 0 to 13 at typical lies within 0.014% of the mean of the fifth to seventh, and at slow (a run of codes 0 to 9 to the eighth edge) within 0.030%. The slow first periods of the design note on the settled clock and time step were those of the replica that carried an eighth of a feed's current. Above 100 kHz they are still there (0.68% at typical code 23 for the first period, and 0.39% for the mean of the first three).
+
+What changed:
+
+1. Below 100 kHz, codes 0 to 9 by the deck's guess of the frequency, every code stops at its second rising edge and is measured over that one period (deck parameter low_edges). After the first of these codes the step limit is the period of the code before over 2000 in place of a coarse run, a 1000th of the period or less for any step up to 2.0 (period_carry, as sweep_low has used). Against the sweep as signed off until now, codes 0 to 9 moved by at most 0.032% in frequency, 0.015% in ring energy per cycle and 0.02 points of duty at typical and slow. Supply power moved by up to 0.91% at typical and 1.16% at slow at codes 7 to 9, where the bias chain's current is still settling in the first period; no row holds supply power below 1 MHz. Codes 10 to 31 run as before.
+2. A mismatch sample is judged on adjacent-code ratios alone (rows step_min_mismatch and step_max_mismatch), so from 100 kHz up it stops at its fourth rising edge and is measured over the first three periods (sample_edges; signoff gives a sample's seed to the post script). The slow first periods move adjacent codes alike: at typical without mismatch, the ratios from the first three periods lie within 0.054% of those from the fifth to seventh, except the step from code 30 to 31, at 0.42% (ratio 1.348).
+3. The model bench runs eight workers on four adjacent codes each, so that its low codes also take the step limit from the code before, and stops its low codes at the second edge. Its typical run gives a held-out error of 10.46% and trims of 0.979 (code 6) and 1.016 (code 9), as before the change, in 2 minutes 53 seconds with the machine otherwise nearly idle. Eight workers matter most to the planted fault mux_taps_crossed, whose three model runs sign-off makes one after another on one core's share.
+4. The project's own rows on the startup and trim benches (startup_mode, and trim_1m_miss, which holds the 1 MHz search on transistors to end without a miss) sit in a file of their own named like a limits file, signoff/parts/devtick_first.limits.toml, because sign-off merges such files first and queues runs in the order of the rows. The three start-up runs and the trim, its longest single-core runs, then start with the first sweeps rather than after them.
+5. The project's own rows that took most time move to a configuration of their own, signoff/long/devtick_long.toml, which `make long` signs off outside CI: the transistor trim at every corner and the low codes at the fast corner with mismatch. The locked trim at typical stays in CI.
+6. We tried one more, stepping the codes from 100 kHz up in one run after a single release, and it failed: the ladder takes microseconds to settle after a code change (design note on settling after a code change).
+
+The sweep bench at the new settings (`signoff sim signoff/devtick.toml sweep --corner typ,slow,fast` and `--samples 4` at typical, circuit of commit 773c6ee, extracted ring) wrote 237,317 accepted time points at typical, against 380,960 for the same sweep as signed off until now, so 62%. Slow took 227,187 and fast 253,370, and mismatch sample 2 took 198,498, 52%. Every corner figure of the README's table came out the same to its digits, the slow corner's span at 22665 against 22669, and samples 1 to 4 gave adjacent-code ratios of 1.150 to 1.552.
+
+A clean-clone CI of commit b178fe7 on the same machine (`env -u HOME CI=true bash .ci/run`, with nothing else running after its first half hour) ran the three start-up runs and the first five sweeps side by side from its start. The corner sweeps took about 45 minutes each and the samples about 33 minutes, with eight runs sharing the machine; the start-up runs about 45 minutes. Every run but the trim had ended 99 minutes after the start, but the trim at typical, queued behind the sweeps, the top and clock runs and the start-ups, started 54 minutes in and ran for more than an hour, so that CI went past 7200 s. The own row trim_1m_miss now queues the trim first as well. From the times of that CI we expect a whole CI of about 110 minutes, which is close to the limit; no whole CI has run with the trim queued first.
+
+Device bypass was measured again on the new deck: it moved codes 11 to 13 at typical by 0.25% to 0.28%, so it stays off.
+
 ## Not taken
 
 Each of these would cut the sweeps further, but each weakens a figure that a row rests on:
 - fewer diode instances, since the diode's mismatch model rests on them (design note on the diode's mismatch);
 - a step limit longer than a 1000th of the period at the low codes, since a 500th moved mismatch samples by up to 10.6% at code 0, a 250th moved fast code 7 by 2.1%, and at a 330th single periods came out 17% short (design note on the settled clock and time step);
-- fewer edges, since the first three periods after the release run slow while vbiasp settles.
+- fewer edges from 100 kHz up at the corners, since the first three periods after the release run slow there while vbiasp settles.
 
 The 30-minute aim stays missed, in signoff/pending.

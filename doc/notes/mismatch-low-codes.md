@@ -6,4 +6,57 @@ Cause: with the pfet feeds open, each output's ramp is set by one minimum nfet f
 
 Fix: the pfet feeds are opened only where a pfet feed leaks more than the nfet feed carries, which is a matter of the corner, not of the code. A detector in the replica block sets four pfet feed units with their gates at vdd against four diode units. Its node sits at 2 to 240 mV at typical over eight mismatch seeds, at 2 mV at slow and at 1.36 V at the fast corner (operating points, code 0, schematic), and the open decision is that node and code below 8. At typical and slow the pfet feeds therefore stay on at every code, as in the first circuit, and at the fast corner they open at codes 0 to 7. The detector costs about 10 nA at the fast corner, in the inverter after its node, and under 1 nA elsewhere.
 
+The detector was later found to sit between the rails between the corners, and the cut still broke the step at the fast corner with mismatch. Both are gone: the pfet feeds stay on at every code and corner, each on a series device that holds its leakage down, with a replica that copies the feed (design note on the replica).
+
 The sweep keeps the longer time limit and the coarse first run, which sizes the step limit to the period that a sample really has (design note on the settled clock and time step).
+
+## Fast corner samples
+
+The sweep's mismatch rows run at typical only, and the pfet feed cut at the fast corner broke the step from code 7 to 8 with mismatch, which those rows could not see. The bench sweep_low runs the sweep deck on codes 0 to 12 at the fast corner (ff, 1.98 V, 70 C) with the eight fixed-seed mismatch samples, and every sample must hold the specification's step limits (1.05 to 2.0) and the duty rows' 40% to 60%. The rows set code_last to 12, and the post reads exactly the codes that the deck ran, so a missing code fails.
+
+To keep a sample short, each code stops at its second rising edge and is measured over that one period, and after code 0 the step limit is the period of the code before over 1000, in place of a coarse run. That gives a 500th of the period or finer for any step up to 2.0. We checked both choices on sample 1 against a run at the sweep's own settings (eighth edge, three periods, a 1000th, coarse run at every code). The first period of codes 0 to 5 is within 0.02% of the fifth to seventh, and the bench gave those codes within 0.04% in frequency and 0.1 points in duty. In samples 1 and 2 the first edge comes 1.6 to 4.0 ms after en at codes 0 to 2, against 0.12 ms at code 0 without mismatch and at most 0.41 ms in the other samples, and the step limit holds through that wait, so those two samples take the longest.
+
+The first table is from `signoff sim` of the bench with the ring on its schematic, on a first circuit without the feed cut (working tree after commit 20df8ba, with the replica's vbiasp pull-up at L 0.15 and the input devices at L 0.5), one core a sample on a shared machine.
+
+| Sample | Code 0 | Code 12 | Smallest step | Largest step | Duty | Minutes |
+|---|---|---|---|---|---|---|
+| 1 | 3.351 kHz | 210.1 kHz | 1.298 (1 to 2) | 1.608 (4 to 5) | 37.4% (code 7) to 48.7% (code 3) | 15.1 |
+| 2 | 1.737 kHz | 85.0 kHz | 1.288 (0 to 1) | 1.503 (4 to 5) | 45.2% (code 0) to 51.6% (code 7) | 14.7 |
+| 3 | 3.903 kHz | 190.7 kHz | 1.349 (10 to 11) | 1.433 (1 to 2) | 51.4% (code 0) to 55.5% (code 3) | 11.6 |
+| 4 | 6.159 kHz | 317.8 kHz | 1.340 (10 to 11) | 1.565 (0 to 1) | 59.9% (code 12) to 62.4% (code 0) | 11.4 |
+| 5 | 3.822 kHz | 258.7 kHz | 1.339 (11 to 12) | 1.635 (0 to 1) | 43.9% (code 5) to 45.7% (code 0) | 10.9 |
+| 6 | 2.240 kHz | 342.0 kHz | 1.341 (11 to 12) | 2.333 (0 to 1) | 54.6% (code 12) to 60.1% (code 0) | 10.2 |
+| 7 | 3.739 kHz | 200.6 kHz | 1.341 (11 to 12) | 1.514 (1 to 2) | 42.7% (code 2) to 45.3% (code 0) | 11.3 |
+| 8 | no clock | | | | | stopped at code 2 |
+
+The smallest step holds in every sample that ran (1.288 at worst), but three rows are missed, and they stay pending. Sample 6 steps by 2.333 from code 0 to 1 and 1.955 from 1 to 2. Sample 1 runs clk high for only 37.4% to 38.6% of the period from code 5 up (the sweep's own settings give 38.6% at code 5 too), and sample 4 runs it high for 60.4% to 62.4% at codes 0 to 11. In sample 8 the ring never starts at codes 0 and 1: clk stays low to the deck's time limit (42.6 ms and 29.8 ms) while the ring draws about 5 nA. That run was stopped at code 2, so sample 8 has no figures, and the bench fails it. The duty spread reaches code 12, so it is not confined to the low codes, and the duty rows, which run without mismatch, cannot see it.
+
+The pull-up was the cause of sample 8's dead ring and of the long waits. At L 0.15 it leaked into vbiasp while off, and a sample with a weak copy in the replica had vbiasp held at 1.95 V, so the pfet feeds and release timer b were nearly off and the release came 2.8 to 3.6 ms after en in samples 1 and 2 (a probe deck at code 0 with the eight samples, schematic ring). With the pull-up at L 0.5 the same probe released every sample 20 to 160 us after en, sample 8 included.
+
+The second table is from `signoff sim signoff/devtick.toml sweep_low --corner fast` on the circuit of commit 773c6ee, with the drawn ring extracted. The run was stopped after samples 1 to 3 had run all thirteen codes and samples 4 to 6 codes 0 to 2, so samples 7 and 8 are not in it, and the sign-off run judges all eight.
+
+| Sample | Code 0 | Code 12 | Steps, codes 0 to 12 | Duty, codes 0 to 12 |
+|---|---|---|---|---|
+| 1 | 4.41 kHz | 132 kHz | 1.32 to 1.33 | 44.4% to 45.4% |
+| 2 | 2.16 kHz | 63.6 kHz | 1.31 to 1.33 | 59.1% to 62.1% |
+| 3 | 4.77 kHz | 143 kHz | 1.32 to 1.33 | 51.1% to 51.8% |
+| 4 | 7.54 kHz | | 1.31 (codes 0 to 2) | 50.5% to 50.7% |
+| 5 | 5.91 kHz | | 1.32 (codes 0 to 2) | 52.6% |
+| 6 | 9.74 kHz | | 1.32 (codes 0 to 2) | 50.8% to 50.9% |
+
+Every step now lies within 1.31 to 1.33, at every code of every sample that ran, so a weak feed no longer shows as a step. The duty, though, is offset in each sample by an amount that barely changes with the code (sample 2 at 59.1% to 62.1%). The high half of the period is set in every stage by the pfet feed of one half and the nfet feed of the other, and the low half by the other two, so the mismatch between those sets moves the duty at every code alike. No output stage can take that out, since it lies in the ring's own timing, and the duty rows of the fast corner's samples stay in the pending list.
+
+The bench and its four rows now sit in signoff/long/devtick_long.toml, which `make long` signs off and records in doc/records/long.md, because the eight samples took too long for CI (design note on CI time). The first make long ran all eight samples, on the circuit of commit 773c6ee and the sweep deck of commit 6d59246, with the drawn ring extracted. It was stopped while its three trim runs were still going, to leave the machine to a CI run, so it wrote no record and gave no verdict. The samples' post scripts had finished:
+
+| Sample | Steps, codes 0 to 12 | Duty, codes 0 to 12 |
+|---|---|---|
+| 1 | 1.316 to 1.333 | 44.4% to 45.4% |
+| 2 | 1.309 to 1.334 | 59.1% to 62.1% |
+| 3 | 1.321 to 1.332 | 51.1% to 51.8% |
+| 4 | 1.308 to 1.334 | 49.8% to 50.7% |
+| 5 | 1.318 to 1.331 | 52.6% to 52.9% |
+| 6 | 1.315 to 1.332 | 50.4% to 50.9% |
+| 7 | 1.309 to 1.332 | 41.0% to 41.5% |
+| 8 | 1.317 to 1.334 | 47.5% to 49.2% |
+
+Every step holds, and the lowest duty (41.0%, sample 7) holds too. Only sample 2 misses, at 62.1% against at most 60%, so the row duty_max_fast_mismatch stays pending.

@@ -40,7 +40,9 @@ Code 31 is the worst held-out code at every corner, because only code 31 reads t
 
 ## The ring run
 
-The model bench runs the sweep deck with three changes, to fit within CI's time: it stops at the fourth rising edge and measures the third period, it limits the step to a 600th of the period below 100 kHz, and four ngspice workers run side by side with every fourth code each. Reltol is 1e-4 at every code, as in the sweep. One model run takes about 4 minutes on four cores with nothing else running.
+The model bench runs the sweep deck with three changes, to fit within CI's time: from 100 kHz up it stops at the fourth rising edge and measures the third period, it limits the step to a 600th of the period below 100 kHz, and four ngspice workers run side by side. Reltol is 1e-4 at every code, as in the sweep. One model run takes about 4 minutes on four cores with nothing else running.
+
+Since the sweep's low codes stop at their second edge (design note on CI time), the bench's codes below 100 kHz do the same, and each of its eight workers runs four adjacent codes, so that after the first low code of a worker the step limit is the period of the code before over 1200 rather than a coarse run. Its typical run on the circuit of commit 773c6ee gave the same held-out error (10.46%) and trims (0.979 at code 6, 1.016 at code 9) as before, and code 0 within 0.06% of the sweep. The table below is of the earlier settings.
 
 The bench against the sign-off sweep of the same run, code by code (sign-off run of commit bb63319, extracted ring). The sweep measures the three periods before the eighth rising edge and the bench the third period, so the bench's low codes read slightly slow at typical while vbiasp settles (design note on the settled clock and time step). Every code agrees within 0.34% at typical, 0.43% at slow and 0.18% at fast.
 

@@ -12,9 +12,11 @@ The sweep first measured the three periods before the fourth rising edge, and do
 
 Fix: the sweep now stops at the eighth rising edge, so its three periods are the fifth to the seventh, and the doubled run stops at the sixteenth.
 
+The replica of commit 773c6ee carries a whole feed's current, and with it the codes below 100 kHz are settled from their first period (0.014% at typical, 0.030% at slow), so they now stop at their second edge, while the codes above still stop at the eighth (design note on CI time).
+
 ## Record
 
-`make records` runs the sweep bench at codes 0, 4, 13, 21 and 31, at typical and fast, three times: as the sweep runs it (to the eighth edge), with the run doubled (to the sixteenth edge), and with every step limit halved. Frequency and energy per cycle are taken over the last three periods, as in the sweep. This record is from the extracted ring of the circuit as committed with this note:
+`make records` runs the sweep bench at codes 0, 4, 13, 21 and 31, at typical and fast, three times: as the sweep runs it (to the eighth edge, and to the second below 100 kHz), with the run doubled (to the sixteenth and the fourth), and with every step limit halved. Frequency and energy per cycle are taken over the last three periods, as in the sweep. This record is from the extracted ring of the circuit as committed with this note, when every code ran to the eighth edge; it has not been rerun since:
 
 | Corner | Code | Frequency | Doubled run | Half step | Energy per cycle | Half step |
 |---|---|---|---|---|---|---|
