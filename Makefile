@@ -72,9 +72,9 @@ flow:
 
 .PHONY: long
 
-# outside CI: the project's own rows that take too long for it (the transistor-level trim at every
-# corner, the low codes at the fast corner with mismatch), signed off by signoff, whose verdict and
-# table go to doc/records/long.md whether they pass or fail
+# outside CI: the project's own row that takes too long for it (the transistor-level trim at every
+# corner), signed off by signoff, whose verdict and table go to doc/records/long.md whether they
+# pass or fail
 long: layout cosim
 	@mkdir -p build doc/records
 	-signoff run signoff/long/devtick_long.toml 2>&1 | tee build/long.signoff.log

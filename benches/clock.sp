@@ -4,6 +4,7 @@
 
 * code 15 runs at 0.67 MHz at typical on the extracted ring, and code 16 at 0.94 MHz
 .param code=15
+.csparam release_level={vdd/10}
 
 vdd   vdd      0 {vdd}
 vring vdd_ring 0 {vdd}
@@ -15,7 +16,7 @@ vsel3 sel3s 0 {vdd*(floor(code/8)%2)}
 vsel4 sel4s 0 {vdd*(floor(code/16)%2)}
 ven  ens   0 pwl(0 0 1u 0 1.001u {vdd})
 
-.save v(clk) v(seen8)
+.save v(clk) v(seen8) v(xdut.en_r)
 
 .control
 set wr_singlescale
@@ -26,8 +27,19 @@ set numdgt=12
 * release timers hold the ring for up to 40 us at the corners and longer in a mismatch sample,
 * whose clock can also run several times slower than the typical one
 option chgtol=1e-15
+
+* held in reset at a step that the truncation error alone limits, and from the release at 5 ns, as
+* in the sweep deck
+set nostepsizelimit
+stop when v(xdut.en_r) > $&release_level
+tran 5n 400u 0
+unset nostepsizelimit
+let held = time[length(time) - 1]
+delete all
 stop when v(seen8) > 0.5
-tran 5n 400u 0 5n
+if held < 0.999 * 400u
+  resume
+end
 wrdata clock.dat v(clk)
 .endc
 .end

@@ -6,6 +6,7 @@
 * 4 supply ramp of 20 us with en tied high
 .param code=0 mode=0
 .param ramp={mode == 4 ? 20u : 2u}
+.csparam release_level={vdd/10}
 
 vdd   vdd      0 pwl(0 {mode >= 3 ? 0 : vdd} {ramp} {vdd})
 vring vdd_ring 0 pwl(0 {mode >= 3 ? 0 : vdd} {ramp} {vdd})
@@ -26,7 +27,7 @@ vsel4 sel4s 0 {vdd*(floor(code/16)%2)}
 .ic v(xdut.xring.o6)={mode == 2 ? vdd : mode >= 3 ? 0.0 : 0} v(xdut.xring.o6b)={mode == 1 ? 0 : mode >= 3 ? 0.3 : vdd}
 .ic v(xdut.xring.o7)={mode == 2 ? vdd : mode >= 3 ? 0.0 : 0} v(xdut.xring.o7b)={mode == 1 ? 0 : mode >= 3 ? 0.3 : vdd}
 
-.save v(clk) v(seen16)
+.save v(clk) v(seen16) v(xdut.en_r)
 
 .control
 set wr_singlescale
@@ -72,9 +73,19 @@ foreach code 0 31
     if $mode = 4
       set case = ramp20us
     end
+    * held in reset at a step that the truncation error alone limits, and from the release at tmax,
+    * as in the sweep deck; a power-up that lifts en_r early only starts the fine steps early
+    delete all
+    set nostepsizelimit
+    stop when v(xdut.en_r) > $&release_level
+    tran $&tmax $&tstop 0
+    unset nostepsizelimit
+    let held = time[length(time) - 1]
     delete all
     stop when v(seen16) > 0.5
-    tran $&tmax $&tstop 0 $&tmax
+    if held < 0.999 * tstop
+      resume
+    end
     wrdata startup_{$prefix}_{$case}.dat v(clk)
     destroy all
   end

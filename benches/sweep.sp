@@ -22,6 +22,7 @@
 .csparam code_stride={code_stride}
 .csparam code_last={code_last}
 .csparam period_carry={period_carry}
+.csparam release_level={vdd/10}
 
 * supplies: ring and its buffers apart from everything else
 vdd   vdd      0 {vdd}
@@ -34,7 +35,7 @@ vsel3 sel3s 0 {vdd*(floor(code/8)%2)}
 vsel4 sel4s 0 {vdd*(floor(code/16)%2)}
 ven  ens   0 pwl(0 0 1u 0 1.001u {vdd})
 
-.save v(clk) i(vring) i(vdd) v(mid) v(seen2) v(seen8) v(seen16)
+.save v(clk) i(vring) i(vdd) v(mid) v(seen2) v(seen8) v(seen16) v(xdut.en_r)
 
 .control
 set wr_singlescale
@@ -56,11 +57,12 @@ while index < length(codes)
     let guess = 2e6 * 1.2^(k - 16)
   end
 
-  * chgtol 1e-16 below code 7 and 1e-15 from code 7 up, reltol 1e-4 at every code (design notes on the
-  * simulator's tolerances and on reset). reset puts back the options of the deck and its header, so both
-  * are set again after every reset.
+  * chgtol 1e-16 below 100 kHz and 1e-15 from there up, reltol 1e-4 at every code (design notes on the
+  * simulator's tolerances and on reset). At 1e-15 codes 7 to 9 of a fast mismatch sample moved by up to
+  * 0.14% when the step limit was halved, and by 0.005% at 1e-16. reset puts back the options of the
+  * deck and its header, so both are set again after every reset.
   let charge_tolerance = 1e-15
-  if k < 7
+  if guess < 1e5
     let charge_tolerance = 1e-16
   end
 
@@ -122,6 +124,17 @@ while index < length(codes)
   let tmax = tmax / step_scale
   reset
   option chgtol=$&charge_tolerance reltol=1e-4
+
+  * The ring waits in reset for the release timers at a step that the truncation error alone limits,
+  * and runs from its release at tmax. nostepsizelimit leaves the first run without tmax a limit of a
+  * fiftieth of tstop, and resume without it takes the limit from tstep. en_r reaches a tenth of the
+  * supply before the ring's reset devices let go. A run that never releases ends at tstop, unresumed.
+  delete all
+  set nostepsizelimit
+  stop when v(xdut.en_r) > $&release_level
+  tran $&tmax $&tstop 0
+  unset nostepsizelimit
+  let held = time[length(time) - 1]
   delete all
   if edges > 8
     stop when v(seen16) > 0.5
@@ -140,7 +153,9 @@ while index < length(codes)
       end
     end
   end
-  tran $&tmax $&tstop 0 $&tmax
+  if held < 0.999 * tstop
+    resume
+  end
   if period_carry > 0
     let half = v(mid)[0]
     let first = 0
