@@ -2,7 +2,7 @@
 
 devtick is an always-on clock for SKY130 whose supply power follows its frequency. A ring of seven CERO delay cells runs from sub-threshold feed currents. Each cell holds its outputs in a back-to-back latch and lets a feed device ramp one output until the latch snaps, so little short-circuit current flows and the ring's energy per cycle stays nearly flat over four decades of frequency. A 5-bit code picks the feed current from a 32-tap ladder, and the trim logic finds the code for a target frequency against a reference clock.
 
-The performance table and the start-up figures come from runs of the circuit of commit 773c6ee outside sign-off (make sweep at the three corners, the startup bench with all nine cases, and the disabled bench), with the drawn ring extracted from its layout and the ladder, mux and replica on their schematics. Unless a line says otherwise, the other figures come from the full sign-off run of commit e3b286b on the previous circuit, described in the design review, since no whole sign-off run of the new circuit has finished: on this machine one would take about five hours, more than a CI may take (design note on CI time). Typical is tt, 1.8 V, 27 C; slow is ss, 1.62 V, 0 C, res and cap high; fast is ff, 1.98 V, 70 C, res and cap low.
+Unless a line says otherwise, the figures come from the sign-off run of commit 830769b in a clean-clone CI, with the drawn ring extracted from its layout and the ladder, mux and replica on their schematics. Typical is tt, 1.8 V, 27 C; slow is ss, 1.62 V, 0 C, res and cap high; fast is ff, 1.98 V, 70 C, res and cap low.
 
 ## Pins
 
@@ -33,25 +33,27 @@ Each pfet feed is a minimum pfet under a series device on the same gate, so that
 | Figure | Typical | Slow | Fast | Unit |
 |---|---|---|---|---|
 | Code 0 frequency | 2.95 | 1.71 | 6.87 | kHz |
-| Code 31 frequency | 45.8 | 38.8 | 33.2 | MHz |
-| Adjacent-code ratios | 1.138 to 1.488 | 1.058 to 1.732 | 1.196 to 1.563 |  |
-| Code nearest 32 kHz, 100 kHz, 1 MHz, 10 MHz | 6, 9, 15, 23 | 5, 8, 13, 21 | 6, 9, 18, 26 |  |
+| Code 31 frequency | 45.8 | 38.8 | 33.3 | MHz |
+| Adjacent-code ratios | 1.138 to 1.489 | 1.058 to 1.731 | 1.196 to 1.563 |  |
+| Code nearest 32 kHz, 100 kHz, 1 MHz, 10 MHz | 6, 9, 15, 23 | 5, 8, 13, 21 | 5, 9, 18, 26 |  |
 | Ring energy per cycle, all codes | 0.94 to 1.11 | 0.73 to 0.88 | 1.22 to 1.55 | pJ |
-| Supply power near 32 kHz | 0.224 | 0.191 | 0.292 | uW |
-| Supply power near 100 kHz | 0.318 | 0.29 | 0.373 | uW |
+| Supply power near 32 kHz | 0.224 | 0.191 | 0.278 | uW |
+| Supply power near 100 kHz | 0.321 | 0.292 | 0.376 | uW |
 | Supply power near 1 MHz | 1.46 | 1.26 | 2.12 | uW |
 | Supply power near 10 MHz | 14.6 | 11.4 | 20.3 | uW |
-| Macro energy per cycle near 32 kHz, 100 kHz, 1 MHz, 10 MHz | 7.05, 3.06, 1.51, 1.44 | 7.31, 2.36, 1.17, 1.08 | 7.9, 4.29, 1.92, 2.15 | pJ |
-| Ring share of the macro's energy, same codes | 15, 33, 65, 66 | 11, 33, 63, 68 | 17, 31, 67, 58 | % |
+| Macro energy per cycle near 32 kHz, 100 kHz, 1 MHz, 10 MHz | 7.05, 3.09, 1.51, 1.44 | 7.30, 2.38, 1.17, 1.08 | 9.96, 4.32, 1.92, 2.15 | pJ |
+| Ring share of the macro's energy, same codes | 15, 33, 65, 66 | 11, 32, 63, 68 | 14, 31, 67, 58 | % |
 | Time from en to a settled clock, codes 0 and 31, worst of the reset and latch-state cases (startup bench) | 237 and 15.0 | 411 and 18.1 | 101 and 11.6 | us |
 | Supply current with en low, bias current apart: vdd, then the ring's supply (disabled bench, typical at 28 C) | 0.85 and 0.08 | 0.18 and 0.06 | 55.6 and 1.20 | nA |
 | Duty cycle, all codes | 49.1 to 50.5 | 47.7 to 50.4 | 49.0 to 50.5 | % |
 | Settled clock after the start of a 20 us supply ramp with en tied high, code 31 (startup bench) | 40.1 | 43.9 | 36.2 | us |
-| Top code at 0 C and 70 C (sign-off run of commit e3b286b, previous circuit) | | 21.9 and 20.1 | | MHz |
+| Top code at 0 C and 70 C (top bench) | | 38.8 and 37.2 | | MHz |
 
 Supply power counts both supplies with the 100 nA bench current drawn from vdd, so at the low codes the bias current sets most of it: at the code nearest 32 kHz it is 180 nW of the 224 nW at typical. At the high codes the replica's copy, which carries one feed's current, takes about a third of the macro's energy. Over the whole range the ring's energy per cycle varies by 18% at typical, 21% at slow and 27% at fast (largest over smallest), most of it at the lowest codes, where leakage adds to it.
 
-With mismatch at typical (8 samples), adjacent codes differ by 1.138 to 1.554, code 0 runs at 632 to 1395 Hz, code 31 at 19.6 to 21.9 MHz, and the sigma of ln f at code 15 is 0.23. Eight samples give that sigma to about a quarter. The samples are new draws of the kit's mismatch whenever the replica block gains devices, and the eight before the supply-rise hold gave 0.25, the eight before the cascoded release timer 0.39. The diode is modelled with its spread from sample to sample about three times too wide (design note on the diode's mismatch), so the real spread should be smaller. The duty cycle of a sample can sit between 30% and 73% at the low codes.
+With mismatch at typical (8 samples, all 32 codes), adjacent codes differ by 1.135 to 1.552, code 0 runs at 0.60 to 3.87 kHz, code 31 at 33.9 to 42.8 MHz, and code 15 at 0.21 to 1.16 MHz, a sigma of ln f of 0.53 (clock bench). Eight samples give that sigma to about a quarter. The diode is modelled with its spread from sample to sample about three times too wide (design note on the diode's mismatch), so the real spread should be smaller. A sample's duty cycle is offset by a nearly constant amount at every code, and lies between 39% and 65% over the eight samples.
+
+With mismatch at the fast corner (8 samples, codes 0 to 12), adjacent codes differ by 1.308 to 1.334, from code 7 to 8 as at every other code, since no code boundary changes how the cells are fed. clk is high for 41.0% to 62.1% of the period there. Sample 2 runs at 59.1% at code 0 and 62.1% at code 12, above the duty cycle rows' 60% from code 3 up, an offset that lies in the ring's own timing (design note on the mismatch steps).
 
 At the crossings of the supply, temperature and passive corners, the fast corner at 35, 42 and 50 C among them (make crossings on the circuit of commit 773c6ee, extracted ring, doc/crossings.md), every block works and every limit of a sign-off row holds but the pfet-over-nfet ratio, which misses there as at the corners (0.557 to 1.964). The top code runs at 20.5 MHz or more, least with slow transistors and low resistors at 1.62 V and 70 C. The clock swings 100.2% or more with a duty cycle of 49.2% to 49.6%. Every start-up case settles within one period and ends within 0.30% of its reset case, and the longest time from en to a settled clock is 403 us (slow transistors, low resistors, 1.62 V, 0 C, code 0). After a 20 us supply ramp with en tied high, the top code's clock is settled 34.6 to 47.2 us after the ramp starts; with a 1 ms ramp at code 0 the clock settles within 3 periods at the fast corner, and every ramp case ends within 0.13% of the reset case (ramp bench at slow and fast). A ramp slower than about 2 V in 100 us is not held, so the ring can start before the supply is up and its clock then follows the supply. Where the clock must not run during such a ramp, hold en low until the supply is up.
 
@@ -62,9 +64,9 @@ Start-up from en is the release delay, then the first periods. The table gives t
 | 0 | 237 us | 411 us | 101 us |
 | 31 | 15.0 us | 18.1 us | 11.6 us |
 
-At code 0 the release waits for vbiasp, which the replica's copy charges with one feed's current, and the first rising edge then follows within one period. In the eight mismatch samples at the fast corner the release came 20 to 160 us after en at code 0 (a probe deck at code 0 on the schematic ring, with the input devices still at L 0.5). One wait of 1 ms from en covers every start-up here with a margin of more than two for mismatch.
+At code 0 the release waits for vbiasp, which the replica's copy charges with one feed's current, and the first rising edge then follows within one period. One wait of 1 ms from en covers every start-up at the three corners with a margin of more than two. With mismatch the first rising edge at code 0 came 71 to 312 us after en in the fast corner's samples, and 183 us to 1.18 ms in the typical ones, the last in sample 2, which runs code 0 at 598 Hz (sweep records of the sign-off run).
 
-![Frequency, ring energy per cycle and the macro's energy per cycle against code at the three corners, from the sweep tables of the sign-off run of commit e3b286b (extracted ring), drawn by python3 -m devtick.plot_sweep](plots/sweep.png)
+![Frequency, ring energy per cycle and the macro's energy per cycle against code at the three corners, from the sweep tables of the sign-off run of commit 830769b (extracted ring), drawn by python3 -m devtick.plot_sweep](plots/sweep.png)
 
 ## Trim procedure
 
@@ -77,12 +79,12 @@ At code 0 the release waits for vbiasp, which the replica's copy charges with on
 
 | Target | Reference | target | Trim time | Settling per probe | Trimmed over target, model at 27 C: typical, slow, fast |
 |---|---|---|---|---|---|
-| 32 kHz | 32 kHz | 32 | 5.8 ms | 62 us | 0.979, 1.283, 1.014 (codes 6, 6, 6) |
-| 100 kHz | 32 kHz | 100 | 5.8 ms | 62 us | 1.016, 1.045, 1.196 (codes 9, 8, 10) |
+| 32 kHz | 32 kHz | 32 | 5.8 ms | 62 us | 0.979, 1.283, 1.013 (codes 6, 6, 6) |
+| 100 kHz | 32 kHz | 100 | 5.8 ms | 62 us | 1.016, 1.045, 1.195 (codes 9, 8, 10) |
 | 1 MHz | 1 MHz | 32 | 184 us | 2 us | 1.319, 1.241, 1.120 (codes 16, 14, 17) |
 | 10 MHz | 1 MHz | 320 | 184 us | 2 us | 1.053, 1.201, 1.110 (codes 23, 22, 25) |
 
-The trim time counts the five probes of 36 reference cycles and the four cycles that start and done take. When every probe fails, a sixth window on code 31 adds 36 cycles (6.9 ms at a 32 kHz reference, 220 us at 1 MHz), and miss then says that even code 31 runs below the target: the trimmed code is 31 and the clock is slow. The 32 kHz and 100 kHz figures are trims of the model by devtick_trim in Icarus (model bench, rows trim_32k and trim_100k), and the 1 MHz and 10 MHz figures are the lowest model code that reaches the target, which is what the search returns. All come from the model bench's fits at each corner's process and supply at 27 C on the circuit of commit 773c6ee (`signoff sim signoff/devtick.toml model --corner X --at temp=27`, extracted ring; the model bench's own runs outside sign-off).
+The trim time counts the five probes of 36 reference cycles and the four cycles that start and done take. When every probe fails, a sixth window on code 31 adds 36 cycles (6.9 ms at a 32 kHz reference, 220 us at 1 MHz), and miss then says that even code 31 runs below the target: the trimmed code is 31 and the clock is slow. The 32 kHz and 100 kHz figures are trims of the model by devtick_trim in Icarus (model bench, rows trim_32k and trim_100k, sign-off run), and the 1 MHz and 10 MHz figures are the lowest model code that reaches the target, which is what the search returns, from the model bench's fits at each corner's process and supply at 27 C on the circuit of commit 773c6ee (`signoff sim signoff/devtick.toml model --corner X --at temp=27`, extracted ring, outside sign-off).
 
 ### Accuracy after trim
 
@@ -101,23 +103,23 @@ The transistor runs behind the same fits give moves within 6.2 points of these e
 
 The settling cycles must cover the bias after a code step. At a 1 MHz reference 2 us covers vbiasn from the middle codes up. vbiasp follows vbiasn through the replica, which carries a whole feed current, and a 32 kHz reference gives 62 us. A code step never resets the ring: the release timers run once after en. The trimmed code lands between 31/32 and 2.06 times the target for a step of at most 2.0 between codes.
 
-On transistors, the trim bench (trim logic in d_cosim, 1 MHz reference, target 32, 220 us, extracted ring) trims to 1.288 times the target at typical, 1.056 at slow and 1.305 at fast (rows trim_1m and trim_1m_corners, sign-off run).
+On transistors, the trim bench (trim logic in d_cosim, 1 MHz reference, target 32, 220 us, extracted ring) trims to 1.330 times the target at typical on code 16 (row trim_1m, sign-off run), and to 1.070 at slow (code 13) and 1.092 at fast (code 18) in runs of the same bench outside sign-off on the circuit of commit 773c6ee. make long, which signs off the slow and fast runs as row trim_1m_corners, has not finished on this circuit.
 
 ## Model
 
-model/devtick_model.sv is a real-number SystemVerilog model of the ring for system simulation. It drives osc at the frequency of the selected code while en is high and holds it low otherwise, and gives the ring's energy per cycle and the macro's supply power at that code. Its parameters are fitted at each corner to transistor runs of the bias chain and the whole macro (model bench, design note on the model and its fit), and model/devtick_typ.params holds the typical corner's. Its frequency agrees with the transistors to within 10.5% at typical, 6.5% at slow (0 C) and 15.7% at fast (70 C), each code predicted by the model fitted to the other 31 codes, against the specification's 20% (model bench on the circuit of commit 773c6ee outside sign-off, extracted ring; 14.5%, 10.7% and 14.8% on the previous circuit in the sign-off run of commit e3b286b). Fitted to all 32 codes it is within 6.7%, 6.0% and 8.9%. At 27 C it is within 5.9% at slow and 13.5% at fast, codes held out. The feed current's slope factor rises with the gate, because one slope factor could not follow the kit's nfet over the whole ladder at 0 C, and the feed law is within 1.6%, 5.0% and 1.5% of the bias chain's own currents (design note on the model and its fit).
+model/devtick_model.sv is a real-number SystemVerilog model of the ring for system simulation. It drives osc at the frequency of the selected code while en is high and holds it low otherwise, and gives the ring's energy per cycle and the macro's supply power at that code. Its parameters are fitted at each corner to transistor runs of the bias chain and the whole macro (model bench, design note on the model and its fit), and model/devtick_typ.params holds the typical corner's. Its frequency agrees with the transistors to within 10.4% at typical, 6.5% at slow (0 C) and 15.7% at fast (70 C), each code predicted by the model fitted to the other 31 codes, against the specification's 20%. Fitted to all 32 codes it is within 6.7%, 6.0% and 8.8%. At 27 C it is within 5.9% at slow and 13.4% at fast, codes held out. The feed current's slope factor rises with the gate, because one slope factor could not follow the kit's nfet over the whole ladder at 0 C, and the feed law is within 1.6%, 5.0% and 1.5% of the bias chain's own currents (design note on the model and its fit).
 
-![The model against the transistors at the three corners, and the error of the fit to all 32 codes code by code, from the model bench runs of the sign-off run of commit e3b286b (extracted ring), drawn by python3 -m devtick.plot_model](plots/model.png)
+![The model against the transistors at the three corners, and the error of the fit to all 32 codes code by code, from the model bench runs of the sign-off run of commit 830769b (extracted ring), drawn by python3 -m devtick.plot_model](plots/model.png)
 
 ## Area
 
 | Part | Area | Source |
 |---|---|---|
-| Ring core, drawn | 1066 um2 (86.5 by 12.3 um) | signoff run of signoff/cero_ring.toml, CELL.area_um2 |
+| Ring core, drawn | 910 um2 (66.9 by 13.6 um) | signoff run of signoff/cero_ring.toml, CELL.area_um2 |
 | Bias ladder | about 2240 um2 of resistor body (31 strips of 0.35 um, 171 to 248 um long and the top one 744 um) and 63 um2 of diode gates (1000 units) | estimated from the devices |
 | Tap mux and replica | about 22 um2 of gate area (233 devices) and 34 um2 of MIM capacitor (4 capacitors) | estimated from the devices |
 | Trim logic | 7139 um2 of standard cells (644 cells, 117 of them flip-flops), on a die of 18402 um2 at 35% utilisation | stock OpenROAD flow on sky130hd (make flow, signoff bench flow), routed with no violation |
-| Total | about 14400 um2 (0.014 mm2) | the drawn core, about 6200 um2 for the rest of the analog part with typical spacing, and the logic's cells |
+| Total | about 14200 um2 (0.014 mm2) | the drawn core, about 6200 um2 for the rest of the analog part with typical spacing, and the logic's cells |
 
 ![The drawn ring core: seven CERO cells in one row with the output buffers, drawn by layout/cero_ring.py and pictured by layout/plot_layout.py](plots/cero_ring_layout.png)
 

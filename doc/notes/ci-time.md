@@ -87,7 +87,7 @@ What changed:
 2. A mismatch sample is judged on adjacent-code ratios alone (rows step_min_mismatch and step_max_mismatch), so from 100 kHz up it stops at its fourth rising edge and is measured over the first three periods (sample_edges; signoff gives a sample's seed to the post script). The slow first periods move adjacent codes alike: at typical without mismatch, the ratios from the first three periods lie within 0.054% of those from the fifth to seventh, except the step from code 30 to 31, at 0.42% (ratio 1.348).
 3. The model bench runs eight workers on four adjacent codes each, so that its low codes also take the step limit from the code before, and stops its low codes at the second edge. Its typical run gives a held-out error of 10.46% and trims of 0.979 (code 6) and 1.016 (code 9), as before the change, in 2 minutes 53 seconds with the machine otherwise nearly idle. Eight workers matter most to the planted fault mux_taps_crossed, whose three model runs sign-off makes one after another on one core's share.
 4. The project's own rows on the startup and trim benches (startup_mode, and trim_1m_miss, which holds the 1 MHz search on transistors to end without a miss) sit in a file of their own named like a limits file, signoff/parts/devtick_first.limits.toml, because sign-off merges such files first and queues runs in the order of the rows. The three start-up runs and the trim, its longest single-core runs, then start with the first sweeps rather than after them.
-5. The project's own rows that took most time move to a configuration of their own, signoff/long/devtick_long.toml, which `make long` signs off outside CI: the transistor trim at every corner and the low codes at the fast corner with mismatch. The locked trim at typical stays in CI.
+5. The project's own rows that took most time move to a configuration of their own, signoff/long/devtick_long.toml, which `make long` signs off outside CI: the transistor trim at every corner and the low codes at the fast corner with mismatch. The locked trim at typical stays in CI. The fast-corner samples came back into CI later (section The wait in reset).
 6. We tried one more, stepping the codes from 100 kHz up in one run after a single release, and it failed: the ladder takes microseconds to settle after a code change (design note on settling after a code change).
 
 The sweep bench at the new settings (`signoff sim signoff/devtick.toml sweep --corner typ,slow,fast` and `--samples 4` at typical, circuit of commit 773c6ee, extracted ring) wrote 237,317 accepted time points at typical, against 380,960 for the same sweep as signed off until now, so 62%. Slow took 227,187 and fast 253,370, and mismatch sample 2 took 198,498, 52%. Every corner figure of the README's table came out the same to its digits, the slow corner's span at 22665 against 22669, and samples 1 to 4 gave adjacent-code ratios of 1.150 to 1.552.
@@ -96,6 +96,14 @@ A clean-clone CI of commit b178fe7 on the same machine (`env -u HOME CI=true bas
 
 Device bypass was measured again on the new deck: it moved codes 11 to 13 at typical by 0.25% to 0.28%, so it stays off.
 
+## The wait in reset
+
+Every bench that starts the ring from en ran its whole transient at the step limit of the ring's edges, also through the release timers' wait of 12 to 40 us (more in a mismatch sample), while the ring sits in reset. At 10 ns a step that wait cost 1,500 to 4,000 time points at each code from 100 kHz up, and at the 2 ns of the top and start-up benches five times as many. The sweep, clock, top and startup decks now run the wait with nostepsizelimit set and no tmax, so that only the truncation error limits the step, stop when en_r reaches a tenth of the supply, which comes before the ring's reset devices let go, and resume at the deck's step limit, which ngspice takes from tstep once nostepsizelimit is unset.
+
+The step limit from the release on is the same, and so are the figures. At typical (codes 0, 4, 13, 21 and 31, sweep bench, record_codes) frequency, ring energy, supply power and duty moved by at most 0.004%, with 3% fewer time points at code 0 and 15% to 25% fewer from code 13 up. On fast mismatch sample 2 at a 2000th of the period, codes 6 to 9 of the old and new decks agree within 0.004% in frequency and energy. At a 1000th and a 500th the two decks differed by up to 0.2% at codes 7 to 9, which turned out to be the chgtol of 1e-15 there, not the wait (design note on the simulator's tolerances); those codes now run at 1e-16. The top bench at slow gave 38.788 and 37.242 MHz at 0 and 70 C, as before. The start-up bench (sign-off run below) gave every start time and period count of the README to its digits, and end-of-run mode errors of 0.035%, 0.009% and 0.122% against 0.039%, 0.011% and 0.127%.
+
+With the wait cut, the eight fast-corner samples (sweep_low, about 5 minutes of one core each) run in CI again, and CI starts the sign-off of cero_ring beside that of devtick. The clean-clone CI of commit 830769b on this machine (`env -u HOME CI=true bash .ci/run`, nothing else running) took 3689 s. The corner sweeps took 15 to 19 minutes each, the typical samples 10 to 18, the start-up runs 16 to 20 and the fast samples 4.5 to 5.2, with eight runs sharing the machine, and every run but the trim had ended 48 minutes after the start. The trim at typical, queued first, took 55 minutes, and the planted faults 325 s after it. The trim is therefore the longest path. Its 220 us run on transistors is the specification's, and most of its time points lie in the 32-cycle windows at codes 19 to 23, at 3 to 10 MHz, where the edges and not the step limit set the step.
+
 ## Not taken
 
 Each of these would cut the sweeps further, but each weakens a figure that a row rests on:
@@ -103,4 +111,4 @@ Each of these would cut the sweeps further, but each weakens a figure that a row
 - a step limit longer than a 1000th of the period at the low codes, since a 500th moved mismatch samples by up to 10.6% at code 0, a 250th moved fast code 7 by 2.1%, and at a 330th single periods came out 17% short (design note on the settled clock and time step);
 - fewer edges from 100 kHz up at the corners, since the first three periods after the release run slow there while vbiasp settles.
 
-The 30-minute aim stays missed, in signoff/pending.
+CI now ends within the 7200 s that a CI may take, and the 30-minute aim stays missed, in signoff/pending.

@@ -14,7 +14,7 @@ The sweep keeps the longer time limit and the coarse first run, which sizes the 
 
 The sweep's mismatch rows run at typical only, and the pfet feed cut at the fast corner broke the step from code 7 to 8 with mismatch, which those rows could not see. The bench sweep_low runs the sweep deck on codes 0 to 12 at the fast corner (ff, 1.98 V, 70 C) with the eight fixed-seed mismatch samples, and every sample must hold the specification's step limits (1.05 to 2.0) and the duty rows' 40% to 60%. The rows set code_last to 12, and the post reads exactly the codes that the deck ran, so a missing code fails.
 
-To keep a sample short, each code stops at its second rising edge and is measured over that one period, and after code 0 the step limit is the period of the code before over 1000, in place of a coarse run. That gives a 500th of the period or finer for any step up to 2.0. We checked both choices on sample 1 against a run at the sweep's own settings (eighth edge, three periods, a 1000th, coarse run at every code). The first period of codes 0 to 5 is within 0.02% of the fifth to seventh, and the bench gave those codes within 0.04% in frequency and 0.1 points in duty. In samples 1 and 2 the first edge comes 1.6 to 4.0 ms after en at codes 0 to 2, against 0.12 ms at code 0 without mismatch and at most 0.41 ms in the other samples, and the step limit holds through that wait, so those two samples take the longest.
+To keep a sample short, each code below 100 kHz stops at its second rising edge and is measured over that one period, and codes 10 to 12 stop at the fourth edge, as every mismatch sample does. The first tables below were made with a step limit of the period of the code before over 1000 (a 500th of the period or finer for any step up to 2.0), checked on sample 1 against a run at the sweep's own settings of the time (eighth edge, three periods, a 1000th, coarse run at every code): the first period of codes 0 to 5 was within 0.02% of the fifth to seventh, and the bench gave those codes within 0.04% in frequency and 0.1 points in duty. In samples 1 and 2 of that first circuit the first edge came 1.6 to 4.0 ms after en at codes 0 to 2, against 0.12 ms at code 0 without mismatch and at most 0.41 ms in the other samples.
 
 The first table is from `signoff sim` of the bench with the ring on its schematic, on a first circuit without the feed cut (working tree after commit 20df8ba, with the replica's vbiasp pull-up at L 0.15 and the input devices at L 0.5), one core a sample on a shared machine.
 
@@ -46,17 +46,19 @@ The second table is from `signoff sim signoff/devtick.toml sweep_low --corner fa
 
 Every step now lies within 1.31 to 1.33, at every code of every sample that ran, so a weak feed no longer shows as a step. The duty, though, is offset in each sample by an amount that barely changes with the code (sample 2 at 59.1% to 62.1%). The high half of the period is set in every stage by the pfet feed of one half and the nfet feed of the other, and the low half by the other two, so the mismatch between those sets moves the duty at every code alike. No output stage can take that out, since it lies in the ring's own timing, and the duty rows of the fast corner's samples stay in the pending list.
 
-The bench and its four rows now sit in signoff/long/devtick_long.toml, which `make long` signs off and records in doc/records/long.md, because the eight samples took too long for CI (design note on CI time). The first make long ran all eight samples, on the circuit of commit 773c6ee and the sweep deck of commit 6d59246, with the drawn ring extracted. It was stopped while its three trim runs were still going, to leave the machine to a CI run, so it wrote no record and gave no verdict. The samples' post scripts had finished:
+The bench and its four rows first ran in `make long`, outside CI, on the circuit of commit 773c6ee and the sweep deck of commit 6d59246, with the drawn ring extracted. That run was stopped while its trims were still going, but the eight samples had finished, with steps of 1.308 to 1.334 and duty of 41.0% to 62.1%.
 
-| Sample | Steps, codes 0 to 12 | Duty, codes 0 to 12 |
-|---|---|---|
-| 1 | 1.316 to 1.333 | 44.4% to 45.4% |
-| 2 | 1.309 to 1.334 | 59.1% to 62.1% |
-| 3 | 1.321 to 1.332 | 51.1% to 51.8% |
-| 4 | 1.308 to 1.334 | 49.8% to 50.7% |
-| 5 | 1.318 to 1.331 | 52.6% to 52.9% |
-| 6 | 1.315 to 1.332 | 50.4% to 50.9% |
-| 7 | 1.309 to 1.332 | 41.0% to 41.5% |
-| 8 | 1.317 to 1.334 | 47.5% to 49.2% |
+The rows now sit in signoff/devtick.toml, so CI signs them off. They run at the sweep's own step limit (the period of the code before over 2000, a 1000th of the period or finer for any step up to 2.0) and at chgtol 1e-16 below 100 kHz. At the 500th and chgtol 1e-15 the bench had read codes 7 to 9 of sample 2 up to 0.56% fast in frequency and 6% off in energy against a 2000th (design note on the simulator's tolerances). Each sample took about 5 minutes of one core. The sign-off run of commit 830769b (clean-clone CI, extracted ring, schematic ladder, mux and replica) gave:
 
-Every step holds, and the lowest duty (41.0%, sample 7) holds too. Only sample 2 misses, at 62.1% against at most 60%, so the row duty_max_fast_mismatch stays pending.
+| Sample | Code 0 | Code 12 | Steps, codes 0 to 12 | Duty, codes 0 to 12 |
+|---|---|---|---|---|
+| 1 | 4.41 kHz | 132.0 kHz | 1.317 to 1.332 | 44.4% to 45.4% |
+| 2 | 2.16 kHz | 63.6 kHz | 1.309 to 1.333 | 59.1% to 62.1% |
+| 3 | 4.77 kHz | 143.2 kHz | 1.321 to 1.331 | 51.1% to 51.8% |
+| 4 | 7.54 kHz | 218.5 kHz | 1.308 to 1.334 | 49.8% to 50.7% |
+| 5 | 5.91 kHz | 175.6 kHz | 1.318 to 1.331 | 52.6% to 52.9% |
+| 6 | 9.74 kHz | 286.6 kHz | 1.315 to 1.332 | 50.4% to 50.9% |
+| 7 | 4.44 kHz | 128.2 kHz | 1.309 to 1.332 | 41.0% to 41.5% |
+| 8 | 3.45 kHz | 104.1 kHz | 1.318 to 1.333 | 47.5% to 49.2% |
+
+Every step holds, from code 7 to 8 as at every other code, and so does the lowest duty (41.0%, sample 7). Only sample 2 misses, at 62.1% against at most 60%, so the row duty_max_fast_mismatch stays pending.
