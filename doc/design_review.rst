@@ -353,7 +353,7 @@ The whole macro, with the model, the logic bench and the flow, was then reviewed
      - startup bench, figure start_time_us; tests/test_post.py
      - met: from en to a settled clock at most 237, 411 and 101 us at code 0 and 15.0, 18.1 and 11.6 us at code 31 at typical, slow and fast, over the reset and latch-state cases; with en tied high, 40.1, 43.9 and 36.2 us from the start of a 20 us supply ramp at code 31; settled from the first period in every case but the slow corner's power-up at code 31, which settles from its second (startup bench, all nine cases, extracted ring, circuit of commit 773c6ee); the datasheet gives one wait of 1 ms before a search
    * - W4
-     - Fast corner, mismatch: the pfet feed cut stepped code 7 to 8 by up to 4.15, unseen by rows.
+     - Fast corner, mismatch: the pfet feed cut stepped code 7 to 8 by up to 2.70 (sweep_low).
      - serious
      - No boundary changes the feeds (A9); CI runs eight fast samples.
      - step_min/max_fast_mismatch
