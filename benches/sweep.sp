@@ -48,6 +48,7 @@ else
 end
 let index = 0
 let carried = 0
+let carried_code = -2
 while index < length(codes)
   let k = codes[index]
 
@@ -97,8 +98,9 @@ while index < length(codes)
 
   * With period_carry the step limit comes from the period of the code before, halved, so that it stays
   * at a 1000th of the period or less for any step up to the specification's 2.0, and the coarse run is
-  * left out after the first code.
-  if coarse_run > 0 and period_carry > 0 and carried > 0
+  * left out. Only the adjacent code bounds the step, so a list with gaps (record_codes, or a stride
+  * for runs side by side) runs the coarse run wherever the code before was not run just before.
+  if coarse_run > 0 and period_carry > 0 and carried > 0 and k - carried_code = 1
     let coarse_run = 0
     let tmax = carried / 2000
   end
@@ -163,6 +165,7 @@ while index < length(codes)
     meas tran first when v(clk)=$&half rise=1
     meas tran second when v(clk)=$&half rise=2
     let carried = 0
+    let carried_code = k
     if second > first
       let carried = second - first
     end

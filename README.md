@@ -72,7 +72,7 @@ On a fresh machine of this kind (ngspice 45, Icarus Verilog, OpenROAD, Yosys and
 | The project's own row that takes too long for CI (the transistor trim at every corner), signed off by signoff and written to doc/records/long.md whether it passes or fails | `make long` |
 | The model against the transistors, from a run folder of the model bench at all three corners | `python3 -m devtick.plot_model FOLDER/spec doc/plots/model.png` |
 
-`make sweep` draws the ring first when build/layout/cero_ring.gds is missing. It then runs the 32 codes in one ngspice run a free core (at most 16), each run on every Nth code, and `make sweep JOBS=4` sets the number. At typical it took 4.2 minutes on 8 cores with nothing else running (commit 2e030e8), and 32.2 minutes on one core and 10.8 minutes on four while the machine was shared (the job of commit e92fb8f on the bench of commit bb63319, whose step limits the bench has again). On the machine that ran the CI of commit 1add011 every ngspice run goes about three times slower, and the first code of the typical sweep came at 4 minutes on 8 workers against 1 minute 22 seconds (design note on CI time). Each code starts from reset, so the records of the split runs are byte for byte those of a single run and of the sign-off sweep. The job starts with a line that gives the corner's process, supply and temperature. It then prints a line for each code as ngspice finishes it, with the count of codes done and the time since the start, and a line in every minute in which no code ends. It ends with the table, headed by the conditions and by what was simulated (the extracted ring, and the ladder, mux and replica from their schematics), and writes build/sweep.typ.csv and build/sweep.png. `make sweep CORNER=slow` runs another corner, and `CORNER=typ,slow,fast` runs all three into one plot. `make test` runs every pytest, which includes the Icarus bench of the trim logic (`make logic`) and a d_cosim deck of the logic in ngspice.
+`make sweep` draws the ring first when build/layout/cero_ring.gds is missing. It then runs the 32 codes in one ngspice run a free core (at most 16), each run on every Nth code, and `make sweep JOBS=4` sets the number. At typical it took 4.2 minutes on 8 cores with nothing else running (commit 2e030e8), and 32.2 minutes on one core and 10.8 minutes on four while the machine was shared (the job of commit e92fb8f on the bench of commit bb63319, whose step limits the bench has again). On the machine that ran the CI of commit 1add011 every ngspice run goes about three times slower, and the first code of the typical sweep came at 4 minutes on 8 workers against 1 minute 22 seconds (design note on CI time). Each code starts from reset. Below 100 kHz a split run sizes each code's step limit by a coarse run of its own, since the code before is in another run, where the sign-off sweep takes it from the code before, so at typical the two agree within 0.035% in frequency and 0.013% in ring energy (make sweep on 8 cores against the sign-off run of commit 830769b). The job starts with a line that gives the corner's process, supply and temperature. It then prints a line for each code as ngspice finishes it, with the count of codes done and the time since the start, and a line in every minute in which no code ends. It ends with the table, headed by the conditions and by what was simulated (the extracted ring, and the ladder, mux and replica from their schematics), and writes build/sweep.typ.csv and build/sweep.png. `make sweep CORNER=slow` runs another corner, and `CORNER=typ,slow,fast` runs all three into one plot. `make test` runs every pytest, which includes the Icarus bench of the trim logic (`make logic`) and a d_cosim deck of the logic in ngspice.
 
 ## Sign-off
 
