@@ -130,13 +130,13 @@ The first whole circuit was then read and run by reviewers who had no part in it
      - serious
      - Release timer a holds the ring about 15 us (typical; 11.7 us at fast) while the ladder recovers; the drawn ring keeps switching buses away from the bias spines; the sweep measures the three periods before the eighth rising edge, since the first three after the release run up to 8.7% slow while vbiasp settles (design note on the settled clock and time step).
      - make records: codes 0, 4, 13, 21 and 31 at typical and fast, with the run doubled to the sixteenth edge
-     - met: doubling the run moves no figure by more than 0.122% (typical code 21) and fast code 31 by 0.104% (make records, extracted ring). Before release timer a got its cascode (A7), fast code 31 moved 0.520%, because the timer ended 6.5 us after en at fast while the ladder's top node recovered with a time constant of about 1.8 us
+     - met: doubling the run moves no figure by more than 0.120% (typical code 21) and fast code 31 by 0.089% (make records on commit 0259daf, extracted ring). Before release timer a got its cascode (A7), fast code 31 moved 0.520%, because the timer ended 6.5 us after en at fast while the ladder's top node recovered with a time constant of about 1.8 us
    * - L3
      - The low-code periods depended on the step limit (code 4 scattered from 23.3 to 33.0 us at a 150th of the period).
      - serious
      - The sweep's step limit is a thousandth of the period below 100 kHz (measured by a coarse run to the second edge) and 10 ns above.
      - make records: the same codes with every step limit halved
-     - met: halving every step limit moves no frequency by more than 0.038% and no energy per cycle by more than 0.003% (limit 1%; make records, extracted ring)
+     - met: halving every step limit moves no frequency by more than 0.030% and no energy per cycle by more than 0.014% (limit 1%; make records on commit 0259daf, extracted ring)
    * - L4
      - Four slips in the measurement code passed the tests: start-up mode from the first four periods, a trim record one edge short, a wrdata file of blank lines, an inf sample.
      - minor

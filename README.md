@@ -48,7 +48,7 @@ In each cell every pfet feed sits under a series device on vbiasp, a replica of 
 
 The trim at slow and fast on transistors is the project's row trim_1m_corners, which `make long` signs off outside CI. It has not finished on this circuit, and its two figures come from runs of the trim bench (`signoff sim`) on the circuit of commit 773c6ee. signoff/pending lists every row that is not met or not built.
 
-From 100 kHz up the sweep measures each code over the three periods before its eighth rising edge, and a mismatch sample, judged on adjacent ratios alone, over the three before its fourth. Below 100 kHz (codes 0 to 9) the first period after the release is settled, within 0.014% of the fifth to seventh at typical and 0.030% at slow, so those codes stop at their second edge, and they run at chgtol 1e-16 (design notes on CI time and on the simulator's tolerances). While the release timers hold the ring in reset, only the truncation error limits the step, and every bench takes its step limit from the release on. Doubling the run moved no recorded code by more than 0.122% and halving the step limit moved no figure by more than 0.034% (make records on commit 3d47c22, when every code ran to its eighth edge; design note on the settled clock and time step).
+From 100 kHz up the sweep measures each code over the three periods before its eighth rising edge, and a mismatch sample, judged on adjacent ratios alone, over the three before its fourth. Below 100 kHz (codes 0 to 9) the first period after the release is settled, within 0.014% of the fifth to seventh at typical and 0.030% at slow, so those codes stop at their second edge, and they run at chgtol 1e-16 (design notes on CI time and on the simulator's tolerances). While the release timers hold the ring in reset, only the truncation error limits the step, and every bench takes its step limit from the release on. Doubling the run moved no recorded code by more than 0.120% and halving the step limit moved no frequency by more than 0.030% and no energy by more than 0.014% (make records on commit 0259daf, typical and fast, codes 0, 4, 13, 21 and 31, extracted ring; design note on the settled clock and time step).
 
 The crossings of the specification's ranges (doc/crossings.md, `make crossings` on the circuit of commit 773c6ee, extracted ring) now hold the fast corner at 35, 42 and 50 C as well. At every crossing the clock swings 100.2% or more with a duty cycle of 49.2% to 49.6% at code 15, the top code runs at 20.5 MHz or more (slow transistors with low resistors, 1.62 V, 70 C), every start-up case settles within one period and ends within 0.30% of its reset case, and the longest time from en to a settled clock is 403 us. The pfet-over-nfet ratio misses at every crossing as at the corners (0.557 to 1.964), and stays pending. With en tied high through a supply ramp of 20 us or 1 ms (ramp bench at slow and fast), every case settles within 3 periods and ends within 0.13% of its reset case; the crossings were run with the script's own commands four to six at a time, and the table written with `python3 -m devtick.crossings --read-only`.
 

@@ -16,22 +16,22 @@ The replica of commit 773c6ee carries a whole feed's current, and with it the co
 
 ## Record
 
-`make records` runs the sweep bench at codes 0, 4, 13, 21 and 31, at typical and fast, three times: as the sweep runs it (to the eighth edge, and to the second below 100 kHz), with the run doubled (to the sixteenth and the fourth), and with every step limit halved. Frequency and energy per cycle are taken over the last three periods, as in the sweep. This record is from the extracted ring of the circuit as committed with this note, when every code ran to the eighth edge; it has not been rerun since:
+`make records` runs the sweep bench at codes 0, 4, 13, 21 and 31, at typical and fast, three times: as the sweep runs it (to the eighth edge, and to the second below 100 kHz), with the run doubled (to the sixteenth and the fourth), and with every step limit halved. Frequency and energy per cycle are taken over the last three periods, or the one period below 100 kHz, as in the sweep. This record is from make records on commit 0259daf (circuit of commit 773c6ee, extracted ring), with the ring's wait in reset at the truncation error's step and each code's step limit from a coarse run of its own:
 
 | Corner | Code | Frequency | Doubled run | Half step | Energy per cycle | Half step |
 |---|---|---|---|---|---|---|
-| typ | 0 | 2019.7 Hz | -0.003% | -0.034% | 1.2515 pJ | -0.002% |
-| typ | 4 | 9606.2 Hz | -0.005% | -0.016% | 1.1749 pJ | -0.001% |
-| typ | 13 | 328.76 kHz | -0.001% | -0.014% | 1.1313 pJ | -0.004% |
-| typ | 21 | 4.0712 MHz | +0.122% | +0.000% | 1.0882 pJ | +0.000% |
-| typ | 31 | 24.192 MHz | +0.040% | +0.000% | 1.0930 pJ | +0.000% |
-| fast | 0 | 4060.2 Hz | -0.001% | -0.022% | 1.7317 pJ | +0.001% |
-| fast | 4 | 12918 Hz | +0.000% | -0.013% | 1.5004 pJ | +0.002% |
-| fast | 13 | 174.43 kHz | +0.002% | -0.017% | 1.4544 pJ | -0.006% |
-| fast | 21 | 1.7427 MHz | +0.071% | +0.003% | 1.4307 pJ | +0.002% |
-| fast | 31 | 18.481 MHz | +0.104% | +0.000% | 1.3686 pJ | +0.000% |
+| typ | 0 | 2947.06 Hz | +0.002% | -0.024% | 1.1085 pJ | +0.006% |
+| typ | 4 | 14322.8 Hz | -0.003% | -0.026% | 1.0517 pJ | +0.009% |
+| typ | 13 | 474.811 kHz | -0.001% | -0.006% | 0.9978 pJ | -0.014% |
+| typ | 21 | 6.15046 MHz | +0.120% | +0.000% | 0.9577 pJ | -0.000% |
+| typ | 31 | 45.8174 MHz | +0.036% | +0.000% | 0.9604 pJ | +0.000% |
+| fast | 0 | 6872.46 Hz | +0.000% | -0.030% | 1.5505 pJ | +0.010% |
+| fast | 4 | 21021.7 Hz | -0.000% | -0.025% | 1.4053 pJ | +0.008% |
+| fast | 13 | 271.097 kHz | -0.005% | -0.018% | 1.3122 pJ | -0.011% |
+| fast | 21 | 2.58023 MHz | +0.078% | +0.000% | 1.2765 pJ | +0.002% |
+| fast | 31 | 33.2502 MHz | +0.089% | +0.000% | 1.2171 pJ | -0.000% |
 
-Halving every step limit moves no frequency by more than 0.034% and no energy by more than 0.006%, so the time step is converged at these codes (limit 1%). Doubling the run moves no figure by more than 0.122% (typical code 21), against 0.5%. Before the release timer's cascode (attempt 3 below) the same record gave 0.520% at fast code 31, when the ladder's top segment was still of the common length.
+Halving every step limit moves no frequency by more than 0.030% and no energy by more than 0.014%, so the time step is converged at these codes (limit 1%). Doubling the run moves no figure by more than 0.120% (typical code 21), against 0.5%. Before the release timer's cascode (attempt 3 below) the same record gave 0.520% at fast code 31, when the ladder's top segment was still of the common length.
 
 ## Fast code 31: the ladder after en
 
