@@ -88,16 +88,16 @@ The trim time counts the five probes of 36 reference cycles and the four cycles 
 
 ### Accuracy after trim
 
-A code trimmed at 27 C keeps its code when supply and temperature move, so the clock follows the ring's own sensitivity. On the model, trimmed at 27 C and run at the ends of each range (make model-drift on commit 3d47c22, model bench fits, extracted ring). That run used the model's law of the time, with one slope factor for the feed current, and has not been run again on the present law:
+A code trimmed at 27 C keeps its code when supply and temperature move, so the clock follows the ring's own sensitivity. On the model, trimmed at 27 C and run at the ends of each range (make model-drift on commit 0259daf, model bench fits, extracted ring):
 
 | Corner | Run at | 32 kHz (code) | 100 kHz | 1 MHz | 10 MHz |
 |---|---|---|---|---|---|
-| typical | 1.62 V | -8.1% (8) | -7.7% (10) | -6.2% (17) | -7.7% (26) |
-| typical | 1.98 V | +9.4% (8) | +8.8% (10) | +6.8% (17) | +5.8% (26) |
-| slow, 1.62 V | 0 C | +10.7% (7) | +16.6% (9) | +24.2% (15) | +10.5% (24) |
-| fast, 1.98 V | 70 C | -3.6% (8) | -15.0% (11) | -31.5% (18) | -26.7% (27) |
+| typical | 1.62 V | -8.3% (7) | -7.9% (9) | -6.9% (16) | -6.2% (23) |
+| typical | 1.98 V | +9.1% (7) | +8.6% (9) | +7.3% (16) | +5.4% (23) |
+| slow, 1.62 V | 0 C | +9.3% (6) | +14.9% (8) | +20.6% (14) | +12.7% (22) |
+| fast, 1.98 V | 70 C | +9.7% (6) | -7.4% (10) | -26.2% (17) | -29.3% (25) |
 
-The transistor runs behind the same fits give moves within 6.2 points of these everywhere (for example +21.3% in place of +16.6% at the slow corner's 100 kHz code, and -37.7% in place of -31.5% at the fast corner's 1 MHz code). Each move multiplies the trimmed ratio of the table above, so a clock trimmed at 27 C to 1.10 times 1 MHz at the fast corner runs at about 0.75 times the target at 70 C on the model (0.68 on the transistors), below the trim window. Where the clock must stay within the window over temperature, trim at the temperature of use, or trim again as it moves: the fast corner's 1 MHz code moves by about 0.73% a degree.
+The transistor runs behind the same fits give moves within 1.4 points of these everywhere (for example +16.3% in place of +14.9% at the slow corner's 100 kHz code, and -26.5% in place of -26.2% at the fast corner's 1 MHz code). Each move multiplies the trimmed ratio of the table above, so a clock trimmed at 27 C to 1.10 times 1 MHz at the fast corner runs at about 0.81 times the target at 70 C, on the model and on the transistors, below the trim window. Where the clock must stay within the window over temperature, trim at the temperature of use, or trim again as it moves: the fast corner's 1 MHz code moves by about 0.6% a degree.
 
 ### Settling
 
