@@ -39,14 +39,14 @@ In each cell every pfet feed sits under a series device on vbiasp, a replica of 
 | pfet path over nfet feed current, all codes (project's own rows) | 0.7 to 1.4 | 0.66 to 1.62 | 0.34 to 1.38 | 0.83 to 1.96; missed, pending |
 | Supply current with en low, bias current apart, 0 to 70 C (project's own row) | at most 100 nA | 6.92 nA | 1.02 nA | 56.8 nA |
 | Largest model frequency error against the transistors, each code predicted by the model fitted to the other 31 | at most 20% | 10.4% | 6.5% (0 C) | 15.7% (70 C) |
-| Trimmed frequency over a 1 MHz target, transistors with the trim logic | 0.96 to 2.1 | 1.330 (code 16) | 1.070 (code 13), trim bench outside sign-off | 1.092 (code 18), trim bench outside sign-off |
+| Trimmed frequency over a 1 MHz target, transistors with the trim logic | 0.96 to 2.1 | 1.330 (code 16) | 1.070 (code 13), make long | 1.092 (code 18), make long |
 | Trimmed frequency over a 32 kHz and a 100 kHz target, model trimmed at 27 C | 0.96 to 2.1 | 0.979 (code 6) and 1.016 (code 9) | 1.283 (code 6) and 1.045 (code 8) | 1.013 (code 6) and 1.195 (code 10) |
 | Trim logic: bench failures, unknown outputs after reset, routing violations, missing synchroniser flops | 0 each | 0, 0, 0, 0 | | |
 | Trim logic: worst setup and hold slack, slow and fast Liberty corners, 5% derate | at least 0 | 11.0 ns and 0.141 ns | | |
 | Stretch: worst energy per cycle at typical | at most 1 pJ | 1.11 pJ; missed | | |
 | Stretch: sigma of ln f at code 15, eight mismatch samples | at most 0.15 | 0.53; missed | | |
 
-The trim at slow and fast on transistors is the project's row trim_1m_corners, which `make long` signs off outside CI. It has not finished on this circuit, and its two figures come from runs of the trim bench (`signoff sim`) on the circuit of commit 773c6ee. signoff/pending lists every row that is not met or not built.
+The trim at slow and fast on transistors is the project's row trim_1m_corners, which `make long` signs off outside CI, extracted ring: SIGNOFF PASS on commit 0259daf (doc/records/long.md). signoff/pending lists every row that is not met or not built.
 
 From 100 kHz up the sweep measures each code over the three periods before its eighth rising edge, and a mismatch sample, judged on adjacent ratios alone, over the three before its fourth. Below 100 kHz (codes 0 to 9) the first period after the release is settled, within 0.014% of the fifth to seventh at typical and 0.030% at slow, so those codes stop at their second edge, and they run at chgtol 1e-16 (design notes on CI time and on the simulator's tolerances). While the release timers hold the ring in reset, only the truncation error limits the step, and every bench takes its step limit from the release on. Doubling the run moved no recorded code by more than 0.120% and halving the step limit moved no frequency by more than 0.030% and no energy by more than 0.014% (make records on commit 0259daf, typical and fast, codes 0, 4, 13, 21 and 31, extracted ring; design note on the settled clock and time step).
 

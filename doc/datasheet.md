@@ -103,7 +103,7 @@ The transistor runs behind the same fits give moves within 1.4 points of these e
 
 The settling cycles must cover the bias after a code step. At a 1 MHz reference 2 us covers vbiasn from the middle codes up. vbiasp follows vbiasn through the replica, which carries a whole feed current, and a 32 kHz reference gives 62 us. A code step never resets the ring: the release timers run once after en. The trimmed code lands between 31/32 and 2.06 times the target for a step of at most 2.0 between codes.
 
-On transistors, the trim bench (trim logic in d_cosim, 1 MHz reference, target 32, 220 us, extracted ring) trims to 1.330 times the target at typical on code 16 (row trim_1m, sign-off run), and to 1.070 at slow (code 13) and 1.092 at fast (code 18) in runs of the same bench outside sign-off on the circuit of commit 773c6ee. make long, which signs off the slow and fast runs as row trim_1m_corners, has not finished on this circuit.
+On transistors, the trim bench (trim logic in d_cosim, 1 MHz reference, target 32, 220 us, extracted ring) trims to 1.330 times the target at typical on code 16 (row trim_1m, sign-off run), and to 1.070 at slow (code 13) and 1.092 at fast (code 18) in make long on commit 0259daf (row trim_1m_corners, SIGNOFF PASS).
 
 ## Model
 
